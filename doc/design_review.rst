@@ -1,0 +1,131 @@
+Design review findings
+======================
+
+This table follows the findings of the review of the architecture, and the cases of a second review of the plan.
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+Where that test or run does not exist yet, the row says so, and the part stands in signoff/pending.
+
+Review of the architecture
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A word's gated clock passes both edges of one write cycle, so data that moves after the rising edge is stored again at the falling edge.
+     - serious
+     - ju_wedrv_2 toggles GCLK once for each write, so one write is one edge; GCLK is a generated clock in STA.
+     - bank bench with back-to-back writes to one word and to neighbouring words; not written yet (bank not built)
+   * - 2
+     - X falls through three NMOS in series, so the pull-up was sized against the wrong stack and the wrong corners.
+     - serious
+     - Fall checked at sf and ss, restore slack at ss and fs at 125 C; sf and fs corners without Liberty.
+     - locked rows dedff_capture and dedff_restore of the margins bench; not written yet
+   * - 3
+     - A slow CLK edge closes the rising-edge branch before X falls (X stopped at 0.63 V with a 2.5 ns CLK transition).
+     - serious
+     - CLK gets a max_transition from the margins bench, the CLK slew axis ends there and STA holds the clock drivers to it.
+     - dedff_capture at the largest CLK transition in the Liberty, signoff liberty and arcs; not written yet
+   * - 4
+     - The flow removes or resizes the project's buffers, so the routed block no longer uses ju_clkdrv_4 as drawn.
+     - serious
+     - set_dont_touch on every ju\_ instance before floorplan, and the ju cells in DONT_USE_CELLS.
+     - signoff routed; the routed block is not built yet
+   * - 5
+     - Characterisation with searches of separate runs takes 2 to 10 times its budget.
+     - serious
+     - Constraints on the index ends, searches inside one ngspice session or as parallel copies in one deck, all loads of a slew in one run.
+     - CI stage times, which .ci/run prints; the characteriser and its budget table are not written yet
+   * - 6
+     - The 8 by 8 bank cannot be simulated again in CI (6.4 s per simulated ns for 64 flops).
+     - serious
+     - Cost measured first; the 8 by 8 bank gets drawn checks and a write bench, a 2 by 2 bank every check.
+     - bank issue and budget table; not built yet
+   * - 7
+     - The CI budget added up to exactly 60 minutes on 8 cores and left out Monte Carlo.
+     - serious
+     - Budget in measured core-minutes, under 50 minutes wall on 8 cores, with a row for the 4-sample Monte Carlo.
+     - CI stage times, printed by .ci/run for every stage that exists
+   * - 8
+     - Loading the statistical and mismatch sections in turn redefines the device, ngspice only warns, and every sample is nominal.
+     - serious
+     - One fixed order, a redefinition warning fails the run, the spread of one device pair is compared with the hand value.
+     - unit tests of the Monte Carlo runner; not written yet
+   * - 9
+     - 500 samples at two corners take 17 to 41 core-hours.
+     - serious
+     - Power from per-edge energies in one short run, D-to-Q from five points, a corner in one resumable ngspice process.
+     - cross-check of per-edge power against the full bench; not written yet
+   * - 10
+     - An idle bit still toggles CLK1 at every edge, and a WD change wakes every idle flop whose Q differs.
+     - minor
+     - The claim is corrected, and the bank power bench runs with WD activity.
+     - bank power bench; not written yet
+   * - 11
+     - With RESET_B low and D high the comparator output stays high, X is pulled low at each edge and fights the reset device.
+     - minor
+     - RESET_B forces Y low in the reset variants.
+     - logic at tt and ss, and the reset case of the margins bench; ju_dedffrn_1 is not built yet
+   * - 12
+     - Verilog delays taken from a Liberty that is only held within 1% never equal their rebuild.
+     - minor
+     - The Verilog is generated from the committed Liberty.
+     - signoff rebuilt; the Verilog is not built yet (the committed LEF is already held by rebuilt)
+   * - 13
+     - The platform's Metal2 tracks are 0.42 um apart in x, so a pin on x = 0.48 k is on a track in one placement of seven.
+     - minor
+     - The block sets its own tracks, 0.48 um in x and 0.42 um in y on Metal1 to Metal5.
+     - signoff routed, not built yet; the cell side is covered by ``make pins``, which finds a Via1 landing on x = 0.48 k for every signal pin
+   * - 14
+     - A two-point slope from the same sweep passes a wrong probe or a wrong clock edge.
+     - minor
+     - The second method is the slope of ln of the first stage's differential voltage against time near the balance point.
+     - unit test of the tau fit and the second method; not written yet
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan, with nothing simulated.
+None of the parts that they concern is built yet, so no case could be simulated here.
+Each rule is written into the description of its part in doc/library.rst, under `Rules for parts not built yet`, and each case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Status
+     - Rule
+     - Covered by
+   * - 1
+     - With CLK low and D = Q, a change of D enables both gated stages, and CLK4, which follows CLK3, rises until CLK3 has risen. CLK1 and CLK4 are then both high and D is taken with no clock edge.
+     - not built yet
+     - The CLK4 stage is enabled only after CLK3 has settled.
+     - margins bench, changing D and releasing reset at both steady CLK levels at every corner; not written yet
+   * - 2
+     - The skewed-corner rows measure X but never check the stored value, and a keeper with fast PMOS can keep Q at 1 against slow NMOS at sf, -40 C.
+     - not built yet
+     - The margins bench captures 0 and 1 at both edges with the largest CLK transition at every corner, and a wrong stored value fails it.
+     - margins bench; not written yet
+   * - 3
+     - A setup, hold or recovery value found by the stored value alone lets CLK-to-Q grow well past its table delay.
+     - not built yet
+     - At each setup, hold and recovery value, CLK-to-Q also lies within 10% of its table delay.
+     - tests of the characteriser; not written yet
+   * - 4
+     - The write-enable drivers' reset is not defined; tied to the raw RESET_B they can clock a word at the same edge that releases its flops, which tears the word.
+     - not built yet
+     - RESET_B of every ju_wedrv_2 comes from the synchronised reset.
+     - bank bench releasing reset with WE and WD held high; not written yet
+   * - 5
+     - The Liberty has no minimum CLK pulse width, though X must recover between edges, so a 40% duty cycle at 500 MHz loses a 0 at ss, 125 C.
+     - not built yet
+     - Minimum CLK high and low widths are characterised at each Liberty corner with a 1 followed by a 0, and written into Liberty and the Verilog checks.
+     - signoff arcs (pulse width) and the characteriser's tests; not written yet

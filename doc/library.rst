@@ -1,0 +1,222 @@
+Juxtreg cell library
+====================
+
+Juxtreg cells are drawn for IHP SG13G2 with sg13_lv_nmos and sg13_lv_pmos devices at 1.2 V.
+They sit on the kit's CoreSite, share its rails and wells, and can be placed in one row with sg13g2_stdcell cells in either flip.
+Every layout is generated from a source file in cells/CELL, and its LEF abstract is written from the finished GDS by juxtreg/lef.py.
+Every rule value is read by name from the kit's DRC rule table through juxtreg/rules.py and is never typed into the project.
+The rule names are those of the SG13G2 Layout Rules.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Ports
+     - Layout
+     - Area
+   * - ju_rstsync2_1
+     - Reset synchroniser, asynchronous assert and synchronous release
+     - CLK RESET_B Q VDD VSS
+     - project generator (see `Layout route of ju_rstsync2_1`_)
+     - 85.28 um2 (22.56 by 3.78 um)
+
+Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.txt.
+The other cells of the plan are not built yet, and signoff/pending lists them.
+
+Cell template
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Origin
+   * - Height
+     - 3.78 um
+     - CoreSite of the kit's LEF, read by juxtreg/template.py
+   * - Width
+     - a multiple of 0.48 um
+     - CoreSite
+   * - Rails
+     - Metal1, 0.44 um wide, centred on the bottom (VSS) and top (VDD) edge
+     - the kit's cells, so that rails merge with a kit neighbour's
+   * - Ties
+     - Activ under each rail along the whole cell, Cnt.a + 2 Cnt.c high, one Cont a site at x = 0.24 + 0.48 k;
+       the substrate tie is in pSD, the NWell tie in N+
+     - the kit's cells, so no tap cell is needed
+   * - pSD of the substrate tie
+     - pSD.c1 past the tie on every side, also past the cell's sides
+     - pSD.c1
+   * - NWell
+     - from y = 1.75 um to NW.e above the NWell tie, and NW.e past the left and right edges
+     - bottom as 68 of the kit's 84 cells, overhang NW.e
+   * - pSD of the PMOS row
+     - from y = 1.76 um to the NWell tie less pSD.d1, ending on the cell's sides
+     - bottom as the kit's cells, top pSD.d1
+   * - NMOS row
+     - Activ from the tie's pSD plus pSD.j (y = 0.48 um) upward
+     - pSD.j
+   * - PMOS row
+     - Activ up to the PMOS pSD top less pSD.i (y = 3.30 um)
+     - pSD.i
+   * - Inner shapes
+     - Activ, GatPoly, Metal1 and Metal2 keep half of Act.b, Gat.b, M1.b and M2.b from the left and right sides
+     - so that any two such cells abut; the generator refuses a layout that breaks it
+   * - Pins
+     - Metal1 with Metal1.pin shapes and Metal1.text labels
+     - the kit's cells
+   * - Pin access
+     - each signal pin takes a Via1 at x = 0.48 k whose Metal1 landing (V1.c, V1.c1) lies in the pin and whose Metal2
+       landing (M2.c1, M2.a) keeps M2.b from the cell's own Metal2
+     - Metal2 pitch of the kit's technology LEF; checked by ``make pins`` (juxtreg/pins.py)
+   * - Boundary
+     - prBoundary (189/4) on the outline
+     - the kit's cells
+
+The template is drawn by ``juxtreg.template.finish`` for every cell, whatever drew its devices.
+Abutment with kit cells on both sides and in every flip is judged by signoff's abutment check.
+
+Layout generator
+----------------
+
+juxtreg/draw.py builds a cell from one line of columns that the NMOS and PMOS rows share.
+Diffusion columns and gate columns alternate, and each token names the NMOS and the PMOS net (``VSS/VDD``, ``A/A``).
+In a diffusion token ``.`` is a diffusion with no contact, and in either token ``x`` leaves that row empty.
+A gate column with ``x`` in one row ends that row's diffusion, and ``|`` breaks both rows.
+The devices are read from the columns, so the layout source describes its transistors apart from the schematic and LVS compares the two.
+Gate contacts, poly bridges between gates, Metal1 paths, Metal2 wires with their vias and the pins are then given in column and track coordinates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dimension
+     - Value
+     - Derivation
+   * - Column pitch
+     - 0.395 um
+     - the larger of two Via1 landings (V1.a + 2 V1.c) with M1.b between them, and a gate contact (Cnt.a + 2 Cnt.d) moved onto a
+       diffusion column with Gat.b to the next gate line
+   * - Break pitch
+     - 0.51 um
+     - Cnt.a + 2 Cnt.c + Act.b
+   * - Track n
+     - 0.69 um
+     - contact row of a 0.42 um NMOS
+   * - Track t1
+     - 1.12 um
+     - NMOS Activ top + Cnt.e + Cnt.a / 2, which also clears the NMOS contact strip by M1.b
+   * - Tracks t2 to t4
+     - 1.53, 1.94, 2.35 um
+     - t1 + k (M2.a + M2.b)
+   * - Track p
+     - 2.985 um
+     - contact row of a 0.63 um PMOS
+
+Every column can hold Metal1 with a via landing next to its neighbour's, so wires are planned on columns and tracks alone.
+Two vias on adjacent columns and one track are too close (V1.b), so neighbouring taps of one net are joined in Metal1 under a single via.
+A Metal1 or Metal2 piece under its minimum area (M1.d, M2.d) is lengthened along its long side where it keeps its spacing, and the generator stops with the piece's place otherwise.
+
+Layout route of ju_rstsync2_1
+-----------------------------
+
+ju_rstsync2_1 is drawn by the project's generator.
+lclayout 0.0.18 was tried on it with the project's technology file, and its results are in `lclayout`_.
+The generator was chosen because the cell must meet the template as drawn (rails, ties, implants, boundary and pins at x = 0.48 k), which lclayout does not draw,
+and because CI would otherwise route the cell again on every run.
+
+ju_rstsync2_1
+-------------
+
+The cell holds two rising-edge flip-flops with an active-low asynchronous reset.
+The first stage's D is tied to VDD inside the cell, so Q rises at the second rising edge of CLK after RESET_B is released, and falls as soon as RESET_B is asserted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, rising edge
+   * - RESET_B
+     - input
+     - asynchronous reset, active low; Q = 0 while low
+   * - Q
+     - output
+     - synchronised reset release, high two rising edges after RESET_B rises
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+Each stage is a transmission-gate master and slave.
+The master holds its node with a NAND of the node and RESET_B, so a low RESET_B forces the master output b high, and a clocked inverter closes its loop while CLK is high.
+The slave follows b through a transmission gate while CLK is high, and holds through a clocked NAND of its inverted node and RESET_B while CLK is low, so it is forced whatever the clock does.
+One pair of inverters makes the clock phases cn and cp for both stages, and an output inverter of 0.74 and 1.12 um drives Q, as sg13g2_dfrbp_1 drives its Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - W / L (um)
+     - Count
+   * - NMOS of the clock inverters and both stages
+     - 0.42 / 0.13
+     - 22
+   * - PMOS of the clock inverters and both stages
+     - 0.63 / 0.13
+     - 22
+   * - Output inverter, NMOS and PMOS
+     - 0.74 and 1.12 / 0.13
+     - 2
+
+The columns run from the clock inverters through the master and slave of stage 1 to those of stage 2 and the output inverter.
+The clock switches and their feedback cross over in pairs of split gate columns, where one phase is bridged in poly and the other rises through Metal1 to its trunk.
+The phases run along the cell on Metal2 (cn at track t1, cp at t4), and RESET_B on Metal2 over the NMOS contact row, with a poly bridge to the PMOS gates of each master NAND.
+Local nets use Metal1 paths in the channel and short Metal2 wires at t2, t3 and over the PMOS contact row.
+The cell's Metal2 blocks the router's Metal2 over it, so routes cross it on Metal3 and above, and each pin has a Via1 and Metal2 landing clear of the cell's own Metal2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Access track x (um)
+   * - CLK
+     - 1.44
+   * - RESET_B
+     - 5.28
+   * - Q
+     - 22.08
+
+Rules for parts not built yet
+-----------------------------
+
+These rules come from the second review of the plan and bind the parts when they are built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Rule
+   * - ju_dedff_1 and its variants
+     - The CLK4 stage of the delayed clock chain is enabled only after CLK3 has settled, so waking the chain while CLK is low opens no branch.
+   * - Margins bench
+     - Every corner and temperature captures 0 and 1 at both clock edges with the largest CLK transition, changes D and releases reset at both steady CLK levels, and fails on any wrong stored value.
+   * - Characteriser
+     - A setup, hold or recovery value is accepted only where CLK-to-Q also lies within 10% of its table delay.
+   * - Characteriser and Liberty
+     - Minimum CLK high and low pulse widths are measured at each Liberty corner with a 1 followed by a 0 at the next edge, and written into the Liberty and the Verilog checks.
+   * - Register bank
+     - RESET_B of every ju_wedrv_2 comes from the synchronised reset, and the bank bench releases reset with WE and WD held high.
+
+lclayout
+--------
+
+tech/sg13g2_lclayout.py is the lclayout technology file.
+Every spacing, width, enclosure, via size, extension and minimum area in it comes from juxtreg/rules.py and names its rule beside it.
+tests/test_tech.py compares each value with the rule that it names and fails on any value below it.

@@ -1,0 +1,113 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from juxtreg import draw, template
+from juxtreg.draw import Cell, LayoutError
+
+CASE = Path(__file__).parent / "cases" / "ju_case_inv"
+
+
+def layer_region(layout, cell, name):
+    return db.Region(cell.shapes(layout.layer(*template.LAYERS[name])))
+
+
+def test_inverter_case(tmp_path):
+    cell = draw.load(CASE / "layout.py")
+    path = cell.write(tmp_path / "ju_case_inv.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("ju_case_inv")
+    shape = template.template()
+    assert top.bbox().height() > shape.height
+    assert cell.width % shape.site == 0
+    assert layer_region(layout, top, "prBoundary").bbox() == db.Box(0, 0, cell.width, shape.height)
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "pSD", "NWell"):
+        assert not layer_region(layout, top, name).is_empty(), name
+    labels = {shape.text_string for shape in top.shapes(layout.layer(*template.LAYERS["Metal1.text"])).each()}
+    assert labels == {"A", "Y", "VDD", "VSS"}
+
+
+def test_devices_come_from_columns():
+    cell = Cell("ju_case_nand")
+    cell.row("VSS/Y A/A ./VDD B/B Y/Y")
+    found = {(device.row, device.gate, device.left, device.right, device.width) for device in cell.devices()}
+    assert found == {("n", "A", "VSS", ".", 420), ("n", "B", ".", "Y", 420),
+                     ("p", "A", "Y", "VDD", 630), ("p", "B", "VDD", "Y", 630)}
+
+
+def test_gate_width_override():
+    cell = Cell("ju_case_wide")
+    cell.row("Y/Y A/A VSS/VDD", widths={1: (740, 1120)})
+    assert [device.width for device in cell.devices()] == [740, 1120]
+
+
+def test_break_is_wider_than_a_column():
+    cell = Cell("ju_case_break")
+    cell.row("Y/Y A/A VSS/VDD | Z/Z B/B VSS/VDD")
+    first, second = cell.columns[2], cell.columns[3]
+    assert second.x - first.x == cell.rule.break_pitch
+    assert cell.columns[1].x - cell.columns[0].x == cell.rule.column_pitch
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Y/Y A/A", "end on a diffusion"),
+    ("Y/Y A VSS/VDD", "not NMOS/PMOS"),
+    ("| Y/Y A/A VSS/VDD", "must follow a diffusion"),
+])
+def test_bad_rows(text, message):
+    with pytest.raises(LayoutError, match=message):
+        Cell("ju_case_bad").row(text)
+
+
+def test_width_on_a_diffusion_column():
+    with pytest.raises(LayoutError, match="no gate"):
+        Cell("ju_case_bad").row("Y/Y A/A VSS/VDD", widths={0: (420, 630)})
+
+
+def test_gate_without_diffusion():
+    cell = Cell("ju_case_bad")
+    cell.row("x/Y A/A VSS/VDD")
+    with pytest.raises(LayoutError, match="no diffusion beside it"):
+        cell.devices()
+
+
+def test_unknown_track_and_column():
+    cell = Cell("ju_case_bad")
+    cell.row("Y/Y A/A VSS/VDD")
+    with pytest.raises(LayoutError, match="unknown track 'q9'"):
+        cell.m1("Y", (0, "n"), (0, "q9"))
+    with pytest.raises(LayoutError, match="no column 7"):
+        cell.m1("Y", (0, "n"), (7, "n"))
+
+
+def test_bent_wire():
+    cell = Cell("ju_case_bad")
+    cell.row("Y/Y A/A VSS/VDD")
+    cell.m1("Y", (0, "n"), (2, "p"))
+    with pytest.raises(LayoutError, match="bends off the axes"):
+        cell.build()
+
+
+def test_missing_source(tmp_path):
+    with pytest.raises(LayoutError, match="does not exist"):
+        draw.load(tmp_path / "layout.py")
+
+
+def test_source_without_cell(tmp_path):
+    source = tmp_path / "layout.py"
+    source.write_text("x = 1\n")
+    with pytest.raises(LayoutError, match="defines no Cell"):
+        draw.load(source)
+
+
+def test_command_keeps_what_was_built(tmp_path, capsys):
+    out = tmp_path / "ju_case_inv.gds"
+    assert draw.main([str(CASE / "layout.py"), str(out)]) == 0
+    before = out.read_bytes()
+    bad = tmp_path / "bad.py"
+    bad.write_text("from juxtreg.draw import Cell\ncell = Cell('ju_case_inv')\ncell.row('Y/Y A/A')\n")
+    assert draw.main([str(bad), str(out)]) == 1
+    assert "end on a diffusion" in capsys.readouterr().err
+    assert out.read_bytes() == before

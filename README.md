@@ -1,0 +1,46 @@
+# Juxtreg
+
+Juxtreg is a small standard-cell library for IHP SG13G2 and a clock-gated dual-edge register bank built from it.
+The cells use sg13_lv_nmos and sg13_lv_pmos devices at 1.2 V, sit on the kit's CoreSite and abut sg13g2_stdcell cells in one row.
+Every layout is generated from source, checked with the kit's own DRC and LVS decks, and described by a LEF abstract written from the finished GDS.
+
+The library is described in doc/library.rst, and the project's table of design review findings is doc/design_review.rst.
+What is not met yet is listed in signoff/pending.
+
+## Requirements
+
+| Tool | Used for |
+|---|---|
+| IHP SG13G2 process kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) | rule values, CoreSite, device models, DRC and LVS decks |
+| Python 3.11 with venv | the generator, LEF writer and tests, in `.venv` |
+| GNU make, patch, git | the build and fault planting |
+| `signoff` | the project's sign-off |
+
+`signoff` is a tool that the project needs and does not contain.
+It judges DRC, abutment, LVS, extraction, LEF, originality, models and the specification rows, and its last line is the verdict.
+Only a last line of `SIGNOFF PASS` is signed off.
+
+The Python packages are pinned in pyproject.toml (klayout 0.29.12 and lclayout 0.0.18 among them) and installed into `.venv` by `make`.
+
+## Use
+
+```
+make          # virtual environment, GDS of every drawn cell, LEF from each GDS
+make test     # project tests and checks, then signoff run on every configuration
+```
+
+`make views` copies the rebuilt LEF over the committed files in lef/.
+signoff compares the committed views with the rebuilt ones, so the copy is committed together with the change that made it.
+CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signoff/pending and each stage's time, and runs `make test`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| juxtreg/ | rules (rule values by name), template, draw (layout generator), lef (LEF writer), pins (pin access check) |
+| tech/ | lclayout technology file |
+| cells/CELL/ | schematic (CELL.cdl) and layout source (layout.py) |
+| lef/ | committed LEF abstracts, generated |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | library.rst, design_review.rst |
+| tests/ | unit tests, cases the project writes (tests/cases) and fault patches (tests/faults) |
