@@ -90,19 +90,14 @@ def rect(box):
 
 
 def abstract(gds, name, schematic):
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"GDS {gds} cannot be read: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise LefError(f"GDS {gds} has no cell {name}")
+        layout, cell = tpl.read_cell(gds, name)
+    except tpl.TemplateError as error:
+        raise LefError(str(error)) from None
     ports, directions, areas = pin_directions(schematic, name)
 
     def region(layer_name):
-        index = layout.find_layer(*tpl.LAYERS[layer_name])
-        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+        return tpl.region_of(layout, cell, layer_name)
 
     boundary = region("prBoundary").bbox()
     if boundary.empty():
@@ -116,8 +111,8 @@ def abstract(gds, name, schematic):
         for shape in cell.shapes(text_index).each():
             if shape.is_text():
                 labels.setdefault(shape.text_string, []).append(shape.text_pos)
-    pin_shapes = region("Metal1.pin").merged()
-    metal1 = region("Metal1").merged()
+    pin_shapes = region("Metal1.pin")
+    metal1 = region("Metal1")
 
     pins = {}
     for port in ports:
@@ -131,7 +126,7 @@ def abstract(gds, name, schematic):
             raise LefError(f"{name}: the label of {port} lies on no Metal1.pin shape")
         pins[port] = pieces.merged()
 
-    obstruction = {"Metal1": metal1 - pins_union(pins), "Metal2": region("Metal2").merged()}
+    obstruction = {"Metal1": metal1 - pins_union(pins), "Metal2": region("Metal2")}
     return boundary, ports, directions, areas, pins, obstruction
 
 

@@ -1,7 +1,6 @@
 """Pin access: every signal pin takes a Via1 on a Metal2 track at x = 0.48 k."""
 
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
@@ -24,23 +23,15 @@ def landings():
 
 
 def read(gds, name):
-    layout = db.Layout()
-    if not Path(gds).is_file():
-        raise PinError(f"GDS {gds} does not exist")
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PinError(f"GDS {gds} cannot be read: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise PinError(f"GDS {gds} has no cell {name}")
-    return layout, cell
+        return tpl.read_cell(gds, name)
+    except tpl.TemplateError as error:
+        raise PinError(str(error)) from None
 
 
 def pins_of(layout, cell):
     def region(layer_name):
-        index = layout.find_layer(*tpl.LAYERS[layer_name])
-        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+        return tpl.region_of(layout, cell, layer_name)
 
     shapes = region("Metal1.pin")
     text = layout.find_layer(*tpl.LAYERS["Metal1.text"])

@@ -101,6 +101,27 @@ def template():
     )
 
 
+def read_cell(gds, name):
+    """Layout and top cell of a GDS file."""
+    if not Path(gds).is_file():
+        raise TemplateError(f"GDS {gds} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise TemplateError(f"GDS {gds} cannot be read: {error}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise TemplateError(f"GDS {gds} has no cell {name}")
+    return layout, cell
+
+
+def region_of(layout, cell, name):
+    """Merged shapes of one of the template's layers, through the hierarchy."""
+    index = layout.find_layer(*LAYERS[name])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+
 def layer(layout, name):
     number, datatype = LAYERS[name]
     return layout.layer(number, datatype)
