@@ -93,7 +93,7 @@ Second review of the plan
 
 These cases were found by reading the plan, with nothing simulated.
 None of the parts that they concern is built yet, so no case could be simulated here.
-Each rule is written into the description of its part in doc/library.rst, under `Rules for parts not built yet`, and each case stands in signoff/pending.
+Each rule is written into the description of its part in doc/library.rst, under "Rules for parts not built yet", and each case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

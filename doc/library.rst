@@ -124,10 +124,9 @@ A Metal1 or Metal2 piece under its minimum area (M1.d, M2.d) is lengthened along
 Layout route of ju_rstsync2_1
 -----------------------------
 
-ju_rstsync2_1 is drawn by the project's generator.
-lclayout 0.0.18 was tried on it with the project's technology file, and its results are in `lclayout`_.
-The generator was chosen because the cell must meet the template as drawn (rails, ties, implants, boundary and pins at x = 0.48 k), which lclayout does not draw,
-and because CI would otherwise route the cell again on every run.
+ju_rstsync2_1 is drawn by the project's generator, because lclayout 0.0.18 with the project's technology file could not place it.
+The whole cell was still being placed after 20 minutes on one thread, and one of its two flops placed in a second but did not route in 20 minutes
+(see `lclayout`_).
 
 ju_rstsync2_1
 -------------
@@ -181,6 +180,40 @@ The phases run along the cell on Metal2 (cn at track t1, cp at t4), and RESET_B 
 Local nets use Metal1 paths in the channel and short Metal2 wires at t2, t3 and over the PMOS contact row.
 The cell's Metal2 blocks the router's Metal2 over it, so routes cross it on Metal3 and above, and each pin has a Via1 and Metal2 landing clear of the cell's own Metal2.
 
+Two sg13g2_dfrbpq_1 of the kit, the nearest pair of kit cells, take 97.98 um2 against the cell's 85.28 um2.
+
+The function bench benches/rstsync2.sp runs at tt, ss, sf and fs, each at -40 C and 125 C, on the extracted netlist with a 5 fF load and a 500 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - Q while RESET_B is held low, clock running
+     - at most 10% of VDD
+     - 0.009%
+     - sf, 125 C
+   * - Q after the first rising edge that follows the release
+     - at most 10% of VDD
+     - 0.001%
+     - ss, 125 C
+   * - Q after the second rising edge that follows the release
+     - at least 90% of VDD
+     - 99.995%
+     - ss, 125 C
+   * - Q half a phase after RESET_B falls while CLK is high
+     - at most 10% of VDD
+     - 0.03%
+     - ss, 125 C
+   * - RESET_B falling to Q falling, slower of CLK low and high
+     - none
+     - 336 ps
+     - ss, -40 C
+
+The figures come from the signoff run in runs/rstsync2-signoff.md.
+
 .. list-table::
    :header-rows: 1
 
@@ -218,5 +251,70 @@ lclayout
 --------
 
 tech/sg13g2_lclayout.py is the lclayout technology file.
-Every spacing, width, enclosure, via size, extension and minimum area in it comes from juxtreg/rules.py and names its rule beside it.
-tests/test_tech.py compares each value with the rule that it names and fails on any value below it.
+Every spacing, width, enclosure, via size, extension and minimum area in it comes from juxtreg/rules.py and names its rule beside it,
+as in ``(l_metal1, l_metal1): ruled("M1.b")``.
+juxtreg/techcheck.py compares each value with the rule that it names, and fails on a value below its rule, a via size other than Cnt.a or V1.a,
+a length off the 5 nm grid, an entry with no rule and an unknown rule name; tests/test_tech.py runs it on the file and on planted cases.
+lclayout runs only with the klayout module 0.29.12, so the project's environment pins it.
+It takes a device's channel type from the first letter of its model name, so it is given a copy of the schematic with the models renamed to nmos and pmos.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - nm
+     - Derivation
+   * - Gate pitch (unit cell width)
+     - 510
+     - Gat.a + 2 Cnt.f + Cnt.a, one diffusion contact between two gates
+   * - Vertical track pitch and offset
+     - 255
+     - half the gate pitch, on every gate and halfway between gates
+   * - Horizontal track pitch
+     - 170
+     - (M1.a + M1.b) / 2; a pitch of 340 stopped lclayout with an internal assertion
+   * - Active offset from the rail
+     - 395
+     - a Via1 on the lowest contact row keeps its Metal1 M1.b from the rail (the rule bound Gat.c + Gat.b / 2 is 270)
+   * - grid_ys
+     - 0, 615 to 3165 by 170, 3780
+     - rail centres and rows between them that leave room for a Via1 landing
+
+The trial ran lclayout 0.0.18 on one thread, each attempt stopped after 20 minutes, and is recorded in runs/lclayout-trial.md.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Options
+     - Wall time
+     - Outcome
+   * - ju_rstsync2_1, 46 devices
+     - default placer
+     - 1200 s
+     - still placing when stopped
+   * - ju_rstsync2_1, 46 devices
+     - ``--placer flat``
+     - 1201 s
+     - still placing when stopped
+   * - one reset flop, 20 devices
+     - default, first draft of the technology file
+     - 933 s
+     - placed in 1 s (6.12 um), routing failed after 1000 iterations
+   * - one reset flop, 20 devices
+     - final technology file
+     - 1200 s
+     - still routing (iteration 351) when stopped
+   * - one reset flop, 20 devices
+     - ``--signal-router steiner``
+     - 1201 s
+     - still routing (iteration 375) when stopped
+   * - clock inverter pair, 4 devices
+     - default
+     - 5 s
+     - placed and routed, 1.53 um wide, its own LVS clean
+
+The kit's DRC deck on the inverter pair found no ties (LU.a, LU.b), pSD only as a copy of the p diffusion (pSD.c, pSD.i) and four Metal1 pieces under M1.d,
+where lclayout's minimum-area step reported no solution.
+lclayout also checks no spacing against a neighbouring cell, and places no Via1 on its first or last vertical track.
+Its output would therefore need the project's template and a minimum-area repair before any sign-off.

@@ -31,7 +31,6 @@ SCALARS = (
     "gate_extension",
     "transistor_offset_y",
     "unit_cell_width",
-    "routing_grid_pitch_y",
     "power_rail_width",
     "minimum_gate_width_nfet",
     "minimum_gate_width_pfet",
@@ -41,10 +40,16 @@ EXACT_TABLES = ("via_size",)
 AREA_TABLES = ("min_area",)
 
 # layout coordinates that are not rules but must sit on the manufacturing grid
-GRID_SCALARS = ("unit_cell_height", "routing_grid_pitch_x", "grid_offset_x", "grid_offset_y")
+GRID_SCALARS = (
+    "unit_cell_height",
+    "routing_grid_pitch_x",
+    "routing_grid_pitch_y",
+    "grid_offset_x",
+    "grid_offset_y",
+)
 
 NAME = r"[A-Za-z][A-Za-z0-9]*(?:\.[A-Za-z0-9]+)+"
-TERM = re.compile(rf"(?:(\d+)\*)?({NAME})(?:/(\d+))?")
+TERM = re.compile(rf"(?:(\d+)\*)?({NAME})(?:/([1-9]\d*))?")
 
 _serial = itertools.count()
 
@@ -73,6 +78,8 @@ def bound(expression, area=False):
         if token in ("+", "-"):
             sign = 1 if token == "+" else -1
             continue
+        if not token:
+            raise TechError(f"rule expression {expression!r} is incomplete")
         match = TERM.fullmatch(token.replace(" ", ""))
         if not match:
             raise TechError(f"rule expression {expression!r} cannot be read at {token!r}")
@@ -106,6 +113,24 @@ def ruled_area(expression, value=None):
     return Ruled(math.ceil(floor) if value is None else value, expression)
 
 
+def unwrap(namespace):
+    """Turn every ruled value of a tech file's namespace into a plain int and return its rule names.
+
+    Names are keyed by the scalar's name or by (table, key).
+    """
+    names = {}
+    for name, value in list(namespace.items()):
+        if isinstance(value, Ruled):
+            names[name] = value.rule
+            namespace[name] = int(value)
+        elif isinstance(value, dict):
+            for key, entry in value.items():
+                if isinstance(entry, Ruled):
+                    names[name, key] = entry.rule
+                    value[key] = int(entry)
+    return names
+
+
 def load(path):
     path = Path(path)
     if not path.is_file():
@@ -127,10 +152,10 @@ def label(key):
     return str(key)
 
 
-def check_value(entry, value, exact=False, area=False):
+def check_value(entry, value, expression, exact=False, area=False):
     if isinstance(value, bool) or not isinstance(value, int):
         return [f"{entry} = {value!r} is not an integer in database units"]
-    expression = getattr(value, "rule", None)
+    expression = getattr(value, "rule", expression)
     if expression is None:
         return [f"{entry} = {value} names no rule"]
     try:
@@ -158,19 +183,22 @@ def check_grid(entry, value):
 
 def problems(tech):
     found = []
+    names = getattr(tech, "rule_names", {})
+    if not isinstance(names, dict):
+        return [f"rule_names is a {type(names).__name__}, not a mapping"]
     for table in TABLES:
         entries = getattr(tech, table, None)
         if not isinstance(entries, dict) or not entries:
             found.append(f"{table} is missing or empty")
             continue
         for key, value in entries.items():
-            found += check_value(f"{table}[{label(key)}]", value,
+            found += check_value(f"{table}[{label(key)}]", value, names.get((table, key)),
                                  exact=table in EXACT_TABLES, area=table in AREA_TABLES)
     for scalar in SCALARS:
         if not hasattr(tech, scalar):
             found.append(f"{scalar} is missing")
             continue
-        found += check_value(scalar, getattr(tech, scalar))
+        found += check_value(scalar, getattr(tech, scalar), names.get(scalar))
     for scalar in GRID_SCALARS:
         if not hasattr(tech, scalar):
             found.append(f"{scalar} is missing")

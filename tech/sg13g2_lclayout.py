@@ -2,7 +2,7 @@ from lclayout.layout.layers import *
 from lclayout.writer.gds_writer import GdsWriter
 
 from juxtreg.rules import nm
-from juxtreg.techcheck import ruled, ruled_area
+from juxtreg.techcheck import ruled, ruled_area, unwrap
 
 db_unit = 1e-9
 grid = nm("grid")
@@ -28,7 +28,8 @@ output_map = {
 }
 
 # lclayout draws no implant of its own. pSD is written as a copy of the p diffusion and
-# p tap, so it marks the device type but lacks the pSD.c and pSD.i enclosures.
+# p tap, so it marks the device type but lacks the pSD.c and pSD.i enclosures. The p
+# diffusion encloses its contacts by Cnt.g2 so that the copy still meets that rule.
 output_map[l_pdiffusion] = [(1, 0), (14, 0)]
 output_map[l_pplus] = [(1, 0), (14, 0)]
 
@@ -46,11 +47,10 @@ routing_layers = {
 
 pin_layer = l_metal1
 power_layer = [l_metal1]
-
-# pwell is no mask layer here, only the area outside NWell where substrate ties may go
 connectable_layers = {l_nwell, l_pwell}
 
 # spacing
+# pwell is no mask layer here but the area where substrate ties may go, so it keeps NW.f from NWell
 min_spacing = {
     (l_ndiffusion, l_ndiffusion): ruled("Act.b"),
     (l_pdiffusion, l_pdiffusion): ruled("Act.b"),
@@ -83,7 +83,7 @@ min_spacing = {
 # lclayout draws square via pads, so every side takes the endcap rule (M1.c1, V1.c1, M2.c1)
 minimum_enclosure = {
     (l_ndiffusion, l_ndiff_contact): ruled("Cnt.c"),
-    (l_pdiffusion, l_pdiff_contact): ruled("Cnt.c"),
+    (l_pdiffusion, l_pdiff_contact): ruled("Cnt.g2"),
     (l_poly, l_poly_contact): ruled("Cnt.d"),
     (l_metal1, l_ndiff_contact): ruled("M1.c1"),
     (l_metal1, l_pdiff_contact): ruled("M1.c1"),
@@ -143,14 +143,20 @@ gate_extension = ruled("Gat.c")
 minimum_gate_width_nfet = ruled("Act.a")
 minimum_gate_width_pfet = ruled("Act.a")
 
-# Gate end caps of mirrored rows must keep Gat.b apart, so active starts one end cap
-# plus half a poly space from the cell edge.
-transistor_offset_y = ruled("Gat.c + Gat.b/2")
-
 # cell rows of sg13g2_stdcell (CoreSite height, Metal1 rail width)
 unit_cell_height = 3780
 power_rail_width = ruled("M1.a", 440)
 minimum_pin_width = ruled("M1.a")
+
+# Gate end caps of mirrored rows must keep Gat.b apart, which is the rule bound of the
+# active offset. lclayout keeps other nets clear of a rail by wire width only and places
+# its lowest contact row one contact enclosure inside the active. Active is therefore
+# moved up until a Via1 on that row keeps its Metal1 pad M1.b clear of the rail.
+via1_pad_clearance = power_rail_width // 2 + nm("M1.b") + nm("V1.c1") + nm("V1.a") // 2
+transistor_offset_y = ruled("Gat.c + Gat.b/2", max(
+    nm("Gat.c") + nm("Gat.b") // 2,
+    via1_pad_clearance - nm("Cnt.c") - nm("Cnt.a") // 2,
+))
 
 # The gate pitch is the unit cell width. One diffusion contact must fit between two
 # gates, so it is the gate length plus a contact and its poly space on both sides.
@@ -160,14 +166,15 @@ unit_cell_width = ruled("Gat.a + 2*Cnt.f + Cnt.a")
 routing_grid_pitch_x = unit_cell_width // 2
 grid_offset_x = routing_grid_pitch_x
 
-# horizontal tracks at the Metal1 line pitch
-routing_grid_pitch_y = ruled("M1.a + M1.b")
+# Horizontal tracks at half the Metal1 line pitch. lclayout's conflict graph keeps wires on
+# neighbouring tracks apart, and the finer grid leaves it room to place via pads.
+routing_grid_pitch_y = (nm("M1.a") + nm("M1.b")) // 2
 grid_offset_y = 0
 
 # Tracks are the two rail centres plus rows centred between the rails, the outer rows
-# keeping M1.b from the rails. lclayout appends the contact rows of every transistor
-# to this list in place while it routes.
-track_count = (unit_cell_height - power_rail_width - 2 * nm("M1.b") - nm("M1.a")) // routing_grid_pitch_y + 1
+# far enough from the rails for a Via1 pad. lclayout appends the contact rows of every
+# transistor to this list in place while it routes.
+track_count = (unit_cell_height - 2 * via1_pad_clearance) // routing_grid_pitch_y + 1
 first_track = (unit_cell_height - (track_count - 1) * routing_grid_pitch_y) // 2 // grid * grid
 grid_ys = [0] + [first_track + index * routing_grid_pitch_y for index in range(track_count)] + [unit_cell_height]
 
@@ -194,3 +201,7 @@ multi_via = {
     (l_metal1, l_poly): 1,
     (l_metal1, l_metal2): 1,
 }
+
+# lclayout's SMT solver (Z3) rejects int subclasses, so every ruled value becomes a plain int
+# here and its rule name moves to rule_names, where juxtreg.techcheck reads it
+rule_names = unwrap(globals())

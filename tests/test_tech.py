@@ -76,6 +76,12 @@ def test_unknown_rule_name_fails(tmp_path):
     assert len(found) == 1 and "unknown rule name 'Gat.zz'" in found[0]
 
 
+def test_unreadable_rule_expression_fails(tmp_path):
+    path = planted(tmp_path, 'ruled("Gat.c + Gat.b/2",', 'ruled("Gat.c + Gat.b/0",')
+    found = check(path)
+    assert len(found) == 1 and "cannot be read at 'Gat.b/0'" in found[0]
+
+
 def test_missing_file_fails(tmp_path):
     assert check(tmp_path / "absent.py") == [f"tech file {tmp_path / 'absent.py'} not found"]
 
