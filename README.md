@@ -41,6 +41,8 @@ CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signo
 | tech/ | lclayout technology file |
 | cells/CELL/ | schematic (CELL.cdl) and layout source (layout.py) |
 | lef/ | committed LEF abstracts, generated |
+| benches/ | ngspice decks for the specification rows in signoff/juxtreg.toml |
+| runs/ | short reports of named runs, which the documents cite |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | library.rst, design_review.rst |
 | tests/ | unit tests, cases the project writes (tests/cases) and fault patches (tests/faults) |
