@@ -181,5 +181,8 @@ def finish(layout, cell, width, pins):
         if region.is_empty():
             raise TemplateError(f"{cell.name}: pin {name} has no Metal1 shape")
         cell.shapes(pin_layer).insert(region)
-        anchor = max(region.each(), key=lambda polygon: polygon.area()).bbox().center()
+        # the label sits in the largest rectangle of the pin, since an L-shaped pin's box centre can lie outside it
+        pieces = [piece for polygon in region.each()
+                  for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)]
+        anchor = max(pieces, key=lambda piece: piece.area()).bbox().center()
         cell.shapes(text_layer).insert(db.Text(name, db.Trans(anchor)))

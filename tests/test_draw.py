@@ -111,3 +111,18 @@ def test_command_keeps_what_was_built(tmp_path, capsys):
     assert draw.main([str(bad), str(out)]) == 1
     assert "end on a diffusion" in capsys.readouterr().err
     assert out.read_bytes() == before
+
+
+def test_label_of_an_l_shaped_pin_lies_on_it(tmp_path):
+    cell = Cell("ju_case_bent")
+    cell.row("Y/Y A/A VSS/VDD")
+    cell.gate(1, "t2")
+    cell.m1("Y", (0, "n"), (0, "p"))
+    cell.pin("A", ((1, 0), "t2"), ((2, 0), "t2"))
+    cell.pin("A", ((2, 0), "t2"), ((2, 0), "t4"))
+    layout, top = cell.build()
+    pin = layer_region(layout, top, "Metal1.pin").merged()
+    labels = [shape.text_pos for shape in top.shapes(layout.layer(*template.LAYERS["Metal1.text"])).each()
+              if shape.text_string == "A"]
+    assert len(labels) == 1
+    assert any(polygon.inside(labels[0]) for polygon in pin.each())
