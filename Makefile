@@ -9,6 +9,9 @@ DRAWN := ju_rstsync2_1
 GDS := $(DRAWN:%=build/gds/%.gds)
 LEF := $(DRAWN:%=build/lef/%.lef)
 
+# the flow's Metal2 tracks, which the pin check counts against; expanded only by the recipes that use it
+TRACKS = $(or $(FLOW_HOME),$(error FLOW_HOME is not set, so the pin check cannot find the flow's make_tracks.tcl))/platforms/ihp-sg13g2/make_tracks.tcl
+
 .PHONY: all venv gds lef views test check pins signoff test-tech clean
 
 all: gds lef
@@ -41,10 +44,10 @@ test: check signoff
 check: all
 	@echo "== project tests"
 	time $(PY) -m pytest -q
-	time $(PY) -m juxtreg.pins $(foreach cell,$(DRAWN),build/gds/$(cell).gds $(cell))
+	time $(PY) -m juxtreg.pins --tracks $(TRACKS) $(foreach cell,$(DRAWN),build/gds/$(cell).gds $(cell))
 
 pins: gds
-	$(PY) -m juxtreg.pins $(foreach cell,$(DRAWN),build/gds/$(cell).gds $(cell))
+	$(PY) -m juxtreg.pins --tracks $(TRACKS) $(foreach cell,$(DRAWN),build/gds/$(cell).gds $(cell))
 
 signoff: all
 	@echo "== signoff run signoff/juxtreg.toml"

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings of the review of the architecture, and the cases of a second review of the plan.
+These tables follow the findings of the review of the architecture, of the review of the wiring change, and the cases of a second review of the plan.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Where that test or run does not exist yet, the row says so, and the part stands in signoff/pending.
 
@@ -80,13 +80,48 @@ Review of the architecture
    * - 13
      - The platform's Metal2 tracks are 0.42 um apart in x, so a pin on x = 0.48 k is on a track in one placement of seven.
      - minor
-     - The block sets its own tracks, 0.48 um in x and 0.42 um in y on Metal1 to Metal5.
-     - signoff routed, not built yet; the cell side is covered by ``make pins``, which finds a Via1 landing on x = 0.48 k for every signal pin
+     - Replaced by W2 below: the block keeps the platform's tracks, so a user's block needs no setting of its own.
+     - see W2
    * - 14
      - A two-point slope from the same sweep passes a wrong probe or a wrong clock edge.
      - minor
      - The second method is the slope of ln of the first stage's differential voltage against time near the balance point.
      - unit test of the tau fit and the second method; not written yet
+
+Review of the wiring change
+---------------------------
+
+These findings come from the review of the change that keeps Metal2 out of row cells and moves the routed block ahead of the other cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A share of free Metal2 length passes a cell whose vertical jumpers each close the two tracks beside them in six of seven placements, so a quarter of the tracks no longer cross it.
+     - serious
+     - No Metal2 in a row cell. A cell that still needs a vertical jumper keeps a pending row with its share of tracks clear over the whole height, counting spacing and via pads, worst of 14 placements.
+     - the share is counted by juxtreg/pins.py (`make pins`), with tests; the generator does not yet refuse Metal2, and ju_rstsync2_1 still holds horizontal Metal2 trunks (0 of 53 tracks clear, runs/rstsync2-pins.md)
+   * - W2
+     - Pin access was tried at x = 0.48 k, which is not the flow's grid, and a block with one instance tries one placement of 14.
+     - serious
+     - juxtreg/pins.py counts on-track landings on the flow's 0.42 um tracks in all seven phases and both orientations; the routed block holds every row cell at each phase in both orientations.
+     - juxtreg/pins.py and its tests, including a case just past each edge of a landing window and a hand count; signoff routed, not built yet
+   * - W3
+     - The CI rows added up to 52 minutes against a total under 50.
+     - serious
+     - Layouts 8 minutes and the routed block 6, and the sum of the rows is held under the total as well as each row.
+     - CI stage times, printed by .ci/run for every stage that exists; the block stage does not exist yet
+   * - W4
+     - Small cells were sent to lclayout with Metal2 in both directions, the loosened-spacing fault was to be caught by DRC on an lclayout cell, and CI time was budgeted for lclayout routes that took over 20 minutes.
+     - serious
+     - The generator draws every cell that lclayout cannot place and route within a fixed router iteration count; ju_clkdrv_4 is the expected lclayout cell, in GatPoly and Metal1; the spacing fault is caught by the tech test.
+     - the fault tech_spacing_loosened, caught by ``make test-tech``; drc on ju_clkdrv_4 once it is drawn
 
 Second review of the plan
 -------------------------

@@ -18,13 +18,19 @@ Cells
      - Ports
      - Layout
      - Area
+     - Pin access (placements of 14)
+     - Clear Metal2 tracks
    * - ju_rstsync2_1
      - Reset synchroniser, asynchronous assert and synchronous release
      - CLK RESET_B Q VDD VSS
      - project generator (see `Layout route of ju_rstsync2_1`_)
      - 85.28 um2 (22.56 by 3.78 um)
+     - CLK 4, RESET_B 14, Q 4
+     - 0 of 53 (0%)
 
-Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.txt.
+Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.md.
+Pin access and clear tracks are counted by juxtreg/pins.py (see `Pin access`_), and the figures are recorded in runs/rstsync2-pins.md.
+ju_rstsync2_1 still carries horizontal Metal2 trunks, so no track of the router's Metal2 crosses it.
 The other cells of the plan are not built yet, and signoff/pending lists them.
 
 Cell template
@@ -71,9 +77,8 @@ Cell template
      - Metal1 with Metal1.pin shapes and Metal1.text labels
      - the kit's cells
    * - Pin access
-     - each signal pin takes a Via1 at x = 0.48 k whose Metal1 landing (V1.c, V1.c1) lies in the pin and whose Metal2
-       landing (M2.c1, M2.a) keeps M2.b from the cell's own Metal2
-     - Metal2 pitch of the kit's technology LEF; checked by ``make pins`` (juxtreg/pins.py)
+     - a Via1 from a vertical Metal2 track of the flow, see `Pin access`_
+     - the flow's make_tracks.tcl; counted by ``make pins`` (juxtreg/pins.py)
    * - Boundary
      - prBoundary (189/4) on the outline
      - the kit's cells
@@ -214,17 +219,29 @@ The function bench benches/rstsync2.sp runs at tt, ss, sf and fs, each at -40 C 
 
 The figures come from the signoff run in runs/rstsync2-signoff.md.
 
+The pin counts and the clear-track share of the cell are given in the cell table above.
+CLK and Q are 0.41 um long pieces, so a Via1 landing fits on a track in two of the seven phases, in each orientation.
+
+Pin access
+----------
+
+The flow lays its vertical Metal2 tracks at the pitch and offset of the platform's make_tracks.tcl (0.42 um from x = 0), and places cells on 0.48 um sites.
+A cell therefore meets the tracks at seven phases, the distinct values of 0.48 k modulo 0.42 um (0, 0.06 to 0.36 um), and each phase is taken as drawn (N) and mirrored about the cell's vertical axis (FN), which gives 14 placements.
+``make pins`` runs juxtreg/pins.py on every drawn cell with the make_tracks.tcl of ``$FLOW_HOME``.
+
 .. list-table::
    :header-rows: 1
 
-   * - Pin
-     - Access track x (um)
-   * - CLK
-     - 1.44
-   * - RESET_B
-     - 5.28
-   * - Q
-     - 22.08
+   * - Figure
+     - Counted as
+   * - Pin access
+     - for each signal pin, the placements in which a Via1 lands on a track with its Metal1 landing (V1.c, V1.c1, in either orientation) inside the pin and its Metal2 landing (M2.c1, M2.a) M2.b from the cell's own Metal2
+   * - Clear Metal2 tracks
+     - in each placement, the tracks over the cell's width on which a Metal2 wire M2.a wide over the whole cell height keeps M2.b from all of the cell's Metal2; the least share of the 14 placements is reported
+
+A pin with no placement at all fails the check.
+Because a cell is a whole number of sites wide, mirroring maps the set of phases onto itself, so every count is even.
+Spacing is taken on the rectangle's projections, which is stricter at corners than the kit's Euclidean M2.b.
 
 Rules for parts not built yet
 -----------------------------

@@ -12,6 +12,7 @@ What is not met yet is listed in signoff/pending.
 | Tool | Used for |
 |---|---|
 | IHP SG13G2 process kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) | rule values, CoreSite, device models, DRC and LVS decks |
+| OpenROAD-flow-scripts under `$FLOW_HOME` | the ihp-sg13g2 platform's make_tracks.tcl, against whose Metal2 tracks the pin check counts |
 | Python 3.11 with venv | the generator, LEF writer and tests, in `.venv` |
 | GNU make, patch, git | the build and fault planting |
 | `signoff` | the project's sign-off |
@@ -37,7 +38,7 @@ CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signo
 
 | Path | Contents |
 |---|---|
-| juxtreg/ | rules (rule values by name), template, draw (layout generator), lef (LEF writer), pins (pin access check) |
+| juxtreg/ | rules (rule values by name), template, draw (layout generator), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks) |
 | tech/ | lclayout technology file |
 | cells/CELL/ | schematic (CELL.cdl) and layout source (layout.py) |
 | lef/ | committed LEF abstracts, generated |
