@@ -25,7 +25,7 @@ Cells
      - CLK RESET_B Q VDD VSS
      - project generator (see `Layout route of ju_rstsync2_1`_)
      - 85.28 um2 (22.56 by 3.78 um)
-     - CLK 4, RESET_B 14, Q 4
+     - CLK 12, RESET_B 14, Q 14
      - 0 of 53 (0%)
 
 Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.md.
@@ -133,6 +133,9 @@ ju_rstsync2_1 is drawn by the project's generator, because lclayout 0.0.18 with 
 The whole cell was still being placed after 20 minutes on one thread, and one of its two flops placed in a second but did not route in 20 minutes
 (see `lclayout`_).
 
+The generator still draws the cell with horizontal Metal2 trunks.
+A trial of the cell in GatPoly and Metal1 alone, with seven Metal1 tracks in the channel, found no column order that a router could complete, and is recorded in runs/m1-wiring-trial.md.
+
 ju_rstsync2_1
 -------------
 
@@ -214,13 +217,13 @@ The function bench benches/rstsync2.sp runs at tt, ss, sf and fs, each at -40 C 
      - ss, 125 C
    * - RESET_B falling to Q falling, slower of CLK low and high
      - none
-     - 336 ps
+     - 337 ps
      - ss, -40 C
 
 The figures come from the signoff run in runs/rstsync2-signoff.md.
 
 The pin counts and the clear-track share of the cell are given in the cell table above.
-CLK and Q are 0.41 um long pieces, so a Via1 landing fits on a track in two of the seven phases, in each orientation.
+The CLK pin is 0.64 um long, just short of the 0.65 um (a Via1 landing and six 0.06 um steps) that would reach every phase, because the cn gate contact and the cn strip stand M1.b from its ends.
 
 Pin access
 ----------

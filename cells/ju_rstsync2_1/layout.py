@@ -29,7 +29,7 @@ cell.m1("cp", (0, "n"), (0, "p"))
 cell.gate(1, "t1")
 cell.gate(3, "t2")
 cell.m1("cn", (4, "n"), (4, "p"))
-cell.pin("CLK", ((3, -200), "t2"), ((3, 0), "t2"))
+cell.pin("CLK", ((3, -400), "t2"), ((3, 30), "t2"))
 
 for stage, (d, m, b, c, s, w) in enumerate(stages):
     base = 5 + 24 * stage
@@ -111,4 +111,4 @@ cell.pin("RESET_B", ((11, 0), "t2"), ((12, 100), "t2"))
 cell.gate(53, "t2")
 cell.m2("c2", (48, "t2"), (53, "t2"))
 cell.m1("Q", (54, "n"), (54, "p"))
-cell.pin("Q", ((54, -240), "t4"), ((54, 0), "t4"))
+cell.pin("Q", ((54, -420), "t4"), ((54, 100), "t4"))
