@@ -25,7 +25,7 @@ $(VENV)/.installed: pyproject.toml
 
 gds: $(GDS)
 
-build/gds/%.gds: cells/%/layout.py juxtreg/draw.py juxtreg/template.py juxtreg/rules.py | venv
+build/gds/%.gds: cells/%/layout.py juxtreg/draw.py juxtreg/route.py juxtreg/template.py juxtreg/rules.py | venv
 	$(PY) -m juxtreg.draw $< $@
 
 lef: $(LEF)

@@ -106,7 +106,7 @@ These findings come from the review of the change that keeps Metal2 out of row c
      - A share of free Metal2 length passes a cell whose vertical jumpers each close the two tracks beside them in six of seven placements, so a quarter of the tracks no longer cross it.
      - serious
      - No Metal2 in a row cell. A cell that still needs a vertical jumper keeps a pending row with its share of tracks clear over the whole height, counting spacing and via pads, worst of 14 placements.
-     - the share is counted by juxtreg/pins.py (`make pins`), with tests; the generator does not yet refuse Metal2, and ju_rstsync2_1 still holds horizontal Metal2 trunks (0 of 53 tracks clear, runs/rstsync2-pins.md)
+     - tests/test_draw.py (``Cell.m2`` refuses Metal2, a jumper needs a reason and must be vertical); the share is counted by juxtreg/pins.py (``make pins``), with tests; ju_rstsync2_1 holds no Metal2 and keeps 58 of 58 tracks clear (runs/rstsync2-pins.md), so it has no pending row
    * - W2
      - Pin access was tried at x = 0.48 k, which is not the flow's grid, and a block with one instance tries one placement of 14.
      - serious

@@ -24,13 +24,13 @@ Cells
      - Reset synchroniser, asynchronous assert and synchronous release
      - CLK RESET_B Q VDD VSS
      - project generator (see `Layout route of ju_rstsync2_1`_)
-     - 85.28 um2 (22.56 by 3.78 um)
-     - CLK 12, RESET_B 14, Q 14
-     - 0 of 53 (0%)
+     - 90.72 um2 (24.00 by 3.78 um)
+     - CLK 14, RESET_B 14, Q 14
+     - 58 of 58 (100%)
 
 Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.md.
 Pin access and clear tracks are counted by juxtreg/pins.py (see `Pin access`_), and the figures are recorded in runs/rstsync2-pins.md.
-ju_rstsync2_1 still carries horizontal Metal2 trunks, so no track of the router's Metal2 crosses it.
+A row cell is wired in GatPoly and Metal1 alone and holds no Metal2, so every track of the router's Metal2 crosses it.
 The other cells of the plan are not built yet, and signoff/pending lists them.
 
 Cell template
@@ -64,15 +64,24 @@ Cell template
    * - pSD of the PMOS row
      - from y = 1.76 um to the NWell tie less pSD.d1, ending on the cell's sides
      - bottom as the kit's cells, top pSD.d1
+   * - Poly lanes
+     - GatPoly, Gat.a wide, Gat.d from each tie's Activ: y = 0.22 to 0.35 um under the NMOS row and 3.43 to 3.56 um over the PMOS row
+     - Gat.a, Gat.d
    * - NMOS row
-     - Activ from the tie's pSD plus pSD.j (y = 0.48 um) upward
-     - pSD.j
+     - gates from Gat.b and Gat.c above the lower lane (y = 0.71 um) upward
+     - Gat.b, Gat.c; pSD.j holds
    * - PMOS row
-     - Activ up to the PMOS pSD top less pSD.i (y = 3.30 um)
-     - pSD.i
+     - gates up to Gat.b and Gat.c below the upper lane (y = 3.07 um)
+     - Gat.b, Gat.c; pSD.i holds
+   * - Contacted diffusion
+     - reaches past the gates toward the rail, down to y = 0.42 um (NMOS) and up to 3.36 um (PMOS), with its contacts
+       at that end and Metal1 endcaps along the row
+     - Gat.d from the lanes, pSD.d and pSD.c
    * - Inner shapes
-     - Activ, GatPoly, Metal1 and Metal2 keep half of Act.b, Gat.b, M1.b and M2.b from the left and right sides
-     - so that any two such cells abut; the generator refuses a layout that breaks it
+     - GatPoly, Metal1 and Metal2 keep half of Gat.b, M1.b and M2.b from the left and right sides, and Activ keeps
+       the larger of half Act.b and pSD.c
+     - so that any two such cells abut and a PMOS diffusion at a row end keeps its pSD enclosure; the generator
+       refuses a layout that breaks it
    * - Pins
      - Metal1 with Metal1.pin shapes and Metal1.text labels
      - the kit's cells
@@ -94,7 +103,8 @@ Diffusion columns and gate columns alternate, and each token names the NMOS and 
 In a diffusion token ``.`` is a diffusion with no contact, and in either token ``x`` leaves that row empty.
 A gate column with ``x`` in one row ends that row's diffusion, and ``|`` breaks both rows.
 The devices are read from the columns, so the layout source describes its transistors apart from the schematic and LVS compares the two.
-Gate contacts, poly bridges between gates, Metal1 paths, Metal2 wires with their vias and the pins are then given in column and track coordinates.
+The wiring is then found by the router of juxtreg/route.py, or given by hand as gate contacts, poly wires and contacts, Metal1 paths and pins in column and track coordinates.
+A row cell is wired in GatPoly and Metal1 alone: ``Cell.m2`` refuses any Metal2, and only ``Cell.jumper``, a vertical Metal2 jumper on one column that names its reason, may draw one.
 
 .. list-table::
    :header-rows: 1
@@ -110,21 +120,35 @@ Gate contacts, poly bridges between gates, Metal1 paths, Metal2 wires with their
      - 0.51 um
      - Cnt.a + 2 Cnt.c + Act.b
    * - Track n
-     - 0.69 um
-     - contact row of a 0.42 um NMOS
-   * - Track t1
-     - 1.12 um
-     - NMOS Activ top + Cnt.e + Cnt.a / 2, which also clears the NMOS contact strip by M1.b
-   * - Tracks t2 to t4
-     - 1.53, 1.94, 2.35 um
-     - t1 + k (M2.a + M2.b)
+     - 0.57 um
+     - NMOS contacts at the rail side of the diffusion
+   * - Tracks t1 to t6
+     - 0.91 to 2.61 um in steps of 0.34 um
+     - t1 clears an NMOS contact landing by M1.b; steps of M1.a + M1.b, as many as keep M1.b from a PMOS contact landing
    * - Track p
-     - 2.985 um
-     - contact row of a 0.63 um PMOS
+     - 3.21 um
+     - PMOS contacts at the rail side of the diffusion
+   * - Contacts on poly
+     - t3 and t4 beside devices of 0.42 and 0.63 um, more beside narrower ones or an empty row
+     - Cnt.e from the Activ of the column, and Gat.d from it for the pad on a diffusion column
 
-Every column can hold Metal1 with a via landing next to its neighbour's, so wires are planned on columns and tracks alone.
-Two vias on adjacent columns and one track are too close (V1.b), so neighbouring taps of one net are joined in Metal1 under a single via.
 A Metal1 or Metal2 piece under its minimum area (M1.d, M2.d) is lengthened along its long side where it keeps its spacing, and the generator stops with the piece's place otherwise.
+A GatPoly notch under Gat.b between a contact pad and a wire of its own net is filled.
+
+Router
+------
+
+juxtreg/route.py wires a cell on a grid of its columns and tracks with two layers, Metal1 and GatPoly.
+Metal1 runs on the channel tracks and along each row at the level of its contacts, between the contacts of other nets.
+GatPoly runs on the channel tracks where it keeps Gat.d from the diffusion and Gat.b from the gate ends of other nets, on every gate line, and in the two lanes, which pass under and over every gate.
+A gate owns the poly beside its row, so its net leaves the gate in poly, and an NMOS gate reaches the lower lane and a PMOS gate the upper one without a contact.
+A contact joins the layers where Cnt.e holds, and claims the poly on the tracks above and below it and the room beside it that keeps Gat.b to another pad.
+Each node holds one net, so a route on the grid keeps M1.b and Gat.b by construction, and the kit's DRC judges the result.
+
+Nets are routed by negotiated congestion: every pass routes each net again, in an order that turns by one net a pass, with nodes that several nets want made dearer.
+From the pass that shared the fewest nodes, each net that still shares is routed again, alone or with one other, around everything of the other nets.
+The pass count is a fixed number (160 for ju_rstsync2_1), and a cell that does not route in it stops the build with the names of the nets that still share.
+A pin is held before routing: it runs along a track over three columns, as wide as a Via1 landing, and the track on one side is kept free of other nets.
 
 Layout route of ju_rstsync2_1
 -----------------------------
@@ -132,9 +156,7 @@ Layout route of ju_rstsync2_1
 ju_rstsync2_1 is drawn by the project's generator, because lclayout 0.0.18 with the project's technology file could not place it.
 The whole cell was still being placed after 20 minutes on one thread, and one of its two flops placed in a second but did not route in 20 minutes
 (see `lclayout`_).
-
-The generator still draws the cell with horizontal Metal2 trunks.
-A trial of the cell in GatPoly and Metal1 alone, with seven Metal1 tracks in the channel, found no column order that a router could complete, and is recorded in runs/m1-wiring-trial.md.
+The column order is written by hand in the layout source, and the router wires it; the search that led to it is recorded in runs/m1-wiring-trial.md.
 
 ju_rstsync2_1
 -------------
@@ -164,7 +186,10 @@ The first stage's D is tied to VDD inside the cell, so Q rises at the second ris
 Each stage is a transmission-gate master and slave.
 The master holds its node with a NAND of the node and RESET_B, so a low RESET_B forces the master output b high, and a clocked inverter closes its loop while CLK is high.
 The slave follows b through a transmission gate while CLK is high, and holds through a clocked NAND of its inverted node and RESET_B while CLK is low, so it is forced whatever the clock does.
-One pair of inverters makes the clock phases cn and cp for both stages, and an output inverter of 0.74 and 1.12 um drives Q, as sg13g2_dfrbp_1 drives its Q.
+CLK itself is the true clock phase of every switch, and each stage has its own inverter for the other phase (cn1, cn2), so no clock net runs from one stage into the other.
+The master switch of stage 1 passes VDD, so it is its PMOS alone.
+An output inverter of 0.74 and 1.12 um, drawn as two fingers of 0.37 and 0.56 um, drives Q, as sg13g2_dfrbp_1 drives its Q.
+A change of D reaches the slave of stage 2 only through its master, whose NMOS switch closes one inverter delay after CLK rises; D comes from stage 1, which needs a switch and an inverter delay after the same edge, so the first-edge row of the bench holds that race at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +199,7 @@ One pair of inverters makes the clock phases cn and cp for both stages, and an o
      - Count
    * - NMOS of the clock inverters and both stages
      - 0.42 / 0.13
-     - 22
+     - 21
    * - PMOS of the clock inverters and both stages
      - 0.63 / 0.13
      - 22
@@ -182,13 +207,12 @@ One pair of inverters makes the clock phases cn and cp for both stages, and an o
      - 0.74 and 1.12 / 0.13
      - 2
 
-The columns run from the clock inverters through the master and slave of stage 1 to those of stage 2 and the output inverter.
-The clock switches and their feedback cross over in pairs of split gate columns, where one phase is bridged in poly and the other rises through Metal1 to its trunk.
-The phases run along the cell on Metal2 (cn at track t1, cp at t4), and RESET_B on Metal2 over the NMOS contact row, with a poly bridge to the PMOS gates of each master NAND.
-Local nets use Metal1 paths in the channel and short Metal2 wires at t2, t3 and over the PMOS contact row.
-The cell's Metal2 blocks the router's Metal2 over it, so routes cross it on Metal3 and above, and each pin has a Via1 and Metal2 landing clear of the cell's own Metal2.
+Each stage's columns run from its clock inverter through its master (the switch and the clocked feedback as pairs of split gate columns, then the NAND) and its slave (the switch, the clocked NAND and the inverter to s), and the output inverter closes the row.
+The router wires all of it; in the committed layout RESET_B reaches its PMOS gates along the upper lane and CLK its NMOS gates along the lower one.
+The cell holds no Metal2, so every track of the router's Metal2 crosses it, and each pin is a 0.95 um run on track t3 with t4 free above it.
 
-Two sg13g2_dfrbpq_1 of the kit, the nearest pair of kit cells, take 97.98 um2 against the cell's 85.28 um2.
+Two sg13g2_dfrbpq_1 of the kit, the nearest pair of kit cells, take 97.98 um2 against the cell's 90.72 um2.
+The earlier drawing with Metal2 trunks took 85.28 um2.
 
 The function bench benches/rstsync2.sp runs at tt, ss, sf and fs, each at -40 C and 125 C, on the extracted netlist with a 5 fF load and a 500 MHz clock.
 
@@ -201,29 +225,28 @@ The function bench benches/rstsync2.sp runs at tt, ss, sf and fs, each at -40 C 
      - Where
    * - Q while RESET_B is held low, clock running
      - at most 10% of VDD
-     - 0.009%
+     - 0.001%
      - sf, 125 C
    * - Q after the first rising edge that follows the release
      - at most 10% of VDD
      - 0.001%
-     - ss, 125 C
+     - sf, 125 C
    * - Q after the second rising edge that follows the release
      - at least 90% of VDD
-     - 99.995%
-     - ss, 125 C
+     - 99.999%
+     - fs, 125 C
    * - Q half a phase after RESET_B falls while CLK is high
      - at most 10% of VDD
-     - 0.03%
+     - 0.04%
      - ss, 125 C
    * - RESET_B falling to Q falling, slower of CLK low and high
      - none
-     - 337 ps
+     - 329 ps
      - ss, -40 C
 
 The figures come from the signoff run in runs/rstsync2-signoff.md.
 
 The pin counts and the clear-track share of the cell are given in the cell table above.
-The CLK pin is 0.64 um long, just short of the 0.65 um (a Via1 landing and six 0.06 um steps) that would reach every phase, because the cn gate contact and the cn strip stand M1.b from its ends.
 
 Pin access
 ----------

@@ -1,7 +1,9 @@
 """Layout generator for cells on the library template.
 
 A layout source describes a cell as one line of columns shared by the NMOS and PMOS rows,
-then its gate contacts, wires and pins in column and track coordinates.
+then its gate contacts, wires and pins in column and track coordinates. A row cell is wired in
+GatPoly and Metal1 alone; Metal2 is the router's, and only a vertical jumper named with its reason
+is drawn on it.
 """
 
 import importlib.util
@@ -58,6 +60,7 @@ class Geometry:
     poly_cont_to_activ: int = field(default_factory=lambda: nm("Cnt.e"))
     gate_length: int = field(default_factory=lambda: nm("Gat.a"))
     poly_space: int = field(default_factory=lambda: nm("Gat.b"))
+    poly_space_activ: int = field(default_factory=lambda: nm("Gat.d"))
     endcap: int = field(default_factory=lambda: nm("Gat.c"))
     activ_space: int = field(default_factory=lambda: nm("Act.b"))
     m1_width: int = field(default_factory=lambda: nm("M1.a"))
@@ -89,7 +92,7 @@ class Geometry:
 
     @property
     def track_pitch(self):
-        return self.m2_width + self.m2_space
+        return self.m1_width + self.m1_space
 
 
 class Cell:
@@ -102,6 +105,12 @@ class Cell:
         self.pads = []
         self.bridges = []
         self.wires = []
+        self.jumpers = []
+        self.join_gates = True
+        self.gate_poly = {}
+        self.pin_boxes = {}
+        self.polys = []
+        self.contacts = []
         self.pins = {}
 
     # columns
@@ -173,24 +182,27 @@ class Cell:
         if isinstance(where, (int, float)):
             return int(where)
         rule = self.rule
+        half = rule.cont // 2 + rule.cont_in_activ
+        if where in ("lane_n", "lane_p"):
+            return sum(self.shape.lanes[where[-1]]) // 2
         if where == "n":
-            bottom, top = self.active("n", self.widths["n"])
-            return (bottom + top) // 2
+            return self.shape.ndiff_bottom + half
         if where == "p":
-            bottom, top = self.active("p", self.widths["p"])
-            return (bottom + top) // 2
-        if where.startswith("t") and where[1:].isdigit():
+            return self.shape.pdiff_top - half
+        if where.startswith("t") and where[1:].isdigit() and 1 <= int(where[1:]) <= self.track_count():
             return self.first_track() + (int(where[1:]) - 1) * rule.track_pitch
         raise LayoutError(f"{self.name}: unknown track {where!r}")
 
     def first_track(self):
-        # the lowest track clears the NMOS contact strip and keeps a gate contact off the NMOS Activ
+        # the lowest track clears a contact landing of the NMOS row, whose endcaps lie along the row
         rule = self.rule
-        bottom, top = self.active("n", self.widths["n"])
-        strip_top = (bottom + top) // 2 + rule.cont // 2 + rule.m1_endcap
-        by_metal = strip_top + rule.m1_space + rule.m1_width // 2
-        by_gate = top + rule.poly_cont_to_activ + rule.cont // 2
-        return max(by_metal, by_gate)
+        return self.yof("n") + rule.cont // 2 + rule.m1_space + rule.m1_width // 2
+
+    def track_count(self):
+        # tracks that keep M1.b below a contact landing of the PMOS row
+        rule = self.rule
+        last = self.yof("p") - rule.cont // 2 - rule.m1_space - rule.m1_width // 2
+        return (last - self.first_track()) // rule.track_pitch + 1
 
     # routing
 
@@ -215,10 +227,32 @@ class Cell:
         self.wires.append(("Metal1", net, [self.point(p) for p in points], width))
 
     def m2(self, net, *points):
-        self.wires.append(("Metal2", net, [self.point(p) for p in points], None))
+        raise LayoutError(f"{self.name}: Metal2 of {net} refused; a row cell is wired in GatPoly and Metal1, "
+                          "and only a vertical jumper named with its reason may use Metal2")
+
+    def jumper(self, net, column, low, high, reason):
+        """A vertical Metal2 jumper on one column, with a via at each end; the reason is kept for the pending row."""
+        if not reason or not reason.strip():
+            raise LayoutError(f"{self.name}: Metal2 jumper of {net} has no reason")
+        (x, y0), (_, y1) = self.point((column, low)), self.point((column, high))
+        if y0 == y1:
+            raise LayoutError(f"{self.name}: Metal2 jumper of {net} at column {column} is not vertical")
+        self.jumpers.append((net, column, reason.strip()))
+        self.wires.append(("Metal2", net, [(x, y0), (x, y1)], None))
 
     def pin(self, net, *points):
         self.pins.setdefault(net, []).append([self.point(p) for p in points])
+
+    def pin_run(self, net, first, last, track, side):
+        """A pin along a Metal1 wire on a track from one column to another, as wide as a Via1 landing,
+        grown toward the free track on one side (+1 up, -1 down)."""
+        rule = self.rule
+        width = rule.via + 2 * rule.via_in_m1
+        half = rule.m1_width // 2
+        x0, y = self.point((first, track))
+        x1, _ = self.point((last, track))
+        low, high = (y - half, y - half + width) if side > 0 else (y + half - width, y + half)
+        self.pin_boxes.setdefault(net, []).append(db.Box(min(x0, x1) - half, low, max(x0, x1) + half, high))
 
     def point(self, where):
         column, track = where
@@ -251,6 +285,7 @@ class Cell:
         self.layout, self.cell = layout, cell
         self.draw_diffusion()
         self.draw_gates()
+        self.draw_poly()
         self.draw_wires()
         pins = self.draw_pins()
         self.check_areas()
@@ -264,19 +299,21 @@ class Cell:
     def region(self, name):
         return db.Region(self.cell.shapes(tpl.layer(self.layout, name))).merged()
 
-    def contacts(self, x, bottom, top):
+    def contact_span(self, column, side):
+        """Bottom and top of the contacts of a diffusion column in one row, packed at the rail side."""
         rule = self.rule
+        row = "np"[side]
+        bottom, top = self.active(row, self.diff_width(column, side, row))
+        # as many contacts as the gates' width holds, moved out to the rail side
         usable = top - bottom - 2 * rule.cont_in_activ
         count = max(1, (usable + rule.cont_space) // (rule.cont + rule.cont_space))
+        if row == "n":
+            bottom = self.shape.ndiff_bottom
+        else:
+            top = self.shape.pdiff_top
         span = count * rule.cont + (count - 1) * rule.cont_space
-        start = (bottom + top - span) // 2
-        half = rule.cont // 2
-        ys = []
-        for k in range(count):
-            y = start + k * (rule.cont + rule.cont_space)
-            self.add("Cont", tpl.box(x - half, y, x + half, y + rule.cont))
-            ys.append((y, y + rule.cont))
-        return ys[0][0], ys[-1][1]
+        start = bottom + rule.cont_in_activ if row == "n" else top - rule.cont_in_activ - span
+        return start, start + span, count, (bottom, top)
 
     def draw_diffusion(self):
         rule = self.rule
@@ -298,10 +335,16 @@ class Cell:
             for column in self.columns:
                 if column.kind != "diff" or not self.contacted(column, side):
                     continue
-                width = self.diff_width(column, side, row)
-                bottom, top = self.active(row, width)
-                low, high = self.contacts(column.x, bottom, top)
-                strip_bottom, strip_top = low - rule.m1_endcap, high + rule.m1_endcap
+                low, high, count, (bottom, top) = self.contact_span(column, side)
+                # the diffusion reaches toward the rail past the gates beside it
+                self.add("Activ", tpl.box(column.x - reach, bottom, column.x + reach, top))
+                landing = half_cont + rule.m1_endcap
+                for k in range(count):
+                    y = low + k * (rule.cont + rule.cont_space)
+                    self.add("Cont", tpl.box(column.x - half_cont, y, column.x + half_cont, y + rule.cont))
+                    # endcaps along the row, so the landing is no taller than its contact
+                    self.add("Metal1", tpl.box(column.x - landing, y, column.x + landing, y + rule.cont))
+                strip_bottom, strip_top = low, high
                 net = column.nets[side]
                 if row == "n" and net == "VSS":
                     strip_bottom = 0
@@ -339,7 +382,7 @@ class Cell:
             if p is not None:
                 bottom, top = self.active("p", column.widths[1] or self.widths["p"])
                 spans[(position, "p")] = [bottom - rule.endcap, top + rule.endcap]
-            if n is not None and n == p:
+            if n is not None and n == p and self.join_gates:
                 joined = [spans[(position, "n")][0], spans.pop((position, "p"))[1]]
                 spans[(position, "n")] = joined
                 spans[(position, "p")] = joined
@@ -363,8 +406,8 @@ class Cell:
                 self.add("GatPoly", tpl.box(x - pad_half, y - pad_half, x + pad_half, y + pad_half))
                 self.add("Cont", tpl.box(x - cont_half, y - cont_half, x + cont_half, y + cont_half))
                 m1_half = rule.m1_width // 2
-                self.add("Metal1", tpl.box(x - m1_half, y - cont_half - rule.m1_endcap,
-                                           x + m1_half, y + cont_half + rule.m1_endcap))
+                self.add("Metal1", tpl.box(x - cont_half - rule.m1_endcap, y - m1_half,
+                                           x + cont_half + rule.m1_endcap, y + m1_half))
                 continue
             if row is None:
                 present = [r for r, net in zip("np", nets) if net is not None]
@@ -372,6 +415,7 @@ class Cell:
             span = spans.get((column, row))
             if span is None:
                 raise LayoutError(f"{self.name}: column {column} has no gate in row {row}")
+            self.check_pad(column, y)
             span[0] = min(span[0], y - pad_half)
             span[1] = max(span[1], y + pad_half)
             x = self.columns[column].x
@@ -379,9 +423,10 @@ class Cell:
             if dx:
                 self.add("GatPoly", tpl.box(x - half, y - pad_half, x + dx, y + pad_half))
             self.add("Cont", tpl.box(x + dx - cont_half, y - cont_half, x + dx + cont_half, y + cont_half))
+            # the landing runs along the track, so a pad is no taller than a wire
             m1_half = rule.m1_width // 2
-            self.add("Metal1", tpl.box(x + dx - m1_half, y - cont_half - rule.m1_endcap,
-                                       x + dx + m1_half, y + cont_half + rule.m1_endcap))
+            self.add("Metal1", tpl.box(x + dx - cont_half - rule.m1_endcap, y - m1_half,
+                                       x + dx + cont_half + rule.m1_endcap, y + m1_half))
 
         drawn = set()
         for (column, row), (bottom, top) in spans.items():
@@ -390,6 +435,101 @@ class Cell:
             drawn.add((column, bottom, top))
             x = self.columns[column].x
             self.add("GatPoly", tpl.box(x - half, bottom, x + half, top))
+            net = self.columns[column].nets[0 if row == "n" else 1]
+            self.gate_poly.setdefault(net, []).append(tpl.box(x - half, bottom, x + half, top))
+
+    def check_pad(self, column, y):
+        # a gate contact keeps Cnt.e from the Activ of its own column
+        rule = self.rule
+        half = rule.cont // 2
+        for side, row in ((0, "n"), (1, "p")):
+            if self.columns[column].nets[side] is None:
+                continue
+            bottom, top = self.active(row, self.columns[column].widths[side] or self.widths[row])
+            if y + half > bottom - rule.poly_cont_to_activ and y - half < top + rule.poly_cont_to_activ:
+                raise LayoutError(f"{self.name}: gate contact of column {column} at y = {y / 1000:.3f} um "
+                                  f"is closer than Cnt.e to its {row.upper()}MOS Activ")
+
+    def check_contact(self, column, y):
+        """A poly contact at y keeps Cnt.e, and its pad Gat.d, from the Activ of its column."""
+        if self.columns[column].kind == "gate":
+            self.check_pad(column, y)
+            return
+        rule = self.rule
+        pad = rule.cont // 2 + rule.cont_in_poly
+        self.check_poly(column, y, pad, None)
+        half = rule.cont // 2
+        for side, row in ((0, "n"), (1, "p")):
+            if self.columns[column].nets[side] is None:
+                continue
+            bottom, top = self.active(row, self.diff_width(self.columns[column], side, row))
+            if y + half > bottom - rule.poly_cont_to_activ and y - half < top + rule.poly_cont_to_activ:
+                raise LayoutError(f"{self.name}: poly contact on column {column} at y = {y / 1000:.3f} um "
+                                  f"breaks Cnt.e to the {row.upper()}MOS Activ")
+
+    def check_poly(self, column, y, reach, net):
+        """GatPoly reaching `reach` above and below y on a column keeps Gat.d from its diffusion,
+        and Gat.b from the gate ends of other nets."""
+        rule = self.rule
+        where = self.columns[column]
+        for side, row in ((0, "n"), (1, "p")):
+            if where.nets[side] is None:
+                continue
+            if where.kind == "diff":
+                bottom, top = self.active(row, self.diff_width(where, side, row))
+                clearance, name = rule.poly_space_activ, "Gat.d"
+            else:
+                if where.nets[side] == net:
+                    continue
+                bottom, top = self.active(row, where.widths[side] or self.widths[row])
+                bottom, top = bottom - rule.endcap, top + rule.endcap
+                clearance, name = rule.poly_space, "Gat.b"
+            if y + reach > bottom - clearance and y - reach < top + clearance:
+                raise LayoutError(f"{self.name}: GatPoly of {net} on column {column} at y = {y / 1000:.3f} um "
+                                  f"breaks {name} in the {row.upper()}MOS row")
+
+    def poly(self, net, start, end):
+        """A straight GatPoly wire between two points in column and track coordinates."""
+        (x0, y0), (x1, y1) = self.point(start), self.point(end)
+        if x0 != x1 and y0 != y1:
+            raise LayoutError(f"{self.name}: GatPoly wire of {net} bends off the axes at ({x0}, {y0})")
+        self.polys.append((net, (x0, y0), (x1, y1)))
+
+    def contact(self, net, column, track):
+        """A poly contact with its pad and Metal1 landing, on any column."""
+        y = self.yof(track)
+        self.check_contact(column, y)
+        self.contacts.append((net, column, y))
+
+    def crossunder(self, net, column, low, high):
+        """GatPoly along a diffusion column between two tracks, with a contact at each end."""
+        if self.columns[column].kind != "diff":
+            raise LayoutError(f"{self.name}: a crossunder runs on a diffusion column, and column {column} is a gate")
+        self.contact(net, column, low)
+        self.contact(net, column, high)
+        self.poly(net, (column, low), (column, high))
+
+    def draw_poly(self):
+        rule = self.rule
+        half = rule.gate_length // 2
+        shapes = {}
+        for net, (x0, y0), (x1, y1) in self.polys:
+            shapes.setdefault(net, []).append(tpl.box(min(x0, x1) - half, min(y0, y1) - half,
+                                                      max(x0, x1) + half, max(y0, y1) + half))
+        pad = rule.cont // 2 + rule.cont_in_poly
+        cont = rule.cont // 2
+        landing = cont + rule.m1_endcap
+        for net, column, y in self.contacts:
+            x = self.columns[column].x
+            shapes.setdefault(net, []).append(tpl.box(x - pad, y - pad, x + pad, y + pad))
+            self.add("Cont", tpl.box(x - cont, y - cont, x + cont, y + cont))
+            self.add("Metal1", tpl.box(x - landing, y - rule.m1_width // 2, x + landing, y + rule.m1_width // 2))
+
+        # a pad beside a wire of its own net leaves a notch under Gat.b, which is closed
+        close = rule.poly_space // 2
+        for net, boxes in shapes.items():
+            region = merged(boxes + self.gate_poly.get(net, []))
+            self.add("GatPoly", region.sized(close).sized(-close) - region + merged(boxes))
 
     def draw_wires(self):
         rule = self.rule
@@ -405,27 +545,15 @@ class Cell:
                                                max(x0, x1) + half, max(y0, y1) + half))
                 continue
 
-            # Metal2 straight through its taps, a via and a Metal1 landing at each tap,
-            # lengthened to its minimum area
-            xs, ys = {x for x, _ in points}, {y for _, y in points}
-            if len(xs) > 1 and len(ys) > 1:
-                raise LayoutError(f"{self.name}: the Metal2 taps of {net} are not on one line")
+            # a jumper: vertical Metal2 with a via and a Metal1 landing at each end, lengthened to its minimum area
+            (x, y0), (_, y1) = points
             half = rule.m2_width // 2
             end = rule.via // 2 + rule.via_in_m2_end
-            if len(ys) == 1:
-                y = ys.pop()
-                metal = db.Box(min(xs) - end, y - half, max(xs) + end, y + half)
-                short = rule.m2_area - metal.area()
-                if short > 0:
-                    grow = -(-short // (2 * rule.m2_width) // 5) * 5 + 5
-                    metal = metal.enlarged(grow, 0)
-            else:
-                x = xs.pop()
-                metal = db.Box(x - half, min(ys) - end, x + half, max(ys) + end)
-                short = rule.m2_area - metal.area()
-                if short > 0:
-                    grow = -(-short // (2 * rule.m2_width) // 5) * 5 + 5
-                    metal = metal.enlarged(0, grow)
+            metal = db.Box(x - half, min(y0, y1) - end, x + half, max(y0, y1) + end)
+            short = rule.m2_area - metal.area()
+            if short > 0:
+                grow = -(-short // (2 * rule.m2_width) // 5) * 5 + 5
+                metal = metal.enlarged(0, grow)
             self.add("Metal2", metal)
             via_half = rule.via // 2
             across = via_half + rule.via_in_m1
@@ -438,8 +566,10 @@ class Cell:
         rule = self.rule
         pins = {}
         pin_width = rule.via + 2 * rule.via_in_m1
+        for net in self.pin_boxes:
+            self.pins.setdefault(net, [])
         for net, paths in self.pins.items():
-            boxes = []
+            boxes = list(self.pin_boxes.get(net, []))
             for points in paths:
                 half = pin_width // 2
                 if len(points) == 1:

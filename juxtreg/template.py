@@ -59,7 +59,10 @@ class Template:
     psd_bottom: int
     psd_top: int
     nmos_bottom: int
+    lanes: dict
     pmos_top: int
+    ndiff_bottom: int
+    pdiff_top: int
     edge: dict
 
 
@@ -75,12 +78,23 @@ def template():
 
     # the gates keep their pSD distance from the tap implant and the PMOS pSD edge
     substrate_psd_top = tap_height // 2 + nm("pSD.c1")
-    nmos_bottom = substrate_psd_top + nm("pSD.j")
-    pmos_top = psd_top - nm("pSD.i")
+
+    # a GatPoly lane runs under the NMOS row and another over the PMOS row, so a gate can reach a net
+    # along the cell without the channel; the other gates end Gat.b short of them
+    low = tap_height // 2 + nm("Gat.d")
+    high = height - tap_height // 2 - nm("Gat.d")
+    lanes = {"n": (low, low + nm("Gat.a")), "p": (high - nm("Gat.a"), high)}
+    nmos_bottom = max(substrate_psd_top + nm("pSD.j"), lanes["n"][1] + nm("Gat.b") + nm("Gat.c"))
+    pmos_top = min(psd_top - nm("pSD.i"), lanes["p"][0] - nm("Gat.b") - nm("Gat.c"))
+
+    # source and drain reach past the gates toward the rails, so their contacts leave the channel free
+    ndiff_bottom = max(substrate_psd_top + nm("pSD.d"), lanes["n"][1] + nm("Gat.d"))
+    pdiff_top = min(psd_top - nm("pSD.c"), lanes["p"][0] - nm("Gat.d"))
 
     # inner shapes keep half a spacing from the side, so any neighbour that does the same abuts
     edge = {
-        "Activ": nm("Act.b") // 2,
+        # a PMOS diffusion at a row end keeps its pSD.c enclosure inside the cell
+        "Activ": max(nm("Act.b") // 2, nm("pSD.c")),
         "GatPoly": nm("Gat.b") // 2,
         "Metal1": nm("M1.b") // 2,
         "Metal2": nm("M2.b") // 2 + nm("M2.b") % 2,
@@ -96,7 +110,10 @@ def template():
         psd_bottom=1760,  # as the kit's cells
         psd_top=psd_top,
         nmos_bottom=nmos_bottom,
+        lanes=lanes,
         pmos_top=pmos_top,
+        ndiff_bottom=ndiff_bottom,
+        pdiff_top=pdiff_top,
         edge=edge,
     )
 

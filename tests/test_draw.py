@@ -116,13 +116,108 @@ def test_command_keeps_what_was_built(tmp_path, capsys):
 def test_label_of_an_l_shaped_pin_lies_on_it(tmp_path):
     cell = Cell("ju_case_bent")
     cell.row("Y/Y A/A VSS/VDD")
-    cell.gate(1, "t2")
+    cell.gate(1, "t3")
     cell.m1("Y", (0, "n"), (0, "p"))
-    cell.pin("A", ((1, 0), "t2"), ((2, 0), "t2"))
-    cell.pin("A", ((2, 0), "t2"), ((2, 0), "t4"))
+    cell.pin("A", ((1, 0), "t3"), ((2, 0), "t3"))
+    cell.pin("A", ((2, 0), "t3"), ((2, 0), "t5"))
     layout, top = cell.build()
     pin = layer_region(layout, top, "Metal1.pin").merged()
     labels = [shape.text_pos for shape in top.shapes(layout.layer(*template.LAYERS["Metal1.text"])).each()
               if shape.text_string == "A"]
     assert len(labels) == 1
     assert any(polygon.inside(labels[0]) for polygon in pin.each())
+
+
+# a row wide enough that no landing is lengthened into a side
+WIDE = "VSS/VDD A/A Y/Y B/B VSS/VDD"
+
+
+def test_metal2_is_refused():
+    cell = Cell("ju_case_bad")
+    cell.row(WIDE)
+    with pytest.raises(LayoutError, match="Metal2 of Y refused"):
+        cell.m2("Y", (0, "t2"), (4, "t2"))
+
+
+def test_jumper_needs_a_reason_and_a_column():
+    cell = Cell("ju_case_jumper")
+    cell.row(WIDE)
+    with pytest.raises(LayoutError, match="has no reason"):
+        cell.jumper("Y", 2, "t2", "t5", " ")
+    with pytest.raises(LayoutError, match="is not vertical"):
+        cell.jumper("Y", 2, "t3", "t3", "crossing")
+    cell.jumper("Y", 2, "t2", "t5", "crossing")
+    layout, top = cell.build()
+    metal2 = layer_region(layout, top, "Metal2").merged()
+    assert metal2.count() == 1
+    box = metal2.bbox()
+    assert box.width() < box.height()
+    assert cell.jumpers == [("Y", 2, "crossing")]
+
+
+def test_crossunder_joins_two_contacts_in_poly(tmp_path):
+    cell = Cell("ju_case_cross")
+    cell.row(WIDE)
+    cell.crossunder("Y", 2, "t3", "t4")
+    layout, top = cell.build()
+    poly = layer_region(layout, top, "GatPoly").merged()
+    x, middle = cell.columns[2].x, (cell.yof("t3") + cell.yof("t4")) // 2
+    assert not poly.interacting(db.Region(db.Box(x - 1, middle - 1, x + 1, middle + 1))).is_empty()
+    contacts = layer_region(layout, top, "Cont")
+    on_poly = contacts & poly
+    assert on_poly.count() == 2
+
+
+@pytest.mark.parametrize("track", ["t2", "t5"])
+def test_crossunder_pad_kept_off_the_diffusion(track):
+    cell = Cell("ju_case_cross")
+    cell.row(WIDE)
+    with pytest.raises(LayoutError, match="breaks (Gat.d|Cnt.e)"):
+        cell.crossunder("Y", 2, track, "t4")
+
+
+def test_crossunder_on_a_gate_column():
+    cell = Cell("ju_case_cross")
+    cell.row(WIDE)
+    with pytest.raises(LayoutError, match="column 1 is a gate"):
+        cell.crossunder("Y", 1, "t3", "t4")
+
+
+@pytest.mark.parametrize("track, fits", [("t2", False), ("t3", True), ("t4", True), ("t5", False)])
+def test_gate_contact_kept_off_the_activ(track, fits):
+    cell = Cell("ju_case_pad")
+    cell.row(WIDE)
+    if fits:
+        cell.gate(1, track)
+        cell.build()
+    else:
+        cell.gate(1, track)
+        with pytest.raises(LayoutError, match="closer than Cnt.e"):
+            cell.build()
+
+
+def test_tracks_fit_between_the_contact_landings():
+    cell = Cell("ju_case_tracks")
+    cell.row(WIDE)
+    rule = cell.rule
+    count = cell.track_count()
+    assert cell.yof("t1") - rule.m1_width // 2 - (cell.yof("n") + rule.cont // 2) == rule.m1_space
+    last = cell.yof(f"t{count}") + rule.m1_width // 2
+    assert cell.yof("p") - rule.cont // 2 - last >= rule.m1_space
+    assert cell.yof("p") - rule.cont // 2 - (last + rule.track_pitch) < rule.m1_space
+    with pytest.raises(LayoutError, match="unknown track"):
+        cell.yof(f"t{count + 1}")
+
+
+def test_notch_between_a_pad_and_its_own_wire_is_closed():
+    # pad at t3 reaches 0.15 um above the track, the wire at t4 0.065 um below its own: 0.34 - 0.215 = 0.125 um
+    # of notch, under Gat.b, which the generator fills
+    cell = Cell("ju_case_notch")
+    cell.row(WIDE)
+    cell.contact("Y", 2, "t3")
+    cell.poly("Y", (2, "t3"), (2, "t4"))
+    cell.poly("Y", (2, "t4"), (3, "t4"))
+    layout, top = cell.build()
+    poly = layer_region(layout, top, "GatPoly").merged()
+    x, middle = cell.columns[2].x + 100, (cell.yof("t3") + 150 + cell.yof("t4") - 65) // 2
+    assert not poly.interacting(db.Region(db.Box(x - 1, middle - 1, x + 1, middle + 1))).is_empty()

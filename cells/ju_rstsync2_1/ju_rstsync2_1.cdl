@@ -2,53 +2,52 @@
 .SUBCKT ju_rstsync2_1 CLK RESET_B Q VDD VSS
 *.PININFO CLK:I RESET_B:I Q:O VDD:B VSS:B
 
-* clock phases
-MNC0 cn CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MPC0 cn CLK VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
-MNC1 cp cn VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MPC1 cp cn VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
+* clock inverse of each stage; the true phase is CLK itself
+MNK1 cn1 CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MPK1 cn1 CLK VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
+MNK2 cn2 CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MPK2 cn2 CLK VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 
-* stage 1, D tied high
-MN1A m1 cn VDD VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP1A m1 cp VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
+* stage 1, D tied high through the PMOS of the master switch alone
+MP1A m1 CLK VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MN1B b1 m1 x1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN1C x1 RESET_B VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MP1B b1 m1 VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MP1C b1 RESET_B VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
-MN1D m1 cp y1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MN1D m1 CLK y1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN1E y1 b1 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP1D m1 cn z1 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
+MP1D m1 cn1 z1 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MP1E z1 b1 VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
-MN1F b1 cp c1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP1F b1 cn c1 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
+MN1F b1 CLK c1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MP1F b1 cn1 c1 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MN1G s1 c1 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MP1G s1 c1 VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
-MN1H c1 cn u1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MN1H c1 cn1 u1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN1I u1 s1 v1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN1J v1 RESET_B VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP1H c1 cp w1 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
+MP1H c1 CLK w1 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MP1I w1 s1 VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MP1J w1 RESET_B VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 
 * stage 2, D from stage 1
-MN2A m2 cn s1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP2A m2 cp s1 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
+MN2A m2 cn2 s1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MP2A m2 CLK s1 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MN2B b2 m2 x2 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN2C x2 RESET_B VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MP2B b2 m2 VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MP2C b2 RESET_B VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
-MN2D m2 cp y2 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MN2D m2 CLK y2 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN2E y2 b2 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP2D m2 cn z2 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
+MP2D m2 cn2 z2 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MP2E z2 b2 VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
-MN2F b2 cp c2 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP2F b2 cn c2 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
+MN2F b2 CLK c2 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MP2F b2 cn2 c2 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MN2G s2 c2 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MP2G s2 c2 VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
-MN2H c2 cn u2 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MN2H c2 cn2 u2 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN2I u2 s2 v2 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN2J v2 RESET_B VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP2H c2 cp w2 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
+MP2H c2 CLK w2 VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MP2I w2 s2 VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MP2J w2 RESET_B VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 

@@ -1,0 +1,108 @@
+import klayout.db as db
+import pytest
+
+from juxtreg import template
+from juxtreg.draw import Cell, LayoutError
+from juxtreg.route import Router, route
+
+# an inverter driving a second inverter: Y joins the first pair's drains to the second gate
+CHAIN = "VSS/VDD A/A Y/Y | VSS/VDD Y/Y Z/Z"
+
+
+def layer(layout, cell, name):
+    return db.Region(cell.shapes(layout.layer(*template.LAYERS[name]))).merged()
+
+
+def test_chain_routes_in_poly_and_metal1():
+    cell = Cell("ju_case_chain")
+    cell.row(CHAIN)
+    router = route(cell)
+    assert set(router.trees) == {"A", "Y", "Z"}
+    tree = router.trees["Y"]
+    # both drains of the first inverter and the gate of the second
+    assert ("m", 2, 0) in tree
+    assert ("m", 2, cell.track_count() + 1) in tree
+    assert ("p", 4, 1) in tree or ("p", 4, cell.track_count()) in tree
+    layout, top = cell.build()
+    assert layer(layout, top, "Metal2").is_empty()
+
+
+def test_contacts_keep_off_the_diffusion():
+    # NMOS top 1.13 um and PMOS bottom 2.44 um: a contact with its 0.30 um pad needs its centre at
+    # 1.13 + 0.07 + 0.15 = 1.35 um or more (Gat.d) and 2.44 - 0.07 - 0.15 = 2.22 um or less, so of the
+    # tracks at 0.91 + 0.34 k only t3 (1.59) and t4 (1.93) take one on a diffusion column
+    cell = Cell("ju_case_chain")
+    cell.row(CHAIN)
+    router = Router(cell)
+    assert [cell.yof(f"t{track}") for track in range(1, 7)] == [910, 1250, 1590, 1930, 2270, 2610]
+    assert sorted(track for column, track in router.contact_nodes if column == 2) == [3, 4]
+    # bare poly keeps Gat.d too: t2 (1.25 - 0.065 = 1.185 against 1.20) is out, t5 (2.27 + 0.065 = 2.335
+    # against 2.37) is in, t6 is out; the lanes under and over the rows (0 and 7) pass every column
+    assert sorted(track for column, track in router.poly_nodes if column == 2) == [0, 3, 4, 5, 7]
+
+
+def test_gate_owns_the_poly_beside_its_row():
+    cell = Cell("ju_case_chain")
+    cell.row(CHAIN)
+    router = Router(cell)
+    # the gate end reaches 1.13 + 0.18 um; another net's poly keeps Gat.b from it, so t1 and t2 are the gate's
+    assert router.reserved[("p", 1, 1)] == "A"
+    assert router.reserved[("p", 1, 2)] == "A"
+    assert ("p", 1, 3) not in router.reserved
+    assert router.reserved[("p", 1, 6)] == "A"
+
+
+def test_supply_in_the_other_row_reaches_a_tie():
+    cell = Cell("ju_case_tie")
+    cell.row("VSS/VDD A/A Y/Y B/B VDD/VDD")
+    router = route(cell)
+    assert "VDD#0" in router.trees
+    tree = router.trees["VDD#0"]
+    assert ("m", 4, 0) in tree
+    assert any(node in tree for node in [("m", 0, cell.track_count() + 1), ("m", 4, cell.track_count() + 1)])
+
+
+def test_supply_with_no_tie():
+    cell = Cell("ju_case_tie")
+    cell.row("VSS/Y A/A VDD/Y")
+    with pytest.raises(LayoutError, match="VDD in the n row of column 2 has no tie"):
+        Router(cell)
+
+
+def test_closed_net_fails_with_its_name():
+    cell = Cell("ju_case_chain")
+    cell.row(CHAIN)
+    router = Router(cell)
+    router.contact_nodes.clear()
+    router.poly_nodes = {(column, track) for column, track in router.poly_nodes if column != 4}
+    for track in range(0, cell.track_count() + 2):
+        router.reserved.setdefault(("m", 4, track), "Z")
+    with pytest.raises(LayoutError, match="net Y cannot be routed"):
+        router.run()
+
+
+def test_pin_held_for_its_net():
+    cell = Cell("ju_case_chain")
+    cell.row(CHAIN)
+    router = route(cell, pins={"Y": (2, 4, 3, 1)})
+    tree = router.trees["Y"]
+    assert all(("m", index, 3) in tree for index in (2, 3, 4))
+    others = set().union(*(tree for name, tree in router.trees.items() if name != "Y"))
+    assert not any(("m", index, 4) in others for index in (2, 3, 4))
+    layout, top = cell.build()
+    pin = layer(layout, top, "Metal1.pin")
+    x0, y = cell.point((2, "t3"))
+    x1, _ = cell.point((4, "t3"))
+    assert pin.interacting(db.Region(db.Box(x0, y, x1, y + 1))).bbox() == db.Box(x0 - 80, y - 80, x1 + 80, y + 130)
+
+
+@pytest.mark.parametrize("spec, message", [
+    ({"Q": (2, 4, 3, 1)}, "pin Q is no net"),
+    ({"Y": (2, 4, 6, 1)}, "no free track"),
+    ({"Y": (2, 4, 3, 1), "A": (3, 5, 4, 1)}, "pin A overlaps Y"),
+])
+def test_bad_pins(spec, message):
+    cell = Cell("ju_case_chain")
+    cell.row(CHAIN)
+    with pytest.raises(LayoutError, match=message):
+        route(cell, pins=spec)

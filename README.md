@@ -38,7 +38,7 @@ CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signo
 
 | Path | Contents |
 |---|---|
-| juxtreg/ | rules (rule values by name), template, draw (layout generator), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks) |
+| juxtreg/ | rules (rule values by name), template, draw (layout generator), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks) |
 | tech/ | lclayout technology file |
 | cells/CELL/ | schematic (CELL.cdl) and layout source (layout.py) |
 | lef/ | committed LEF abstracts, generated |

@@ -1,40 +1,31 @@
 # Trial: ju_rstsync2_1 wired in GatPoly and Metal1 alone
 
-The trial asked whether the 46 devices of ju_rstsync2_1 can be wired in GatPoly and Metal1 on the library template, with no Metal2.
-It ran in one session on a development copy of the generator and a trial router, one thread each, with fixed seeds.
-That code is not in the repository, and no layout of this trial was written to GDS or judged by the kit's DRC.
-The committed ju_rstsync2_1 is unchanged.
+The trial looked for a template, a router and a column order that wire the reset synchroniser with no Metal2.
+Column orders were searched by simulated annealing with fixed seeds, first against the density of nets that cross a column boundary and then against the router's own count of shared nodes.
+The search scripts are not in the repository; the router and the template that came out of the trial are (juxtreg/route.py, juxtreg/template.py), and the committed layout source holds the order that routed.
+Counts of shared nodes are after the router's pass limit.
 
-## Template variant
+## Steps
 
-| Item | Value | Rule |
+| Template and router | Netlist | Result |
 |---|---|---|
-| Diffusion contacts | packed at the rail side of each row, the diffusion drawn past the gates toward the rails (NMOS to 0.36 um, PMOS to 3.42 um) | pSD.d, pSD.c |
-| Contact landing | endcaps along the row, so a landing is no taller than its contact | M1.c, M1.c1 |
-| Metal1 tracks in the channel | 7, at 0.34 um pitch, y = 0.85 to 2.89 um (the committed generator has 4 at 0.41 um) | M1.a, M1.b |
-| Gate contacts | on tracks 2 to 5 only | Cnt.e |
+| 7 Metal1 tracks, gate lines as poly risers, poly crossunders on diffusion columns, annealed orders | the 46 devices of the earlier cell | no order routed; 45 to 63 shared (45 with vertical Metal2 jumpers allowed) |
+| one poly lane under the NMOS row, 6 Metal1 tracks, Metal1 along the contact rows, poly on the grid | the same | 30 to 48 shared |
+| as above, one reset flop with its clock inverters | 24 devices | 2 to 8 shared |
+| lanes under the NMOS row and over the PMOS row | one reset flop, order written by hand | routed |
+| the same | both stages, clock inverters shared, orders written by hand | 1 to 6 shared over 39 router settings |
+| the same | both stages, CLK as the true phase and one inverter a stage, stage 1 switch as a PMOS alone | routed |
 
-## Method
+A crossunder helps little: its pads sit 0.095 um in x from the pads of the gates beside it, so by Gat.b no gate pad fits within one track of a crossunder end.
+Metal2 jumpers add no horizontal room, which is what the cell lacked, and none is used.
 
-Every gate column joined its NMOS and PMOS gates, so that each gate line was a poly riser of its own net.
-Column orders were searched by simulated annealing over the pairing and order of the gate columns, against the count of diffusion breaks and the density: the largest number of nets that span one column boundary, where a net counts twice if its NMOS and PMOS diffusions share a column that other nets must cross.
-The orders were then given to a negotiated-congestion router with one net to a Metal1 node on every column and track, the gate risers, poly crossunders on diffusion columns between tracks 2 and 5, and, in one run, vertical Metal2 jumpers.
+## Outcome
 
-## Results
+| Figure | Metal2 trunks (before) | GatPoly and Metal1 (now) |
+|---|---|---|
+| Devices | 46 | 45 |
+| Area | 85.28 um2 | 90.72 um2 |
+| Clear Metal2 tracks | 0 of 53 | 58 of 58 |
 
-| Netlist | Least density found | Breaks | Router, nodes still shared |
-|---|---|---|---|
-| ju_rstsync2_1, clock phases shared by both stages | 7 | 8 | 63 (60 passes), 45 with Metal2 jumpers allowed |
-| ju_rstsync2_1, CLK as the second phase and one inverter a stage | 6 | 10 | 59 (100 passes) |
-| one reset flop with its clock inverters | 5 | 8 | 19 (100 passes) |
-
-No order routed, so the trial gave no layout.
-A density of 5 to 7 against 7 tracks leaves too little room for the vertical stubs of the contacts, because every contacted diffusion takes the track next to its row and climbs through the others to its net.
-A crossunder helps little: its pads sit 0.095 um in x from the pads of the gates beside it, so by Gat.b no gate pad fits within one track of a crossunder end, and a crossunder between tracks 2 and 5 leaves both neighbouring gates without a contact.
-Metal2 jumpers do not add horizontal room, which is what the cell lacks.
-
-## What follows
-
-A row cell of this size needs horizontal poly as well as Metal1, as the kit's flops have, with poly running below the NMOS row or above the PMOS row.
-The kit's sg13g2_dfrbp_1 joins two gates by a poly line from x = 0.95 to 2.75 um at y = 0.295 to 0.43 um, under NMOS diffusion that starts at 0.57 um.
-On this template every NMOS gate of another net would have to end Gat.b above such a line, so the NMOS row would rise by about 0.23 um, and the rail-side contacts of this trial could not be kept.
+The lanes cost the row heights: the NMOS gates start at 0.71 um instead of 0.48 um and the PMOS gates end at 3.07 um instead of 3.30 um, so a PMOS wider than 1.01 um no longer fits under the NWell rules and the output inverter is drawn as two fingers.
+The kit's sg13g2_dfrbp_1 also runs poly below its NMOS row, at y = 0.295 to 0.43 um.
