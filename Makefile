@@ -12,7 +12,7 @@ LEF := $(DRAWN:%=build/lef/%.lef)
 # the flow's Metal2 tracks, which the pin check counts against; expanded only by the recipes that use it
 TRACKS = $(or $(FLOW_HOME),$(error FLOW_HOME is not set, so the pin check cannot find the flow's make_tracks.tcl))/platforms/ihp-sg13g2/make_tracks.tcl
 
-.PHONY: all venv gds lef views test check pins signoff test-tech clean
+.PHONY: all venv gds lef views test check pins signoff test-tech block block-kit block-pins clean
 
 all: gds lef
 
@@ -39,7 +39,7 @@ views: lef
 	cp $(LEF) lef/
 
 # project tests and checks, then sign-off of every configuration; each step prints its time
-test: check signoff
+test: check block-pins signoff
 
 check: all
 	@echo "== project tests"
@@ -49,9 +49,30 @@ check: all
 pins: gds
 	$(PY) -m juxtreg.pins --tracks $(TRACKS) $(foreach cell,$(DRAWN),build/gds/$(cell).gds $(cell))
 
-signoff: all
+signoff: all block
 	@echo "== signoff run signoff/juxtreg.toml"
 	time signoff run signoff/juxtreg.toml
+
+# routed test block: one flow at a time, on every core, stopped after the final GDS
+FLOW = $(or $(FLOW_HOME),$(error FLOW_HOME is not set, so the routed block has no flow))/Makefile
+CORES := $(shell nproc)
+STANDIN := build/block/juxtreg_standin.lib
+
+$(STANDIN): $(GDS) juxtreg/standin.py | venv
+	$(PY) -m juxtreg.standin $@ $(foreach cell,$(DRAWN),$(cell) build/gds/$(cell).gds cells/$(cell)/$(cell).cdl)
+
+block: $(GDS) $(STANDIN)
+	$(MAKE) -f $(FLOW) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
+		BLOCK_DIR=$(CURDIR)/block PROJECT_DIR=$(CURDIR) BLOCK_LIB=$(CURDIR)/$(STANDIN) NUM_CORES=$(CORES) finish
+
+# where the router reached the pins of the fixed row
+block-pins: block
+	$(PY) -m juxtreg.offtrack --tracks $(TRACKS) build/block/results/ihp-sg13g2/juxtreg_block/base/6_final.def \
+		lef/ju_rstsync2_1.lef ju_rstsync2_1 $(foreach k,0 1 2 3 4 5 6 7 8 9 10 11 12 13,fixed$(k))
+
+block-kit:
+	$(MAKE) -f $(FLOW) DESIGN_CONFIG=$(CURDIR)/block/config_kit.mk WORK_HOME=$(CURDIR)/build/block_kit \
+		BLOCK_DIR=$(CURDIR)/block NUM_CORES=$(CORES) finish
 
 test-tech: venv
 	$(PY) -m pytest -q tests/test_tech.py

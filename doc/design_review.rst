@@ -36,7 +36,7 @@ Review of the architecture
      - The flow removes or resizes the project's buffers, so the routed block no longer uses ju_clkdrv_4 as drawn.
      - serious
      - set_dont_touch on every ju\_ instance before floorplan, and the ju cells in DONT_USE_CELLS.
-     - signoff routed; the routed block is not built yet
+     - signoff routed on the block of block/ (every ju\_ instance as drawn, DRC and LVS), runs/block.md; block/dont_touch.tcl freezes the cells and releases them only for clock tree synthesis (block/cts_release.tcl)
    * - 5
      - Characterisation with searches of separate runs takes 2 to 10 times its budget.
      - serious
@@ -111,7 +111,7 @@ These findings come from the review of the change that keeps Metal2 out of row c
      - Pin access was tried at x = 0.48 k, which is not the flow's grid, and a block with one instance tries one placement of 14.
      - serious
      - juxtreg/pins.py counts on-track landings on the flow's 0.42 um tracks in all seven phases and both orientations; the routed block holds every row cell at each phase in both orientations.
-     - juxtreg/pins.py and its tests, including a case just past each edge of a landing window and a hand count; signoff routed, not built yet
+     - juxtreg/pins.py and its tests, including a case just past each edge of a landing window and a hand count; signoff routed on the block, whose fixed row holds the cell at every phase in both orientations (runs/block.md)
    * - W3
      - The CI rows added up to 52 minutes against a total under 50.
      - serious

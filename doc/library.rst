@@ -269,6 +269,57 @@ A pin with no placement at all fails the check.
 Because a cell is a whole number of sites wide, mirroring maps the set of phases onto itself, so every count is even.
 Spacing is taken on the rectangle's projections, which is stricter at corners than the kit's Euclidean M2.b.
 
+Routed test block
+-----------------
+
+block/ holds a small design that uses the library's row cells among kit logic, placed and routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform with its own routing tracks.
+``make block`` runs the flow to the final GDS, and signoff's routed check runs the kit's DRC and LVS on it and checks that every ju\_ instance is the cell as now drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Contents
+   * - juxtreg_block.v
+     - 16 ju_rstsync2_1 in four groups, each releasing the next, an 8-bit counter held until the first group is released, and 14 more ju_rstsync2_1 (fixed0 to fixed13) for the fixed row
+   * - fixed_row.tcl
+     - after the floorplan, the 14 instances abutted in the lowest row from a site on a Metal2 track: each is 50 sites, one 0.06 um phase on from the last, so the first seven cover the seven phases as drawn and the next seven mirrored
+   * - dont_touch.tcl
+     - before the floorplan, the supplies are joined and every ju\_ instance is set_dont_touch; cts_release.tcl and cts_freeze.tcl lift it for clock tree synthesis only, which must reconnect the clock pins
+   * - config.mk
+     - the project's LEF and GDS, the stand-in Liberty through ADDITIONAL_LIBS and ADDITIONAL_TYP_LIBS, and the ju cells in DONT_USE_CELLS
+   * - config_kit.mk, kit_rstsync.v
+     - the same design with each ju_rstsync2_1 replaced by two sg13g2_dfrbp_1 in a chain (``make block-kit``)
+
+Until the characterised Liberty exists, juxtreg/standin.py writes build/block/juxtreg_standin.lib from each cell's function with fixed delays, and its first line says that it stands in for placement and routing only.
+The platform reads its corner libraries (TYP_LIB_FILES) for synthesis and timing, so the stand-in is also given as ADDITIONAL_TYP_LIBS.
+``make block-pins`` runs juxtreg/offtrack.py on the final DEF and names every pin of the fixed row whose Via1 is off the flow's Metal2 tracks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ju_rstsync2_1 block
+     - kit-flop block
+   * - Floorplan target
+     - 18.5%
+     - 16%
+   * - Core utilisation after the flow
+     - 22.1%
+     - 21.7%
+   * - Detailed routing
+     - 0 violations after 2 iterations
+     - 0 violations after 4 iterations
+   * - Wirelength
+     - 4553 um
+     - 3941 um
+   * - Fixed-row pins off a Metal2 track
+     - 1 of 42 (fixed9/Q)
+     - no fixed row
+
+The figures come from runs/block.md.
+The core is set by the fixed row (over 336 um wide) and the platform's TopMetal2 straps (about 57 um tall), so the block runs at a low utilisation.
+
 Rules for parts not built yet
 -----------------------------
 

@@ -1,9 +1,11 @@
 import re
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from juxtreg import draw, lef
+from juxtreg import template as tpl
 from juxtreg.lef import LefError
 
 CASE = Path(__file__).parent / "cases" / "ju_case_inv"
@@ -25,6 +27,42 @@ def test_abstract_of_the_case(gds, tmp_path):
     # gate area of A: 0.42 um and 0.63 um wide, 0.13 um long
     assert "ANTENNAGATEAREA 0.1365 LAYER Metal1" in text
     assert "OBS" in text
+
+
+def test_output_diffusion_of_the_case(gds, tmp_path):
+    out = tmp_path / "ju_case_inv.lef"
+    lef.write(gds, "ju_case_inv", CASE / "ju_case_inv.cdl", out, "a test")
+    text = out.read_text()
+    assert text.count("ANTENNADIFFAREA") == 1
+    found = re.search(r"PIN Y\n.*?ANTENNADIFFAREA ([\d.]+) LAYER Metal1 ;\n.*?END Y", text, re.S)
+    assert found
+    # Y column Activ 0.415 to 0.715, gate GatPoly 0.895 to 1.025
+    # nmos: column 0.30 x (1.13 - 0.42) = 0.30 x 0.71 = 0.2130
+    #       to the gate (0.895 - 0.715) x (1.13 - 0.71) = 0.18 x 0.42 = 0.0756
+    # pmos: column 0.30 x (3.36 - 2.44) = 0.30 x 0.92 = 0.2760
+    #       to the gate 0.18 x (3.07 - 2.44) = 0.18 x 0.63 = 0.1134
+    # sum 0.2130 + 0.0756 + 0.2760 + 0.1134 = 0.6780
+    assert float(found.group(1)) == pytest.approx(0.678, abs=0.001)
+
+
+def test_output_without_diffusion(gds, tmp_path):
+    layout, cell = tpl.read_cell(gds, "ju_case_inv")
+    label = next(shape.text_pos for shape in cell.shapes(tpl.layer(layout, "Metal1.text")).each()
+                 if shape.text_string == "Y")
+    metal1 = tpl.region_of(layout, cell, "Metal1")
+    wire = db.Region([polygon for polygon in metal1.each() if polygon.inside(label)])
+
+    # Y's drain contacts taken out, so its Metal1 reaches no Activ
+    contacts = cell.shapes(tpl.layer(layout, "Cont"))
+    cut = [shape for shape in contacts.each() if not wire.interacting(db.Region(shape.polygon)).is_empty()]
+    assert len(cut) == 2
+    for shape in cut:
+        contacts.erase(shape)
+    bad = tmp_path / "ju_case_inv.gds"
+    layout.write(str(bad))
+
+    with pytest.raises(LefError, match="output pin Y reaches no source or drain diffusion"):
+        lef.write(bad, "ju_case_inv", CASE / "ju_case_inv.cdl", tmp_path / "out.lef", "a test")
 
 
 def test_missing_pininfo(gds, tmp_path):

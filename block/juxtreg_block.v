@@ -1,0 +1,59 @@
+// routed test block: reset synchronisers among kit logic, and a fixed row of the same cell at every
+// placement phase against the Metal2 tracks
+module juxtreg_block (
+    input  wire       clk,
+    input  wire [3:0] arst_n,
+    input  wire       en,
+    output reg  [7:0] count,
+    output wire [3:0] ready,
+    output wire       fixed_x
+);
+
+    // four groups of four synchronisers; within a group each release waits for the one before
+    wire [15:0] release_n;
+    wire [15:0] gate_n;
+
+    genvar i;
+    generate
+        for (i = 0; i < 16; i = i + 1) begin : group
+            if (i % 4 == 0) begin : head
+                assign gate_n[i] = arst_n[i / 4];
+            end else begin : tail
+                assign gate_n[i] = arst_n[i / 4] & release_n[i - 1];
+            end
+            ju_rstsync2_1 sync (.CLK(clk), .RESET_B(gate_n[i]), .Q(release_n[i]));
+        end
+    endgenerate
+
+    // counter held in reset until the first group is released
+    always @(posedge clk) begin
+        if (!release_n[3])
+            count <= 8'd0;
+        else if (en)
+            count <= count + 8'd1;
+    end
+
+    assign ready[0] = release_n[3] & count[7];
+    assign ready[1] = release_n[7] & (count[6:4] == 3'b101);
+    assign ready[2] = release_n[11] & ^count;
+    assign ready[3] = release_n[15] & (count[3:0] == 4'hf);
+
+    // the fixed row, placed before global placement by fixed_row.tcl
+    wire [13:0] fixed_q;
+    ju_rstsync2_1 fixed0  (.CLK(clk), .RESET_B(arst_n[0]), .Q(fixed_q[0]));
+    ju_rstsync2_1 fixed1  (.CLK(clk), .RESET_B(arst_n[1]), .Q(fixed_q[1]));
+    ju_rstsync2_1 fixed2  (.CLK(clk), .RESET_B(arst_n[2]), .Q(fixed_q[2]));
+    ju_rstsync2_1 fixed3  (.CLK(clk), .RESET_B(arst_n[3]), .Q(fixed_q[3]));
+    ju_rstsync2_1 fixed4  (.CLK(clk), .RESET_B(arst_n[0]), .Q(fixed_q[4]));
+    ju_rstsync2_1 fixed5  (.CLK(clk), .RESET_B(arst_n[1]), .Q(fixed_q[5]));
+    ju_rstsync2_1 fixed6  (.CLK(clk), .RESET_B(arst_n[2]), .Q(fixed_q[6]));
+    ju_rstsync2_1 fixed7  (.CLK(clk), .RESET_B(arst_n[3]), .Q(fixed_q[7]));
+    ju_rstsync2_1 fixed8  (.CLK(clk), .RESET_B(arst_n[0]), .Q(fixed_q[8]));
+    ju_rstsync2_1 fixed9  (.CLK(clk), .RESET_B(arst_n[1]), .Q(fixed_q[9]));
+    ju_rstsync2_1 fixed10 (.CLK(clk), .RESET_B(arst_n[2]), .Q(fixed_q[10]));
+    ju_rstsync2_1 fixed11 (.CLK(clk), .RESET_B(arst_n[3]), .Q(fixed_q[11]));
+    ju_rstsync2_1 fixed12 (.CLK(clk), .RESET_B(arst_n[0]), .Q(fixed_q[12]));
+    ju_rstsync2_1 fixed13 (.CLK(clk), .RESET_B(arst_n[1]), .Q(fixed_q[13]));
+    assign fixed_x = ^fixed_q;
+
+endmodule

@@ -1,0 +1,131 @@
+"""Where the router reached the pins of placed cells: the Via1 on each pin, and whether it sits on a Metal2 track."""
+
+import re
+import sys
+from pathlib import Path
+
+from juxtreg.pins import PinError, read_tracks
+
+
+class OfftrackError(Exception):
+    pass
+
+
+def read(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise OfftrackError(f"{what} {path} cannot be read: {error.strerror}") from None
+
+
+def lef_pins(text, macro):
+    """Size and Metal1 pin rectangles (nm) of one macro of a LEF."""
+    body = re.search(rf"^MACRO {re.escape(macro)}\n(.*?)^END {re.escape(macro)}", text, re.S | re.M)
+    if not body:
+        raise OfftrackError(f"LEF has no macro {macro}")
+    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", body.group(1))
+    if not size:
+        raise OfftrackError(f"macro {macro} has no SIZE")
+    pins = {}
+    for pin in re.finditer(r"^\s*PIN (\w+)\n(.*?)^\s*END \1", body.group(1), re.S | re.M):
+        rects = [tuple(round(float(v) * 1000) for v in rect.groups())
+                 for rect in re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", pin.group(2))]
+        pins[pin.group(1)] = rects
+    return (round(float(size.group(1)) * 1000), round(float(size.group(2)) * 1000)), pins
+
+
+def placed(box, size, location, orient):
+    left, bottom, right, top = box
+    width, height = size
+    x, y = location
+    if orient in ("FN", "S"):
+        left, right = width - right, width - left
+    if orient in ("FS", "S"):
+        bottom, top = height - top, height - bottom
+    if orient not in ("N", "FN", "FS", "S"):
+        raise OfftrackError(f"orientation {orient} is not one of a row's")
+    return x + left, y + bottom, x + right, y + top
+
+
+def def_units(text):
+    units = re.search(r"UNITS DISTANCE MICRONS (\d+) ;", text)
+    if not units:
+        raise OfftrackError("DEF has no UNITS DISTANCE MICRONS")
+    if int(units.group(1)) != 1000:
+        raise OfftrackError(f"DEF units of {units.group(1)} a micron are not nm")
+
+
+def vias_of(net):
+    """(x, y) of every Via1 of a DEF net's routing."""
+    found = []
+    for segment in re.finditer(r"(?:ROUTED|NEW) \w+(.*?)(?=\bNEW\b|;|$)", net, re.S):
+        x = y = None
+        for point, via in re.findall(r"\( ([-\d*]+ [-\d*]+)(?: -?\d+)? \)|\b(Via1\w*)\b", segment.group(1)):
+            if point:
+                text_x, text_y = point.split()
+                x = x if text_x == "*" else int(text_x)
+                y = y if text_y == "*" else int(text_y)
+            elif via:
+                if x is None:
+                    raise OfftrackError(f"Via1 with no point in: {segment.group(0).strip()[:80]}")
+                found.append((x, y))
+    return found
+
+
+def report(def_text, lef_text, macro, instances, tracks):
+    """{(instance, pin): [(x of each Via1 on the pin, on a track)]} for the named instances."""
+    def_units(def_text)
+    size, pins = lef_pins(lef_text, macro)
+    where = {}
+    for name, master, x, y, orient in re.findall(r"^\s*- (\S+) (\S+) \+ (?:FIXED|PLACED) \( (-?\d+) (-?\d+) \) (\w+)",
+                                                 def_text, re.M):
+        if name in instances:
+            if master != macro:
+                raise OfftrackError(f"instance {name} is a {master}, not a {macro}")
+            where[name] = ((int(x), int(y)), orient)
+    missing = sorted(set(instances) - set(where))
+    if missing:
+        raise OfftrackError(f"DEF places no instance {', '.join(missing)}")
+    if "\nNETS" not in def_text:
+        raise OfftrackError("DEF has no NETS section")
+    nets = def_text[def_text.index("\nNETS"):]
+    result = {}
+    for net in re.split(r"\n\s*- ", nets)[1:]:
+        vias = None
+        for name, pin in re.findall(r"\( (\S+) (\S+) \)", net.split("+")[0]):
+            if name not in where:
+                continue
+            if pin not in pins:
+                raise OfftrackError(f"macro {macro} has no pin {pin}")
+            vias = vias_of(net) if vias is None else vias
+            boxes = [placed(box, size, *where[name]) for box in pins[pin]]
+            on_pin = [(x, (x - tracks.offset) % tracks.pitch == 0) for x, y in vias
+                      if any(left <= x <= right and bottom <= y <= top for left, bottom, right, top in boxes)]
+            result[(name, pin)] = on_pin
+    return result
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 6 or argv[0] != "--tracks":
+        print("usage: python -m juxtreg.offtrack --tracks make_tracks.tcl BLOCK.def CELL.lef MACRO INSTANCE [...]",
+              file=sys.stderr)
+        return 2
+    try:
+        tracks = read_tracks(argv[1])
+        result = report(read(argv[2], "DEF"), read(argv[3], "LEF"), argv[4], argv[5:], tracks)
+    except (OfftrackError, PinError) as error:
+        print(f"FAIL {error}")
+        return 1
+    off = []
+    for (name, pin), vias in sorted(result.items()):
+        if not vias:
+            off.append(f"{name}/{pin} (no Via1 on the pin)")
+        off += [f"{name}/{pin} (Via1 at x = {x / 1000:g} um)" for x, on_track in vias if not on_track]
+    count = sum(len(vias) for vias in result.values())
+    print(f"{len(result)} pins, {count} Via1 on them; off a track: {', '.join(off) if off else 'none'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,7 +12,7 @@ What is not met yet is listed in signoff/pending.
 | Tool | Used for |
 |---|---|
 | IHP SG13G2 process kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) | rule values, CoreSite, device models, DRC and LVS decks |
-| OpenROAD-flow-scripts under `$FLOW_HOME` | the ihp-sg13g2 platform's make_tracks.tcl, against whose Metal2 tracks the pin check counts |
+| OpenROAD-flow-scripts under `$FLOW_HOME` | the routed test block on the ihp-sg13g2 platform, whose make_tracks.tcl also gives the Metal2 tracks that the pin check counts against |
 | Python 3.11 with venv | the generator, LEF writer and tests, in `.venv` |
 | GNU make, patch, git | the build and fault planting |
 | `signoff` | the project's sign-off |
@@ -27,21 +27,24 @@ The Python packages are pinned in pyproject.toml (klayout 0.29.12 and lclayout 0
 
 ```
 make          # virtual environment, GDS of every drawn cell, LEF from each GDS
-make test     # project tests and checks, then signoff run on every configuration
+make test     # project tests and checks, the routed block, then signoff run on every configuration
+make block    # the routed test block alone (OpenROAD-flow-scripts, to the final GDS)
+make block-kit  # the same block built of kit flops, for the utilisation comparison; not run by make test
 ```
 
 `make views` copies the rebuilt LEF over the committed files in lef/.
 signoff compares the committed views with the rebuilt ones, so the copy is committed together with the change that made it.
-CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signoff/pending and each stage's time, and runs `make test`.
+CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signoff/pending and each stage's time, builds the routed block as a stage of its own and runs `make test`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| juxtreg/ | rules (rule values by name), template, draw (layout generator), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks) |
+| juxtreg/ | rules (rule values by name), template, draw (layout generator), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), standin (stand-in Liberty for the routed block), offtrack (where the block's router reached the fixed row's pins) |
 | tech/ | lclayout technology file |
 | cells/CELL/ | schematic (CELL.cdl) and layout source (layout.py) |
 | lef/ | committed LEF abstracts, generated |
+| block/ | routed test block: Verilog, SDC, flow configuration and its Tcl hooks |
 | benches/ | ngspice decks for the specification rows in signoff/juxtreg.toml |
 | runs/ | short reports of named runs, which the documents cite |
 | signoff/ | sign-off configuration, locked limits and the pending list |
