@@ -103,7 +103,7 @@ Diffusion columns and gate columns alternate, and each token names the NMOS and 
 In a diffusion token ``.`` is a diffusion with no contact, and in either token ``x`` leaves that row empty.
 A gate column with ``x`` in one row ends that row's diffusion, and ``|`` breaks both rows.
 The devices are read from the columns, so the layout source describes its transistors apart from the schematic and LVS compares the two.
-The wiring is then found by the router of juxtreg/route.py, or given by hand as gate contacts, poly wires and contacts, Metal1 paths and pins in column and track coordinates.
+The wiring is then found by the router of juxtreg/route.py, or given in the source as gate contacts, poly wires and contacts, Metal1 paths and pins in column and track coordinates.
 A row cell is wired in GatPoly and Metal1 alone: ``Cell.m2`` refuses any Metal2, and only ``Cell.jumper``, a vertical Metal2 jumper on one column that names its reason, may draw one.
 
 .. list-table::
@@ -156,7 +156,7 @@ Layout route of ju_rstsync2_1
 ju_rstsync2_1 is drawn by the project's generator, because lclayout 0.0.18 with the project's technology file could not place it.
 The whole cell was still being placed after 20 minutes on one thread, and one of its two flops placed in a second but did not route in 20 minutes
 (see `lclayout`_).
-The column order is written by hand in the layout source, and the router wires it; the search that led to it is recorded in runs/m1-wiring-trial.md.
+The column order is given in the layout source, not searched for, and the router wires it; the search that led to it is recorded in runs/m1-wiring-trial.md.
 
 ju_rstsync2_1
 -------------

@@ -12,8 +12,8 @@ Counts of shared nodes are after the router's pass limit.
 | 7 Metal1 tracks, gate lines as poly risers, poly crossunders on diffusion columns, annealed orders | the 46 devices of the earlier cell | no order routed; 45 to 63 shared (45 with vertical Metal2 jumpers allowed) |
 | one poly lane under the NMOS row, 6 Metal1 tracks, Metal1 along the contact rows, poly on the grid | the same | 30 to 48 shared |
 | as above, one reset flop with its clock inverters | 24 devices | 2 to 8 shared |
-| lanes under the NMOS row and over the PMOS row | one reset flop, order written by hand | routed |
-| the same | both stages, clock inverters shared, orders written by hand | 1 to 6 shared over 39 router settings |
+| lanes under the NMOS row and over the PMOS row | one reset flop, order set out in a source instead of searched | routed |
+| the same | both stages, clock inverters shared, orders set out the same way | 1 to 6 shared over 39 router settings |
 | the same | both stages, CLK as the true phase and one inverter a stage, stage 1 switch as a PMOS alone | routed |
 
 A crossunder helps little: its pads sit 0.095 um in x from the pads of the gates beside it, so by Gat.b no gate pad fits within one track of a crossunder end.
