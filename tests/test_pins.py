@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from juxtreg import pins, template
+from juxtreg import draw, pins, template
 from juxtreg.pins import PinError
 
 # a via landing on Metal1 reaches 145 nm along its endcaps and 105 nm across; its Metal2 reaches 145 and 100.
@@ -257,3 +259,22 @@ def test_command(tmp_path, capsys):
 def test_command_usage(argv, capsys):
     assert pins.main(argv) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def test_hand_count_of_ju_rstsync2_1(tmp_path):
+    # the cell is 24.00 um wide. drawn at phase p, its tracks lie at x = (-p mod 0.42) + 0.42 k below 24.00,
+    # which is 58 tracks for p = 0 (0 to 23.94) and 57 for every other phase (the first at 0.06 to 0.36 leaves
+    # the 58th past 24.00). mirrored, x = 24.00 - t with 0 < t <= 24.00 and t = (-p mod 0.42) + 0.42 k: 58 only
+    # where t reaches 24.00 exactly, which is 0.06 + 0.42 x 57, so p = 0.36, and 57 elsewhere (p = 0 loses t = 0).
+    # the cell holds no Metal2, so every one is clear; each pin is a 0.95 um run, longer than the 0.65 um that
+    # a landing at every 0.06 um step needs, so every pin takes a Via1 in all 14 placements
+    source = Path(__file__).parent.parent / "cells" / "ju_rstsync2_1" / "layout.py"
+    gds = draw.load(source).write(tmp_path / "ju_rstsync2_1.gds")
+    report = pins.check(gds, "ju_rstsync2_1", tracks(tmp_path))
+    expected = {}
+    for phase in range(0, 420, 60):
+        expected[pins.Case(phase, False)] = 58 if phase == 0 else 57
+        expected[pins.Case(phase, True)] = 58 if phase == 360 else 57
+    assert {case: total for case, (clear, total) in report.clear.items()} == expected
+    assert all(clear == total for clear, total in report.clear.values())
+    assert {pin: len(found) for pin, found in report.reach.items()} == {"CLK": 14, "Q": 14, "RESET_B": 14}
