@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 
 # cells drawn by the project's generator
-DRAWN := ju_rstsync2_1
+DRAWN := ju_rstsync2_1 ju_dedff_1
 
 GDS := $(DRAWN:%=build/gds/%.gds)
 LEF := $(DRAWN:%=build/lef/%.lef)
@@ -69,6 +69,8 @@ block: $(GDS) $(STANDIN)
 block-pins: block
 	$(PY) -m juxtreg.offtrack --tracks $(TRACKS) build/block/results/ihp-sg13g2/juxtreg_block/base/6_final.def \
 		lef/ju_rstsync2_1.lef ju_rstsync2_1 $(foreach k,0 1 2 3 4 5 6 7 8 9 10 11 12 13,fixed$(k))
+	$(PY) -m juxtreg.offtrack --tracks $(TRACKS) build/block/results/ihp-sg13g2/juxtreg_block/base/6_final.def \
+		lef/ju_dedff_1.lef ju_dedff_1 $(foreach k,0 1 2 3 4 5 6 7 8 9 10 11 12 13,dfixed$(k))
 
 block-kit:
 	$(MAKE) -f $(FLOW) DESIGN_CONFIG=$(CURDIR)/block/config_kit.mk WORK_HOME=$(CURDIR)/build/block_kit \

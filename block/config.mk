@@ -7,12 +7,12 @@ export VERILOG_FILES = $(BLOCK_DIR)/juxtreg_block.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 
 # the project's views
-export ADDITIONAL_LEFS = $(PROJECT_DIR)/lef/ju_rstsync2_1.lef
+export ADDITIONAL_LEFS = $(PROJECT_DIR)/lef/ju_rstsync2_1.lef $(PROJECT_DIR)/lef/ju_dedff_1.lef
 export ADDITIONAL_LIBS = $(BLOCK_LIB)
 # the platform reads its corner libraries, so the stand-in joins the typical one
 export ADDITIONAL_TYP_LIBS = $(BLOCK_LIB)
-export ADDITIONAL_GDS = $(PROJECT_DIR)/build/gds/ju_rstsync2_1.gds
-export DONT_USE_CELLS += ju_rstsync2_1
+export ADDITIONAL_GDS = $(PROJECT_DIR)/build/gds/ju_rstsync2_1.gds $(PROJECT_DIR)/build/gds/ju_dedff_1.gds
+export DONT_USE_CELLS += ju_rstsync2_1 ju_dedff_1
 
 # floorplan: a core wide enough for the fixed row of fourteen 24 um cells and tall enough for the
 # platform's TopMetal2 straps

@@ -1,12 +1,14 @@
-// routed test block: reset synchronisers among kit logic, and a fixed row of the same cell at every
-// placement phase against the Metal2 tracks
+// routed test block: reset synchronisers and dual-edge flops among kit logic, and for each of the two
+// cells a fixed row of it at every placement phase against the Metal2 tracks
 module juxtreg_block (
     input  wire       clk,
     input  wire [3:0] arst_n,
     input  wire       en,
     output reg  [7:0] count,
     output wire [3:0] ready,
-    output wire       fixed_x
+    output wire [7:0] held,
+    output wire       fixed_x,
+    output wire       dfixed_x
 );
 
     // four groups of four synchronisers; within a group each release waits for the one before
@@ -38,7 +40,14 @@ module juxtreg_block (
     assign ready[2] = release_n[11] & ^count;
     assign ready[3] = release_n[15] & (count[3:0] == 4'hf);
 
-    // the fixed row, placed before global placement by fixed_row.tcl
+    // the counter held by dual-edge flops, which take it at both clock edges
+    generate
+        for (i = 0; i < 8; i = i + 1) begin : hold
+            ju_dedff_1 flop (.CLK(clk), .D(count[i]), .Q(held[i]));
+        end
+    endgenerate
+
+    // the fixed rows, placed before global placement by fixed_row.tcl
     wire [13:0] fixed_q;
     ju_rstsync2_1 fixed0  (.CLK(clk), .RESET_B(arst_n[0]), .Q(fixed_q[0]));
     ju_rstsync2_1 fixed1  (.CLK(clk), .RESET_B(arst_n[1]), .Q(fixed_q[1]));
@@ -55,5 +64,22 @@ module juxtreg_block (
     ju_rstsync2_1 fixed12 (.CLK(clk), .RESET_B(arst_n[0]), .Q(fixed_q[12]));
     ju_rstsync2_1 fixed13 (.CLK(clk), .RESET_B(arst_n[1]), .Q(fixed_q[13]));
     assign fixed_x = ^fixed_q;
+
+    wire [13:0] dfixed_q;
+    ju_dedff_1 dfixed0  (.CLK(clk), .D(count[0]), .Q(dfixed_q[0]));
+    ju_dedff_1 dfixed1  (.CLK(clk), .D(count[1]), .Q(dfixed_q[1]));
+    ju_dedff_1 dfixed2  (.CLK(clk), .D(count[2]), .Q(dfixed_q[2]));
+    ju_dedff_1 dfixed3  (.CLK(clk), .D(count[3]), .Q(dfixed_q[3]));
+    ju_dedff_1 dfixed4  (.CLK(clk), .D(count[4]), .Q(dfixed_q[4]));
+    ju_dedff_1 dfixed5  (.CLK(clk), .D(count[5]), .Q(dfixed_q[5]));
+    ju_dedff_1 dfixed6  (.CLK(clk), .D(count[6]), .Q(dfixed_q[6]));
+    ju_dedff_1 dfixed7  (.CLK(clk), .D(count[7]), .Q(dfixed_q[7]));
+    ju_dedff_1 dfixed8  (.CLK(clk), .D(count[0]), .Q(dfixed_q[8]));
+    ju_dedff_1 dfixed9  (.CLK(clk), .D(count[1]), .Q(dfixed_q[9]));
+    ju_dedff_1 dfixed10 (.CLK(clk), .D(count[2]), .Q(dfixed_q[10]));
+    ju_dedff_1 dfixed11 (.CLK(clk), .D(count[3]), .Q(dfixed_q[11]));
+    ju_dedff_1 dfixed12 (.CLK(clk), .D(count[4]), .Q(dfixed_q[12]));
+    ju_dedff_1 dfixed13 (.CLK(clk), .D(count[5]), .Q(dfixed_q[13]));
+    assign dfixed_x = ^dfixed_q;
 
 endmodule

@@ -26,12 +26,12 @@ Review of the architecture
      - X falls through three NMOS in series, so the pull-up was sized against the wrong stack and the wrong corners.
      - serious
      - Fall checked at sf and ss, restore slack at ss and fs at 125 C; sf and fs corners without Liberty.
-     - locked rows dedff_capture and dedff_restore of the margins bench; not written yet
+     - locked rows dedff_capture and dedff_restore of the margins bench, benches/margins.sp, on the extracted ju_dedff_1 at tt, ss, sf and fs, -40 C and 125 C; both are measured and missed (22.4% at sf, 125 C; -93 ps at ss, 125 C) and stand in signoff/pending (runs/dedff-margins.md)
    * - 3
      - A slow CLK edge closes the rising-edge branch before X falls (X stopped at 0.63 V with a 2.5 ns CLK transition).
      - serious
      - CLK gets a max_transition from the margins bench, the CLK slew axis ends there and STA holds the clock drivers to it.
-     - dedff_capture at the largest CLK transition in the Liberty, signoff liberty and arcs; not written yet
+     - dedff_capture and dedff_stored at the deck's tclk of 275 ps, the largest transition on a 200 to 400 ps grid with every stored value right at every corner (runs/dedff-margins.md); the Liberty that carries it, with signoff liberty and arcs, is not built yet
    * - 4
      - The flow removes or resizes the project's buffers, so the routed block no longer uses ju_clkdrv_4 as drawn.
      - serious
@@ -127,8 +127,8 @@ Second review of the plan
 -------------------------
 
 These cases were found by reading the plan, with nothing simulated.
-None of the parts that they concern is built yet, so no case could be simulated here.
-Each rule is written into the description of its part in doc/library.rst, under "Rules for parts not built yet", and each case stands in signoff/pending.
+Cases 1 and 2 concern ju_dedff_1 and its margins bench, which are built; the others concern parts not built yet.
+Each rule of a part not built is written into the description of its part in doc/library.rst, under "Rules for parts not built yet", and its case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -141,14 +141,14 @@ Each rule is written into the description of its part in doc/library.rst, under 
      - Covered by
    * - 1
      - With CLK low and D = Q, a change of D enables both gated stages, and CLK4, which follows CLK3, rises until CLK3 has risen. CLK1 and CLK4 are then both high and D is taken with no clock edge.
-     - not built yet
-     - The CLK4 stage is enabled only after CLK3 has settled.
-     - margins bench, changing D and releasing reset at both steady CLK levels at every corner; not written yet
+     - built in ju_dedff_1
+     - The CLK4 stage is enabled only after CLK3 has settled. In ju_dedff_1 t, the input of the clk4 inverter, is pulled down through CLK in series, so it can fall only while CLK is high; with that device's gate tied high, t fell to 0.74 V at ss, -40 C, in a trial.
+     - margins bench (benches/margins.sp), which changes D at both steady CLK levels at every corner and counts a wrong stored value in row dedff_stored: met (runs/dedff-margins.md); the release of a reset waits for ju_dedffrn_1
    * - 2
      - The skewed-corner rows measure X but never check the stored value, and a keeper with fast PMOS can keep Q at 1 against slow NMOS at sf, -40 C.
-     - not built yet
+     - built in ju_dedff_1
      - The margins bench captures 0 and 1 at both edges with the largest CLK transition at every corner, and a wrong stored value fails it.
-     - margins bench; not written yet
+     - row dedff_stored of benches/margins.sp: met at 275 ps; it failed at sf and fs, -40 C, in the first sizing on the schematic, and at ss, -40 C, at 300 ps and above (runs/dedff-margins.md)
    * - 3
      - A setup, hold or recovery value found by the stored value alone lets CLK-to-Q grow well past its table delay.
      - not built yet

@@ -27,9 +27,16 @@ Cells
      - 90.72 um2 (24.00 by 3.78 um)
      - CLK 14, RESET_B 14, Q 14
      - 58 of 58 (100%)
+   * - ju_dedff_1
+     - Dual-edge flip-flop, Q takes D at both clock edges
+     - CLK D Q VDD VSS
+     - project generator (see `Layout route of ju_dedff_1`_)
+     - 85.28 um2 (22.56 by 3.78 um)
+     - CLK 14, D 14, Q 14
+     - 54 of 54 (100%)
 
-Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.md.
-Pin access and clear tracks are counted by juxtreg/pins.py (see `Pin access`_), and the figures are recorded in runs/rstsync2-pins.md.
+Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.md and runs/dedff-signoff.md.
+Pin access and clear tracks are counted by juxtreg/pins.py (see `Pin access`_), and the figures are recorded in runs/rstsync2-pins.md and runs/dedff-signoff.md.
 A row cell is wired in GatPoly and Metal1 alone and holds no Metal2, so every track of the router's Metal2 crosses it.
 The other cells of the plan are not built yet, and signoff/pending lists them.
 
@@ -133,7 +140,9 @@ A row cell is wired in GatPoly and Metal1 alone: ``Cell.m2`` refuses any Metal2,
      - Cnt.e from the Activ of the column, and Gat.d from it for the pad on a diffusion column
 
 A Metal1 or Metal2 piece under its minimum area (M1.d, M2.d) is lengthened along its long side where it keeps its spacing, and the generator stops with the piece's place otherwise.
-A GatPoly notch under Gat.b between a contact pad and a wire of its own net is filled.
+A GatPoly notch under Gat.b between a contact pad and a wire of its own net is filled, and so is a Metal1 notch under M1.b between a pin and a wire or landing of its own net.
+A device that does not fit its row is refused: an NMOS wider than 0.73 um comes closer than NW.d to the NWell, and a PMOS wider than 1.01 um is enclosed by less than NW.c.
+A cell may set ``contact_limit``, the most contacts on one diffusion; ju_dedff_1 sets one, so that the Metal1 over its 0.72 um devices stays free for the router.
 
 Router
 ------
@@ -147,8 +156,11 @@ Each node holds one net, so a route on the grid keeps M1.b and Gat.b by construc
 
 Nets are routed by negotiated congestion: every pass routes each net again, in an order that turns by one net a pass, with nodes that several nets want made dearer.
 From the pass that shared the fewest nodes, each net that still shares is routed again, alone or with one other, around everything of the other nets.
-The pass count is a fixed number (160 for ju_rstsync2_1), and a cell that does not route in it stops the build with the names of the nets that still share.
+If a pair cannot part that way, each of the two is routed again with one net that holds an item within a column and a track of the shared one, in three orders.
+The pass count is a fixed number (160 for ju_rstsync2_1, 250 for ju_dedff_1), and a cell that does not route in it stops the build with the names of the nets that still share.
 A pin is held before routing: it runs along a track over three columns, as wide as a Via1 landing, and the track on one side is kept free of other nets.
+A gate on a supply, such as the pull-up of ju_dedff_1 held on with its gates on VSS, is wired to a tie of that supply.
+Poly steps between a track and a lane only on a gate column or on a column with no diffusion in that row, and two nodes of a net are drawn joined only where such a step is open, so no wire crosses a diffusion.
 
 Layout route of ju_rstsync2_1
 -----------------------------
@@ -248,6 +260,152 @@ The figures come from the signoff run in runs/rstsync2-signoff.md.
 
 The pin counts and the clear-track share of the cell are given in the cell table above.
 
+Layout route of ju_dedff_1
+--------------------------
+
+ju_dedff_1 is drawn by the project's generator, as the issue that plans it asks, because lclayout draws every device alike and would lose the ratio of the weak pull-up.
+Its layout source, cells/ju_dedff_1/layout.py, lists the columns in islands that follow the loop of the flop: output and keeper, comparator, feedback and data devices with the pull-ups, clock branches, and the delayed clock chain.
+Only y, a and the latch nets qi and qb then pass over a neighbouring island.
+The island order, their orientations, the order of each series stack, two empty islands that leave room for the router, and the pin tracks were found by routing random candidates from a script in build/ that is not in the repository; of 189 candidates of the final circuit with none, one or two empty islands, this one alone routed in 250 passes.
+The router wires the cell in 250 passes, with one contact on each diffusion.
+The cell holds no Metal2, and its pins are 0.95 um runs: Q on track t3, D and CLK on track t1, each with the track above free.
+
+ju_dedff_1
+----------
+
+The cell is the dual-edge implicit pulse-triggered flip-flop with an embedded clock-gating scheme of the dual-edge paper, section 3, for sg13_lv devices at 1.2 V.
+Q takes D at each rising and each falling edge of CLK.
+While D equals Q the comparator holds the delayed clock chain, so neither the chain nor the latch moves at a clock edge; CLK and clk1 still toggle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, both edges
+   * - D
+     - input
+     - data
+   * - Q
+     - output
+     - D as it was at the last edge of CLK
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+The schematic is cells/ju_dedff_1/ju_dedff_1.cdl.
+The device names MN1 to MN8 and MP0 to MP3 follow the paper's figure; the devices that the paper does not show have names of their own.
+
+- Comparator: y = D xor qi, from two transmission gates that pass D and db and are steered by qi and qb, and an inverter from D to db.
+- Delayed clock chain: clk1 is CLK inverted and is never gated. The clk2 stage is clk1 and y in series (MNC2, MN1) under MP0 and MPY, so clk2 rises as soon as y falls. clk3 is clk2 inverted. The t stage is CLK, y and clk2 in series (MNCK, MN2, MNCT) under MP1 and MPCT, and clk4 is t inverted.
+- Branches: CLK with clk3 (MN6, MN5) opens for one chain delay after a rising edge, clk1 with clk4 (MN8, MN7) after a falling edge; both meet at a.
+- Latch: X falls through MN3 (D) and an open branch against MP2, two PMOS in series with their gates on VSS, and sets qi through MP3; qi falls through MN4 (db) and an open branch.
+- Keeper: an inverter from qi to qb and a weak inverter back to qi, each half two devices in series; the lower NMOS of the pull-down has its gate on X.
+- Output: an inverter from qb drives Q, so the latch never sees the load.
+
+It differs from the paper's figure in these places, each found in a run on the cell (runs/dedff-margins.md):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Why
+   * - MPY, y on a PMOS beside MP0
+     - The paper's clk2 stage has no pull-up on y, so after a capture at a falling edge clk2 floats low and clk3 stays high until the next rising edge, which then opens the rising-edge branch with D equal to Q. MPY lifts clk2 as soon as y falls.
+   * - MNCK, CLK in the t stage
+     - The rule of the second review, case 1: with CLK low, a change of D enables the chain while clk2 is still high from the held state, and t began to fall (to 0.74 V at ss, -40 C, in a trial with MNCK's gate tied high). With CLK in series, t can fall only while CLK is high, so a change of D while CLK is low cannot raise clk4, and one while CLK is high raises it while clk1 is low and the falling-edge branch stays shut.
+   * - MNFB on X
+     - The keeper's pull-down on qi is cut off while X is low, so MP3 does not fight it when a 1 is captured. X is high in every held state, so the keeper stays static.
+   * - Output inverter
+     - The plan drives Q through an inverter, so the paper's keeper node carries no load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - W / L (um)
+     - Reason for the ratio
+   * - MN3, MN5 to MN8
+     - 0.72 / 0.13
+     - X falls through three of them in series against MP2; 0.72 um is the widest NMOS in one finger (NW.d)
+   * - MN4
+     - 0.72 / 0.13
+     - qi falls through it and a branch against the keeper's pull-up
+   * - MP2A, MP2B
+     - 0.30 / 0.13, in series
+     - weak enough for X to fall at sf, strong enough to restore X before the next edge at ss; no width meets both rows (runs/dedff-margins.md)
+   * - MP3
+     - 1.00 / 0.13
+     - the widest PMOS in one finger (NW.c), so qi rises within the window
+   * - MNK, MPK
+     - 0.60 / 0.13, 0.90 / 0.13
+     - the keeper's forward inverter drives the output inverter and flips before the window closes
+   * - MNFA, MNFB, MPFA, MPFB
+     - 0.15 / 0.13, in series pairs
+     - the keeper's feedback is the weakest the template draws, so MP3 and MN4 overcome it
+   * - MP0
+     - 0.15 / 0.13
+     - clk2 rises slowly after a rising edge, which holds the rising-edge branch open long enough for X to fall with a slow CLK edge
+   * - MPY
+     - 0.30 / 0.13
+     - lifts clk2 when y falls
+   * - MNCK, MN2, MNCT
+     - 0.60 / 0.13
+     - three in series must pull t low while CLK is still high; at 0.42 um a capture at a falling edge was lost at ss, -40 C
+   * - MNC3
+     - 0.30 / 0.13
+     - clk3 falls slowly, for the same reason as MP0
+   * - Comparator transmission gates
+     - 0.42 / 0.13 (NMOS and PMOS)
+     - y drives five gates and a long wire, and must rise before a falling edge
+   * - Other chain devices and the D inverter
+     - 0.42 / 0.13 NMOS, 0.63 / 0.13 PMOS
+     - the template's widths
+   * - Output inverter
+     - 0.74 and 1.12 / 0.13, two fingers each
+     - as sg13g2_dfrbp_1 drives its Q, and as ju_rstsync2_1
+
+The schematic holds 38 devices, the layout 40 (the output inverter in two fingers).
+sg13g2_dfrbp_1 takes 52.62 um2 against the cell's 85.28 um2.
+
+Margins
+~~~~~~~
+
+The margins bench benches/margins.sp runs on the extracted netlist at tt, ss, sf and fs, each at -40 C and 125 C, at the CLK transition of its parameter tclk (20% to 80%).
+It captures 0 and 1 at both edges at 500 MHz with D changed halfway between edges, then holds CLK low and high for 4 ns each while D changes, and counts every stored value that is wrong just before the next edge (stored_errors, row dedff_stored).
+It prints the highest of the lowest levels of X in the five capture windows of a 1 (x_low_pct, row dedff_capture) and the least time from X reaching 90% of VDD after a capture of a 1 to the next edge (restore_slack_ps, row dedff_restore).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst at 275 ps
+     - Where
+     - Status
+   * - dedff_capture
+     - at most 20% of VDD
+     - 22.4%
+     - sf, 125 C
+     - missed, pending
+   * - dedff_restore
+     - at least 0 ps
+     - -93 ps
+     - ss, 125 C
+     - missed, pending
+   * - dedff_stored
+     - 0
+     - 0
+     - every corner
+     - met
+
+The largest CLK transition at which every stored value is right at every corner is 275 ps, on a grid of 200 to 400 ps, and it is the deck's tclk and the CLK max_transition to be written into the Liberty.
+No transition meets the 20% limit of X at sf, 125 C (22.3% at 200 ps).
+The figures come from runs/dedff-margins.md, which also gives the trial that would meet both rows: a second finger of the X pull-down with a stronger pull-up and a faster falling-edge window.
+
 Pin access
 ----------
 
@@ -281,15 +439,15 @@ block/ holds a small design that uses the library's row cells among kit logic, p
    * - Part
      - Contents
    * - juxtreg_block.v
-     - 16 ju_rstsync2_1 in four groups, each releasing the next, an 8-bit counter held until the first group is released, and 14 more ju_rstsync2_1 (fixed0 to fixed13) for the fixed row
+     - 16 ju_rstsync2_1 in four groups, each releasing the next, an 8-bit counter held until the first group is released, 8 ju_dedff_1 that hold the counter at both clock edges, and for the fixed rows 14 more ju_rstsync2_1 (fixed0 to fixed13) and 14 more ju_dedff_1 (dfixed0 to dfixed13)
    * - fixed_row.tcl
-     - after the floorplan, the 14 instances abutted in the lowest row from a site on a Metal2 track: each is 50 sites, one 0.06 um phase on from the last, so the first seven cover the seven phases as drawn and the next seven mirrored
+     - after the floorplan, the 14 instances of each cell abutted in a row of their own from a site on a Metal2 track, ju_rstsync2_1 in the lowest row and ju_dedff_1 in the next: ju_rstsync2_1 is 50 sites, one 0.06 um phase on from the last, ju_dedff_1 47 sites, 0.30 um on, so in either row the first seven cover the seven phases as drawn and the next seven mirrored
    * - dont_touch.tcl
      - before the floorplan, the supplies are joined and every ju\_ instance is set_dont_touch; cts_release.tcl and cts_freeze.tcl lift it for clock tree synthesis only, which must reconnect the clock pins
    * - config.mk
      - the project's LEF and GDS, the stand-in Liberty through ADDITIONAL_LIBS and ADDITIONAL_TYP_LIBS, and the ju cells in DONT_USE_CELLS
    * - config_kit.mk, kit_rstsync.v
-     - the same design with each ju_rstsync2_1 replaced by two sg13g2_dfrbp_1 in a chain (``make block-kit``)
+     - the design as it was before ju_dedff_1 joined, with each ju_rstsync2_1 replaced by two sg13g2_dfrbp_1 in a chain (``make block-kit``); it has no counterpart of the ju_dedff_1 instances and was not run again
 
 Until the characterised Liberty exists, juxtreg/standin.py writes build/block/juxtreg_standin.lib from each cell's function with fixed delays, and its first line says that it stands in for placement and routing only.
 The platform reads its corner libraries (TYP_LIB_FILES) for synthesis and timing, so the stand-in is also given as ADDITIONAL_TYP_LIBS.
@@ -299,26 +457,26 @@ The platform reads its corner libraries (TYP_LIB_FILES) for synthesis and timing
    :header-rows: 1
 
    * - Figure
-     - ju_rstsync2_1 block
-     - kit-flop block
+     - ju block
+     - kit-flop block (earlier design)
    * - Floorplan target
      - 18.5%
      - 16%
    * - Core utilisation after the flow
-     - 22.1%
+     - 23% (6875 of 29785 um2)
      - 21.7%
    * - Detailed routing
-     - 0 violations after 2 iterations
+     - 0 violations after 5 iterations
      - 0 violations after 4 iterations
    * - Wirelength
-     - 4553 um
+     - 7514 um, 962 vias
      - 3941 um
    * - Fixed-row pins off a Metal2 track
-     - 1 of 42 (fixed9/Q)
+     - 0 of 84
      - no fixed row
 
 The figures come from runs/block.md.
-The core is set by the fixed row (over 336 um wide) and the platform's TopMetal2 straps (about 57 um tall), so the block runs at a low utilisation.
+The core is set by the fixed row of ju_rstsync2_1 (over 336 um wide) and the platform's TopMetal2 straps (about 57 um tall), so the block runs at a low utilisation.
 
 Rules for parts not built yet
 -----------------------------
@@ -330,10 +488,10 @@ These rules come from the second review of the plan and bind the parts when they
 
    * - Part
      - Rule
-   * - ju_dedff_1 and its variants
-     - The CLK4 stage of the delayed clock chain is enabled only after CLK3 has settled, so waking the chain while CLK is low opens no branch.
+   * - ju_dedffrn_1 and ju_dedffrn_2
+     - The CLK4 stage of the delayed clock chain is enabled only after CLK3 has settled, so waking the chain while CLK is low opens no branch; ju_dedff_1 meets it with CLK in series in the t stage (see `ju_dedff_1`_).
    * - Margins bench
-     - Every corner and temperature captures 0 and 1 at both clock edges with the largest CLK transition, changes D and releases reset at both steady CLK levels, and fails on any wrong stored value.
+     - Every corner and temperature captures 0 and 1 at both clock edges with the largest CLK transition, changes D and releases reset at both steady CLK levels, and fails on any wrong stored value; benches/margins.sp does all of it for ju_dedff_1 but the release of a reset, which waits for ju_dedffrn_1.
    * - Characteriser
      - A setup, hold or recovery value is accepted only where CLK-to-Q also lies within 10% of its table delay.
    * - Characteriser and Liberty

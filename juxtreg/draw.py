@@ -107,6 +107,7 @@ class Cell:
         self.wires = []
         self.jumpers = []
         self.join_gates = True
+        self.contact_limit = None
         self.gate_poly = {}
         self.pin_boxes = {}
         self.polys = []
@@ -138,7 +139,26 @@ class Cell:
             if column.kind != "gate":
                 raise LayoutError(f"{self.name}: width given for column {index}, which is no gate")
             column.widths = (wn, wp)
+        self.check_widths()
         self.place()
+
+    def check_widths(self):
+        """Each device fits its row: an NMOS keeps NW.d from the NWell, a PMOS keeps NW.c inside it."""
+        nwell = self.shape.nwell_bottom
+        for column in self.columns:
+            if column.kind != "gate":
+                continue
+            for side, row in ((0, "n"), (1, "p")):
+                if column.nets[side] is None:
+                    continue
+                width = column.widths[side] or self.widths[row]
+                bottom, top = self.active(row, width)
+                if row == "n" and top + nm("NW.d") > nwell:
+                    raise LayoutError(f"{self.name}: NMOS of column {column.index} is {width} nm wide, so its Activ "
+                                      f"comes closer than NW.d to the NWell; the most is {nwell - nm('NW.d') - bottom} nm")
+                if row == "p" and bottom - nm("NW.c") < nwell:
+                    raise LayoutError(f"{self.name}: PMOS of column {column.index} is {width} nm wide, so the NWell "
+                                      f"encloses its Activ by less than NW.c; the most is {top - nm('NW.c') - nwell} nm")
 
     def place(self):
         rule = self.rule
@@ -307,6 +327,9 @@ class Cell:
         # as many contacts as the gates' width holds, moved out to the rail side
         usable = top - bottom - 2 * rule.cont_in_activ
         count = max(1, (usable + rule.cont_space) // (rule.cont + rule.cont_space))
+        if self.contact_limit:
+            # fewer contacts leave the channel tracks over a wide device to the router
+            count = min(count, self.contact_limit)
         if row == "n":
             bottom = self.shape.ndiff_bottom
         else:
@@ -581,7 +604,28 @@ class Cell:
             region = merged(boxes)
             self.add("Metal1", region)
             pins[net] = region
+            # a pin grown beside a landing or wire of its own net leaves a notch under M1.b, which is closed
+            close = rule.m1_space // 2
+            own = merged(boxes + self.net_metal1(net))
+            self.add("Metal1", own.sized(close).sized(-close) - own)
         return pins
+
+    def net_metal1(self, net):
+        """Metal1 boxes of a net's wires and poly contact landings."""
+        rule = self.rule
+        boxes = []
+        for layer, name, points, width in self.wires:
+            if layer != "Metal1" or name != net:
+                continue
+            half = (width or rule.m1_width) // 2
+            for (x0, y0), (x1, y1) in zip(points, points[1:]):
+                boxes.append(tpl.box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+        landing = rule.cont // 2 + rule.m1_endcap
+        for name, column, y in self.contacts:
+            if name == net:
+                x = self.columns[column].x
+                boxes.append(tpl.box(x - landing, y - rule.m1_width // 2, x + landing, y + rule.m1_width // 2))
+        return boxes
 
     def check_areas(self):
         # a lone rectangle under the minimum area, such as a via landing on a gate contact,

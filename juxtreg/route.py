@@ -99,6 +99,7 @@ class Router:
         cell = self.cell
         tied = {"VDD": {}, "VSS": {}}
         strays = []
+        gates = {}
         for column in cell.columns:
             if column.kind == "gate":
                 for side in (0, 1):
@@ -111,6 +112,10 @@ class Router:
                     for node in nodes:
                         self.reserved[node] = name
                     self.poly_nodes.update((index, track) for _, index, track in nodes)
+                    if name in SUPPLIES:
+                        # a gate tied to a supply, such as a pull-up held on, is wired to a tie of it
+                        gates.setdefault(name, []).append(nodes)
+                        continue
                     self.net(name).terminals.append({nodes[0]})
                 continue
             for side, row, rail in ((0, "n", "VSS"), (1, "p", "VDD")):
@@ -141,6 +146,16 @@ class Router:
             net.terminals += [{node}, set(tied[name])]
             self.reserved[node] = net.name
 
+        for name, found in gates.items():
+            if not tied[name]:
+                raise LayoutError(f"{cell.name}: a gate on {name} has no tie of {name} to reach")
+            net = self.net(f"{name}#gates")
+            net.supply = name
+            net.terminals += [{nodes[0]} for nodes in found] + [set(tied[name])]
+            for nodes in found:
+                for node in nodes:
+                    self.reserved[node] = net.name
+
         for net in list(self.nets.values()):
             if len(net.terminals) < 2:
                 del self.nets[net.name]
@@ -169,10 +184,19 @@ class Router:
                     yield other, LANE if self.lane(node) else STEP[layer], None
             if 0 <= track + step <= self.tracks + 1:
                 other = (layer, index, track + step)
-                if layer == "m" or (index, track + step) in self.poly_nodes:
+                if layer == "m" or ((index, track + step) in self.poly_nodes and self.climbs(index, track, track + step)):
                     yield other, CLIMB[layer], None
         if (index, track) in self.contact_nodes:
             yield ("p" if layer == "m" else "m", index, track), CONTACT, (index, track)
+
+    def climbs(self, index, track, other):
+        """Whether poly may run between a track and a lane on a column: not over a diffusion of that row."""
+        low, high = sorted((track, other))
+        if low == 0 or high == self.tracks + 1:
+            column = self.cell.columns[index]
+            side = 0 if low == 0 else 1
+            return column.kind == "gate" or column.nets[side] is None
+        return True
 
     def lane(self, node):
         return node[0] == "p" and node[2] in (0, self.tracks + 1)
@@ -289,9 +313,35 @@ class Router:
             pairs = sorted({tuple(sorted(names)) for names in usage.values() if len(names) > 1})
             if not pairs:
                 return True
-            if not any(self.reroute(group, history, factor) for pair in pairs for group in (pair[:1], pair[1:], pair, pair[::-1])):
+            if any(self.reroute(group, history, factor) for pair in pairs for group in (pair[:1], pair[1:], pair, pair[::-1])):
+                continue
+            # a pair that cannot part alone is routed again with a net that holds the room beside it
+            wider = [group for item, names in sorted(usage.items(), key=str) if len(names) > 1
+                     for other in self.nearby(item, names)
+                     for group in ([other, *names], [*names, other], [names[0], other, names[1]])]
+            if not any(self.reroute(group, history, factor) for group in wider):
                 return False
         return False
+
+    @staticmethod
+    def place_of(item):
+        """Column and track of a grid node or a claim, a pad claim counting in half tracks."""
+        kind, index, where = item
+        return (index, where / 2) if kind == "pad" else (index, where)
+
+    def nearby(self, item, names):
+        """Nets other than `names` that hold an item within one column and one track of `item`."""
+        index, track = self.place_of(item)
+        found = []
+        for name in sorted(self.trees):
+            if name in names:
+                continue
+            for other in self.trees[name] | self.claims[name]:
+                near_index, near_track = self.place_of(other)
+                if abs(near_index - index) <= 1 and abs(near_track - track) <= 1:
+                    found.append(name)
+                    break
+        return found
 
     def reroute(self, group, history, factor):
         """Route the nets of a group again in turn, each around all other nets' items; keep the result only
@@ -328,8 +378,10 @@ class Router:
             wire = net.supply or name
             tree = self.trees[name]
             for layer, index, track in sorted(tree):
+                # two nodes of a tree are joined only where a step between them is open
+                steps = {other for other, _, contact in self.neighbours((layer, index, track)) if contact is None}
                 for other in ((layer, index + 1, track), (layer, index, track + 1)):
-                    if other not in tree:
+                    if other not in tree or other not in steps:
                         continue
                     start = (index, self.name_of(layer, track))
                     end = (other[1], self.name_of(layer, other[2]))

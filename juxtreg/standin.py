@@ -15,6 +15,17 @@ FUNCTIONS = {
         "arcs": {"Q": [("CLK", "rising_edge", None), ("RESET_B", "clear", "positive_unate")]},
         "checks": {"RESET_B": [("CLK", "recovery_rising"), ("CLK", "removal_rising")]},
     },
+    # Q takes D at both clock edges
+    "ju_dedff_1": {
+        "clock": "CLK",
+        "state": ('statetable ("CLK D", "IQ") {\n      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, '
+                  'L - : - : N, H - : - : N";\n    }'),
+        # yosys resolves an output function only through ff and latch groups and stops on IQ of a
+        # statetable, so Q carries none here; the statetable and the arcs give its timing
+        "outputs": {"Q": None},
+        "arcs": {"Q": [("CLK", "rising_edge", None), ("CLK", "falling_edge", None)]},
+        "checks": {"D": [("CLK", "setup_rising"), ("CLK", "hold_rising"), ("CLK", "setup_falling"), ("CLK", "hold_falling")]},
+    },
 }
 
 # fixed figures in ns and pF; a stand-in is not a characterisation
@@ -61,12 +72,16 @@ def cell_text(name, gds, schematic):
             if port == function["clock"]:
                 lines.append("      clock : true;")
             for related, kind_of in function["checks"].get(port, []):
-                lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind_of};",
-                          f"        {scalar('rise_constraint', CHECK)}", "      }"]
+                # a reset is checked as it is released, data in both directions
+                edges = ["rise"] if kind_of.startswith(("recovery", "removal")) else ["rise", "fall"]
+                lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind_of};"]
+                lines += [f"        {scalar(edge + '_constraint', CHECK)}" for edge in edges]
+                lines.append("      }")
         else:
             if port not in function["outputs"]:
                 raise StandinError(f"cell {name}: output {port} has no function")
-            lines.append(f'      function : "{function["outputs"][port]}";')
+            if function["outputs"][port] is not None:
+                lines.append(f'      function : "{function["outputs"][port]}";')
             for related, kind_of, sense in function["arcs"].get(port, []):
                 lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind_of};"]
                 if sense:

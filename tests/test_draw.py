@@ -39,8 +39,8 @@ def test_devices_come_from_columns():
 
 def test_gate_width_override():
     cell = Cell("ju_case_wide")
-    cell.row("Y/Y A/A VSS/VDD", widths={1: (740, 1120)})
-    assert [device.width for device in cell.devices()] == [740, 1120]
+    cell.row("Y/Y A/A VSS/VDD", widths={1: (720, 1000)})
+    assert [device.width for device in cell.devices()] == [720, 1000]
 
 
 def test_break_is_wider_than_a_column():
@@ -221,3 +221,42 @@ def test_notch_between_a_pad_and_its_own_wire_is_closed():
     poly = layer_region(layout, top, "GatPoly").merged()
     x, middle = cell.columns[2].x + 100, (cell.yof("t3") + 150 + cell.yof("t4") - 65) // 2
     assert not poly.interacting(db.Region(db.Box(x - 1, middle - 1, x + 1, middle + 1))).is_empty()
+
+
+@pytest.mark.parametrize("widths, fits", [
+    # NMOS from 0.71 um: its Activ keeps NW.d (0.31) from the NWell at 1.75 up to 0.73 um wide
+    ((730, None), True), ((740, None), False),
+    # PMOS down from 3.07 um: the NWell encloses it by NW.c (0.31) up to 1.01 um wide
+    ((None, 1010), True), ((None, 1020), False),
+])
+def test_device_width_limits(widths, fits):
+    cell = Cell("ju_case_wide")
+    text = "Y/Y A/A VSS/VDD"
+    if fits:
+        cell.row(text, widths={1: widths})
+    else:
+        with pytest.raises(LayoutError, match="NW.d" if widths[0] else "NW.c"):
+            cell.row(text, widths={1: widths})
+
+
+def test_contact_limit_packs_one_contact():
+    cell = Cell("ju_case_wide")
+    cell.row("Y/Y A/A VSS/VDD", widths={1: (720, 1000)})
+    assert cell.contact_span(cell.columns[0], 0)[2] == 2
+    assert cell.contact_span(cell.columns[0], 1)[2] == 3
+    cell.contact_limit = 1
+    assert cell.contact_span(cell.columns[0], 0)[2] == 1
+    assert cell.contact_span(cell.columns[0], 1)[2] == 1
+
+
+def test_notch_between_a_pin_and_its_own_landing_is_closed():
+    # a pin grown up from t2 ends 0.13 um under a contact landing on t3 beside the pin's own wire;
+    # the gap of the same net is under M1.b, so it is filled
+    cell = Cell("ju_case_pin_notch")
+    cell.row("VSS/VDD A/A Y/Y")
+    cell.contact("A", 1, "t3")
+    cell.m1("A", (1, "t2"), (1, "t3"))
+    cell.pin_run("A", 0, 2, "t2", 1)
+    layout, top = cell.build()
+    metal = db.Region(top.shapes(layout.layer(*template.LAYERS["Metal1"]))).merged()
+    assert metal.notch_check(cell.rule.m1_space).is_empty()

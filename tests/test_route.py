@@ -106,3 +106,48 @@ def test_bad_pins(spec, message):
     cell.row(CHAIN)
     with pytest.raises(LayoutError, match=message):
         route(cell, pins=spec)
+
+
+def test_gate_on_a_supply_reaches_a_tie():
+    # a pull-up held on: two PMOS in series with their gates on VSS, wired to the VSS tie of the NMOS row
+    cell = Cell("ju_case_pullup")
+    cell.row("VSS/VDD A/VSS ./. B/VSS Y/Y")
+    router = route(cell)
+    tree = router.trees["VSS#gates"]
+    assert ("m", 0, 0) in tree
+    assert {("p", 1, cell.track_count()), ("p", 3, cell.track_count())} <= tree
+
+
+def test_gate_on_a_supply_with_no_tie():
+    cell = Cell("ju_case_pullup")
+    cell.row("A/A Y/VSS Z/Z")
+    with pytest.raises(LayoutError, match="gate on VSS has no tie"):
+        route(cell)
+
+
+def test_poly_reaches_a_lane_only_past_no_diffusion():
+    # a narrow PMOS leaves t6 open to poly on its diffusion column, but the step from there to the upper
+    # lane would cross that column's diffusion; on a gate column, or a column empty in that row, it is open
+    cell = Cell("ju_case_narrow")
+    cell.row("VSS/VDD A/A Y/Y | x/x", widths={1: (150, 150)})
+    router = Router(cell)
+    top = cell.track_count()
+    assert (2, top) in router.poly_nodes
+    assert not router.climbs(2, top, top + 1) and not router.climbs(2, 1, 0)
+    assert router.climbs(1, top, top + 1) and router.climbs(3, top, top + 1) and router.climbs(3, 1, 0)
+    assert router.climbs(2, 3, 4)
+
+
+def test_drawn_wire_joins_only_open_steps():
+    # a net that holds a node on t6 and the lane node above it on a diffusion column, each reached from
+    # elsewhere, is not drawn with poly between them over the diffusion
+    cell = Cell("ju_case_narrow")
+    cell.row("VSS/VDD A/A Y/Y | x/x", widths={1: (150, 150)})
+    router = Router(cell)
+    top = cell.track_count()
+    router.trees = {"Y": {("p", 2, top), ("p", 2, top + 1), ("p", 3, top + 1)}}
+    router.vias = {"Y": set()}
+    router.draw()
+    spans = [(start, end) for net, start, end in cell.polys]
+    assert (cell.point((2, f"t{top}")), cell.point((2, "lane_p"))) not in spans
+    assert (cell.point((2, "lane_p")), cell.point((3, "lane_p"))) in spans
