@@ -376,7 +376,7 @@ Margins
 
 The margins bench benches/margins.sp runs on the extracted netlist at tt, ss, sf and fs, each at -40 C and 125 C, at the CLK transition of its parameter tclk (20% to 80%).
 It captures 0 and 1 at both edges at 500 MHz with D changed halfway between edges, then holds CLK low and high for 4 ns each while D changes, and counts every stored value that is wrong just before the next edge (stored_errors, row dedff_stored).
-It prints the highest of the lowest levels of X in the five capture windows of a 1 (x_low_pct, row dedff_capture) and the least time from X reaching 90% of VDD after a capture of a 1 to the next edge (restore_slack_ps, row dedff_restore).
+It prints the highest of the lowest levels of X in the five capture windows of a 1 (x_low_pct, row dedff_capture) and the least time from X reaching 90% of VDD after each of the three captures of a 1 at 500 MHz to the next edge (restore_slack_ps, row dedff_restore).
 
 .. list-table::
    :header-rows: 1

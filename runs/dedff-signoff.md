@@ -1,7 +1,7 @@
 # ju_dedff_1: signoff run
 
 `signoff run signoff/juxtreg.toml` (signoff 1.6c) on 2026-12-20, on the tree of the commit that adds this report, after `make all` and `make block`.
-The run took 47 s wall and 183 s CPU on 8 cores.
+The run took 47 s wall and 200 s CPU on 8 cores.
 
 ```
 PASS  lock         3 of 3 items passed, 0 s
