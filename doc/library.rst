@@ -265,7 +265,7 @@ Layout route of ju_dedff_1
 
 ju_dedff_1 is drawn by the project's generator, as the issue that plans it asks, because lclayout draws every device alike and would lose the ratio of the weak pull-up.
 Its layout source, cells/ju_dedff_1/layout.py, lists the columns in islands that follow the loop of the flop: output and keeper, comparator, feedback and data devices with the pull-ups, clock branches, and the delayed clock chain.
-Only y, a and the latch nets qi and qb then pass over a neighbouring island.
+y then runs from the comparator over the data devices and the branches to the chain, qb from the keeper over the comparator to the feedback, and CLK and clk1 from the CLK inverter over the t stage to the branches; the other nets join neighbouring islands.
 The island order, their orientations, the order of each series stack, two empty islands that leave room for the router, and the pin tracks were found by routing random candidates from a script in build/ that is not in the repository; of 189 candidates of the final circuit with none, one or two empty islands, this one alone routed in 250 passes.
 The router wires the cell in 250 passes, with one contact on each diffusion.
 The cell holds no Metal2, and its pins are 0.95 um runs: Q on track t3, D and CLK on track t1, each with the track above free.

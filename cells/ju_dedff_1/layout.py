@@ -8,8 +8,8 @@ cell.contact_limit = 1
 
 # diffusion tokens give the nmos/pmos net, gate tokens the nmos/pmos gate and, where not 420/630 nm,
 # their widths; x leaves a row empty, '.' is a diffusion with no contact, '|' breaks the diffusion.
-# the islands follow the loop of the flop, so that only y, a and the latch nets pass over a neighbour:
-# output and keeper, comparator, data devices with the pull-ups, clock branches, then the delayed clock chain
+# the islands follow the loop of the flop: output and keeper, comparator, data devices with the pull-ups,
+# clock branches, then the delayed clock chain; y, qb, CLK and clk1 pass over an island, the rest join neighbours
 islands = [
     # output inverter in two fingers, then the keeper's forward inverter qi to qb
     ["VSS/VDD", ("qb/qb", 370, 560), "Q/Q", ("qb/qb", 370, 560), "VSS/VDD", ("qi/qi", 600, 900), "qb/qb"],
