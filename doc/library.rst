@@ -156,7 +156,6 @@ Each node holds one net, so a route on the grid keeps M1.b and Gat.b by construc
 
 Nets are routed by negotiated congestion: every pass routes each net again, in an order that turns by one net a pass, with nodes that several nets want made dearer.
 From the pass that shared the fewest nodes, each net that still shares is routed again, alone or with one other, around everything of the other nets.
-If a pair cannot part that way, each of the two is routed again with one net that holds an item within a column and a track of the shared one, in three orders.
 The pass count is a fixed number (160 for ju_rstsync2_1, 250 for ju_dedff_1), and a cell that does not route in it stops the build with the names of the nets that still share.
 A pin is held before routing: it runs along a track over three columns, as wide as a Via1 landing, and the track on one side is kept free of other nets.
 A gate on a supply, such as the pull-up of ju_dedff_1 held on with its gates on VSS, is wired to a tie of that supply.

@@ -541,12 +541,11 @@ class Cell:
                                                       max(x0, x1) + half, max(y0, y1) + half))
         pad = rule.cont // 2 + rule.cont_in_poly
         cont = rule.cont // 2
-        landing = cont + rule.m1_endcap
         for net, column, y in self.contacts:
             x = self.columns[column].x
             shapes.setdefault(net, []).append(tpl.box(x - pad, y - pad, x + pad, y + pad))
             self.add("Cont", tpl.box(x - cont, y - cont, x + cont, y + cont))
-            self.add("Metal1", tpl.box(x - landing, y - rule.m1_width // 2, x + landing, y + rule.m1_width // 2))
+            self.add("Metal1", self.landing_box(column, y))
 
         # a pad beside a wire of its own net leaves a notch under Gat.b, which is closed
         close = rule.poly_space // 2
@@ -560,12 +559,11 @@ class Cell:
             if len(points) < 2:
                 raise LayoutError(f"{self.name}: a {layer} wire of {net} needs two points")
             if layer == "Metal1":
-                half = (width or rule.m1_width) // 2
                 for (x0, y0), (x1, y1) in zip(points, points[1:]):
                     if x0 != x1 and y0 != y1:
                         raise LayoutError(f"{self.name}: Metal1 wire of {net} bends off the axes at ({x0}, {y0})")
-                    self.add("Metal1", tpl.box(min(x0, x1) - half, min(y0, y1) - half,
-                                               max(x0, x1) + half, max(y0, y1) + half))
+                for box in self.wire_boxes(points, width):
+                    self.add("Metal1", box)
                 continue
 
             # a jumper: vertical Metal2 with a via and a Metal1 landing at each end, lengthened to its minimum area
@@ -610,22 +608,24 @@ class Cell:
             self.add("Metal1", own.sized(close).sized(-close) - own)
         return pins
 
+    def wire_boxes(self, points, width=None):
+        """The Metal1 boxes of a path, one a segment."""
+        half = (width or self.rule.m1_width) // 2
+        return [tpl.box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+                for (x0, y0), (x1, y1) in zip(points, points[1:])]
+
+    def landing_box(self, column, y):
+        """The Metal1 landing of a poly contact, along its track."""
+        rule = self.rule
+        x = self.columns[column].x
+        landing = rule.cont // 2 + rule.m1_endcap
+        return tpl.box(x - landing, y - rule.m1_width // 2, x + landing, y + rule.m1_width // 2)
+
     def net_metal1(self, net):
         """Metal1 boxes of a net's wires and poly contact landings."""
-        rule = self.rule
-        boxes = []
-        for layer, name, points, width in self.wires:
-            if layer != "Metal1" or name != net:
-                continue
-            half = (width or rule.m1_width) // 2
-            for (x0, y0), (x1, y1) in zip(points, points[1:]):
-                boxes.append(tpl.box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
-        landing = rule.cont // 2 + rule.m1_endcap
-        for name, column, y in self.contacts:
-            if name == net:
-                x = self.columns[column].x
-                boxes.append(tpl.box(x - landing, y - rule.m1_width // 2, x + landing, y + rule.m1_width // 2))
-        return boxes
+        boxes = [box for layer, name, points, width in self.wires if layer == "Metal1" and name == net
+                 for box in self.wire_boxes(points, width)]
+        return boxes + [self.landing_box(column, y) for name, column, y in self.contacts if name == net]
 
     def check_areas(self):
         # a lone rectangle under the minimum area, such as a via landing on a gate contact,

@@ -313,35 +313,9 @@ class Router:
             pairs = sorted({tuple(sorted(names)) for names in usage.values() if len(names) > 1})
             if not pairs:
                 return True
-            if any(self.reroute(group, history, factor) for pair in pairs for group in (pair[:1], pair[1:], pair, pair[::-1])):
-                continue
-            # a pair that cannot part alone is routed again with a net that holds the room beside it
-            wider = [group for item, names in sorted(usage.items(), key=str) if len(names) > 1
-                     for other in self.nearby(item, names)
-                     for group in ([other, *names], [*names, other], [names[0], other, names[1]])]
-            if not any(self.reroute(group, history, factor) for group in wider):
+            if not any(self.reroute(group, history, factor) for pair in pairs for group in (pair[:1], pair[1:], pair, pair[::-1])):
                 return False
         return False
-
-    @staticmethod
-    def place_of(item):
-        """Column and track of a grid node or a claim, a pad claim counting in half tracks."""
-        kind, index, where = item
-        return (index, where / 2) if kind == "pad" else (index, where)
-
-    def nearby(self, item, names):
-        """Nets other than `names` that hold an item within one column and one track of `item`."""
-        index, track = self.place_of(item)
-        found = []
-        for name in sorted(self.trees):
-            if name in names:
-                continue
-            for other in self.trees[name] | self.claims[name]:
-                near_index, near_track = self.place_of(other)
-                if abs(near_index - index) <= 1 and abs(near_track - track) <= 1:
-                    found.append(name)
-                    break
-        return found
 
     def reroute(self, group, history, factor):
         """Route the nets of a group again in turn, each around all other nets' items; keep the result only
