@@ -8,13 +8,21 @@ DRAWN := ju_rstsync2_1 ju_dedff_1
 
 GDS := $(DRAWN:%=build/gds/%.gds)
 LEF := $(DRAWN:%=build/lef/%.lef)
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+
+# Liberty corners of the characteriser, and the Verilog models read from the committed typical Liberty
+LIBS := build/lib/juxtreg_tt_1p20V_25C.lib build/lib/juxtreg_ss_1p08V_125C.lib
+VERILOG := build/verilog/juxtreg.v
+CHAR := $(wildcard juxtreg/char/*.py)
 
 # the flow's Metal2 tracks, which the pin check counts against; expanded only by the recipes that use it
 TRACKS = $(or $(FLOW_HOME),$(error FLOW_HOME is not set, so the pin check cannot find the flow's make_tracks.tcl))/platforms/ihp-sg13g2/make_tracks.tcl
 
-.PHONY: all venv gds lef views test check pins signoff test-tech block block-kit block-pins clean
+.SECONDEXPANSION:
 
-all: gds lef
+.PHONY: all venv gds lef extract char verilog views test check pins signoff test-tech block block-kit block-pins clean
+
+all: gds lef extract char verilog
 
 venv: $(VENV)/.installed
 
@@ -30,13 +38,34 @@ build/gds/%.gds: cells/%/layout.py juxtreg/draw.py juxtreg/route.py juxtreg/temp
 
 lef: $(LEF)
 
-.SECONDEXPANSION:
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl juxtreg/lef.py | venv
 	$(PY) -m juxtreg.lef $< $* cells/$*/$*.cdl $@
 
-# the committed views, rewritten from what was just built
-views: lef
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract signoff/juxtreg.toml $*
+
+char: $(LIBS)
+
+# one corner at a time, each on every core
+build/lib/juxtreg_tt_1p20V_25C.lib: $(EXTRACTED) $(LEF) $(CHAR) | venv
+	$(PY) -m juxtreg.char tt $@ $(DRAWN)
+
+build/lib/juxtreg_ss_1p08V_125C.lib: $(EXTRACTED) $(LEF) $(CHAR) | venv
+	$(PY) -m juxtreg.char ss $@ $(DRAWN)
+
+verilog: $(VERILOG)
+
+$(VERILOG): lib/juxtreg_tt_1p20V_25C.lib juxtreg/char/verilog.py juxtreg/char/libread.py | venv
+	$(PY) -m juxtreg.char.verilog $< $@
+
+# the committed views, rewritten from what was just built; the Verilog is rebuilt from the new typical Liberty
+views: lef char
 	cp $(LEF) lef/
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	$(PY) -m juxtreg.char.verilog lib/juxtreg_tt_1p20V_25C.lib verilog/juxtreg.v
 
 # project tests and checks, then sign-off of every configuration; each step prints its time
 test: check block-pins signoff

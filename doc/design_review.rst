@@ -31,7 +31,7 @@ Review of the architecture
      - A slow CLK edge closes the rising-edge branch before X falls (X stopped at 0.63 V with a 2.5 ns CLK transition).
      - serious
      - CLK gets a max_transition from the margins bench, the CLK slew axis ends there and STA holds the clock drivers to it.
-     - dedff_capture and dedff_stored at the deck's tclk of 275 ps, the largest transition on a 200 to 400 ps grid with every stored value right at every corner (runs/dedff-margins.md); the Liberty that carries it, with signoff liberty and arcs, is not built yet
+     - dedff_capture and dedff_stored at the deck's tclk of 275 ps, the largest transition on a 200 to 400 ps grid with every stored value right at every corner (runs/dedff-margins.md); CLK of ju_dedff_1 has a max_transition of 0.275 ns in both Liberty files and its slew axis ends there, and signoff liberty and arcs pass on them (runs/char.md)
    * - 4
      - The flow removes or resizes the project's buffers, so the routed block no longer uses ju_clkdrv_4 as drawn.
      - serious
@@ -41,7 +41,7 @@ Review of the architecture
      - Characterisation with searches of separate runs takes 2 to 10 times its budget.
      - serious
      - Constraints on the index ends, searches inside one ngspice session or as parallel copies in one deck, all loads of a slew in one run.
-     - CI stage times, which .ci/run prints; the characteriser and its budget table are not written yet
+     - CI stage times, which .ci/run prints, and the budget table in doc/library.rst: two cells at two corners took 687 s of ngspice CPU, so nine cells would take 52 core-minutes against 60 (runs/char.md)
    * - 6
      - The 8 by 8 bank cannot be simulated again in CI (6.4 s per simulated ns for 64 flops).
      - serious
@@ -76,7 +76,7 @@ Review of the architecture
      - Verilog delays taken from a Liberty that is only held within 1% never equal their rebuild.
      - minor
      - The Verilog is generated from the committed Liberty.
-     - signoff rebuilt; the Verilog is not built yet (the committed LEF is already held by rebuilt)
+     - signoff rebuilt, which holds verilog/juxtreg.v, both Liberty files and the LEF equal to their rebuilds
    * - 13
      - The platform's Metal2 tracks are 0.42 um apart in x, so a pin on x = 0.48 k is on a track in one placement of seven.
      - minor
@@ -127,7 +127,7 @@ Second review of the plan
 -------------------------
 
 These cases were found by reading the plan, with nothing simulated.
-Cases 1 and 2 concern ju_dedff_1 and its margins bench, which are built; the others concern parts not built yet.
+Cases 1 and 2 concern ju_dedff_1 and its margins bench, and cases 3 and 5 the characteriser, which are built; case 4 concerns parts not built yet.
 Each rule of a part not built is written into the description of its part in doc/library.rst, under "Rules for parts not built yet", and its case stands in signoff/pending.
 
 .. list-table::
@@ -151,9 +151,9 @@ Each rule of a part not built is written into the description of its part in doc
      - row dedff_stored of benches/margins.sp: met at 275 ps; it failed at sf and fs, -40 C, in the first sizing on the schematic, and at ss, -40 C, at 300 ps and above (runs/dedff-margins.md)
    * - 3
      - A setup, hold or recovery value found by the stored value alone lets CLK-to-Q grow well past its table delay.
-     - not built yet
+     - built in juxtreg/char
      - At each setup, hold and recovery value, CLK-to-Q also lies within 10% of its table delay.
-     - tests of the characteriser; not written yet
+     - every search of juxtreg/char takes the least value at which CLK-to-Q (and the first stage's output of ju_rstsync2_1) stays within 110% of its delay at the passing end; tests/test_char_sim.py checks a setup of ju_dedff_1 and the recovery of ju_rstsync2_1 against the table delay in separate decks, and signoff arcs checks setup and hold at one point of each table
    * - 4
      - The write-enable drivers' reset is not defined; tied to the raw RESET_B they can clock a word at the same edge that releases its flops, which tears the word.
      - not built yet
@@ -161,6 +161,6 @@ Each rule of a part not built is written into the description of its part in doc
      - bank bench releasing reset with WE and WD held high; not written yet
    * - 5
      - The Liberty has no minimum CLK pulse width, though X must recover between edges, so a 40% duty cycle at 500 MHz loses a 0 at ss, 125 C.
-     - not built yet
+     - built in juxtreg/char
      - Minimum CLK high and low widths are characterised at each Liberty corner with a 1 followed by a 0, and written into Liberty and the Verilog checks.
-     - signoff arcs (pulse width) and the characteriser's tests; not written yet
+     - min_pulse_width of CLK in both Liberty files and $width in verilog/juxtreg.v; tests/test_char_sim.py stores a 1 and then a 0 at the table's widths and fails 30% short; signoff arcs does not compare them, since its trial holds D (models.differs)

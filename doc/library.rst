@@ -405,6 +405,195 @@ The largest CLK transition at which every stored value is right at every corner 
 No transition meets the 20% limit of X at sf, 125 C (22.3% at 200 ps).
 The figures come from runs/dedff-margins.md, which also gives the trial that would meet both rows: a second finger of the X pull-down with a stronger pull-up and a faster falling-edge window.
 
+Characterisation
+----------------
+
+juxtreg/char characterises each drawn cell on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's sg13_lv models of the corner's process.
+Every ngspice run has one thread and a folder of its own under build/char, and the runs of a corner share the machine's cores.
+``make char`` writes build/lib/juxtreg_tt_1p20V_25C.lib and build/lib/juxtreg_ss_1p08V_125C.lib, ``make views`` copies them into lib/ and writes verilog/juxtreg.v from the committed typical file, and signoff's rebuilt check compares the committed files with the ones just built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - VDD
+     - Temperature
+     - Liberty
+   * - tt
+     - mos_tt
+     - 1.20 V
+     - 25 C
+     - lib/juxtreg_tt_1p20V_25C.lib
+   * - ss
+     - mos_ss
+     - 1.08 V
+     - 125 C
+     - lib/juxtreg_ss_1p08V_125C.lib
+
+The Liberty has the kit's units (1 ns, 1 pF, 1 pW, 1 V), its 50% delay and 20% to 80% slew thresholds, and its index values.
+Every input edge is a straight ramp.
+A clock's slew axis ends at the pin's max_transition: the kit's seven slews are pressed onto 0.0186 ns to that value, so the CLK axis of ju_dedff_1 is 0.0186, 0.0266, 0.0346, 0.0506, 0.0827, 0.1468 and 0.275 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Runs
+     - Measure
+   * - cell_rise, cell_fall, transitions
+     - one run for each slew of the related pin, with the seven loads as copies of the cell; every event of the cell's sequence has a slot of its own, long enough for the heaviest load to settle
+     - 50% of the input to 50% of Q, and 20% to 80% of Q; where two slots make the same edge, the slower
+   * - internal_power of Q
+     - the same runs
+     - energy from VDD over the slot less the leakage at its end, less C VDD\ :sup:`2` where Q rises; the mean of the slots
+   * - internal_power of an input
+     - the same runs at the lightest load, or, for a pin that no arc is related to (D of ju_dedff_1), a run of its own with one copy for each of its slews
+     - energy from VDD over a slot in which no output moves, rise and fall apart
+   * - capacitance
+     - the first slew of those runs
+     - charge from the input's source over the swing, rise and fall apart, and their mean
+   * - leakage_power
+     - a transient through every state, then an operating point of each state seeded with the transient's node voltages
+     - VDD times the current of VDD; cell_leakage_power is the mean of the states
+   * - setup, hold, recovery, removal
+     - a search at each corner of a 2 by 2 table on the first and last slews of both pins
+     - the least value at which the cell stores the right value and CLK to Q, and to the first stage's output s1 in ju_rstsync2_1, stays within 110% of its delay at the passing end of the bracket
+   * - min_pulse_width
+     - a search at the first and last CLK slew
+     - the least high or low width at which ju_dedff_1 stores a 1 at the first edge and a 0 at the second, D changing halfway between them, both within 110% of their delays; ju_rstsync2_1 moves a 1 into Q at the pulse's rising edge
+
+A search runs the passing end of its bracket, which gives the delays of reference, and the failing end, which must fail, then eleven bisection steps, and takes the passing end.
+The bracket is 1 ns beyond half of both ramps on either side (a pulse: from its own edges to 4 ns beyond them), so the step left is at most 5 ps.
+The searches of a cell run five to an ngspice session in pipe mode, which alters the sources of one copy for each transient and loads the models once.
+They run with ngspice's default truncation tolerance, and the tables with tighter charge and truncation tolerances, which the short slews at the lightest load need.
+
+A dual-edge flop in Liberty is a statetable whose rows take D at R and at F of CLK, with rising_edge and falling_edge arcs from CLK to Q and setup and hold against both edges.
+ju_rstsync2_1 is two ff groups, the second taking the first, both cleared while RESET_B is low, so its Q rises at the second rising edge after the release.
+
+The minimum CLK widths of ju_dedff_1 follow the rule of the second review, case 5, and store a 1 and then a 0, so that X has recovered before the second edge.
+With D held, as in signoff's trial, a shorter pulse works, so signoff's configuration names pulse widths in models.differs and its arcs check does not compare them; tests/test_char_sim.py checks the widths of both cells at one point instead.
+
+Figures
+~~~~~~~
+
+At tt, with a CLK slew of 18.6 ps (runs/char.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ju_dedff_1
+     - ju_rstsync2_1
+     - sg13g2_dfrbp_1 (kit's typical Liberty)
+   * - CLK to Q at 23.4 fF, rising edge, Q rise and fall
+     - 315 and 285 ps
+     - 216 ps (rise only)
+     - 249 and 224 ps
+   * - CLK to Q at 23.4 fF, falling edge, Q rise and fall
+     - 374 and 344 ps
+     - none
+     - none
+   * - Setup and hold of D, rising edge, D rising (both slews 18.6 ps)
+     - 203 and 164 ps
+     - none
+     - 113 and -56 ps
+   * - Recovery and removal of RESET_B
+     - none
+     - 108 and -28 ps
+     -
+   * - Minimum CLK high and low
+     - 334 and 438 ps
+     - 118 and 186 ps
+     -
+   * - Capacitance of CLK, and of D or RESET_B
+     - 4.72 and 15.22 fF
+     - 10.96 and 7.92 fF
+     - 2.80 and 1.55 fF
+   * - Mean leakage
+     - 399 pW
+     - 442 pW
+     - 567 pW
+
+ju_dedff_1 is 27% slower than sg13g2_dfrbp_1 at the rising edge and 50% slower at the falling edge, and its hold is long, since D is sampled until the pulse window of X has closed.
+D charges the comparator's output y through the transmission gates, which makes its capacitance ten times that of the kit flop's D.
+At ss a half-cycle path from one ju_dedff_1 to the next misses setup by 0.056 ns at a 2 ns clock with an ideal clock tree (runs/liberty-readers.md).
+
+The models in the tools
+~~~~~~~~~~~~~~~~~~~~~~~
+
+runs/liberty-readers.md records how the tools read both files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tool and command
+     - Result
+   * - OpenSTA 3.1 ``read_liberty``
+     - reads with no message; times ju_dedff_1 at both edges with setup and hold against both, counts both cells as registers, checks the CLK pulse widths and the recovery and removal of RESET_B; the clear arc of RESET_B is timed only with ``sta_preset_clear_arcs_enabled`` set
+   * - Yosys ``read_liberty -lib`` (signoff, and the flow's first read)
+     - reads; the cells are black boxes
+   * - Yosys ``read_liberty``, with or without ``-ignore_miss_func`` (the flow's second read)
+     - stops: ``ERROR: Can't resolve wire name IQ in ju_dedff_1.``; Yosys builds state signals only from ff and latch groups
+   * - Yosys ``dfflibmap``
+     - maps no flop to the ju cells; warns on the constant next_state of ju_rstsync2_1 unless the cells are dont_use
+   * - OpenROAD ``read_liberty`` with the kit's typical Liberty
+     - reads with no message and times the routed block's netlist, both edges of ju_dedff_1 among them
+
+The flow's synthesis stops at its second read, so the routed block still reads the stand-in Liberty of juxtreg/standin.py, whose Q of ju_dedff_1 has no function; signoff/pending lists this as a fault of the tool.
+
+Verilog models
+~~~~~~~~~~~~~~
+
+``python -m juxtreg.char.verilog LIB OUT`` writes a behavioural module for each cell from the committed typical Liberty, so the rebuilt file equals the committed one.
+ju_dedff_1 takes D at both edges and ju_rstsync2_1 shifts a 1 through two stages that RESET_B clears.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Specify entry
+     - Liberty entry
+   * - path delay
+     - cell_rise and cell_fall at the second slew and the second load
+   * - $setuphold
+     - the largest entry of the rise and fall constraint tables of setup and of hold, at each edge
+   * - $recovery, $removal
+     - the largest entry of the table, 0 where it is negative
+   * - $width
+     - the largest entry of the min_pulse_width table
+
+Characterisation time
+~~~~~~~~~~~~~~~~~~~~~
+
+The CI log prints the wall and CPU time of the characterisation stage.
+The run recorded in runs/char.md, with nothing else on the machine, took 46.5 s of wall time and 337 s of ngspice CPU at tt, and 48.1 s and 349 s at ss, on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of one corner (tt)
+     - ju_dedff_1
+     - ju_rstsync2_1
+   * - Delay and energy runs (seven)
+     - 67 s
+     - 98 s
+   * - Pin run and leakage
+     - 11 s
+     - 2 s
+   * - Constraint searches
+     - 124 s
+     - 36 s
+   * - The cell at tt
+     - 202 s
+     - 135 s
+   * - The cell at ss
+     - 207 s
+     - 143 s
+
+A cell takes 172 s at a corner on average, so nine cells at two corners would take 52 core-minutes against the 60 of the plan's budget.
+The delay runs of ju_rstsync2_1 are long because both of its inputs are related pins on the kit's full slew axis, so each slot holds a 4.2 ns ramp.
+The flops with a reset have more arcs and searches than ju_dedff_1, so the margin of 8 core-minutes is small.
+
 Pin access
 ----------
 
@@ -448,7 +637,7 @@ block/ holds a small design that uses the library's row cells among kit logic, p
    * - config_kit.mk, kit_rstsync.v
      - the design as it was before ju_dedff_1 joined, with each ju_rstsync2_1 replaced by two sg13g2_dfrbp_1 in a chain (``make block-kit``); it has no counterpart of the ju_dedff_1 instances and was not run again
 
-Until the characterised Liberty exists, juxtreg/standin.py writes build/block/juxtreg_standin.lib from each cell's function with fixed delays, and its first line says that it stands in for placement and routing only.
+The flow's synthesis cannot read the statetable of ju_dedff_1 (see `The models in the tools`_), so juxtreg/standin.py writes build/block/juxtreg_standin.lib from each cell's function with fixed delays, and its first line says that it stands in for placement and routing only.
 The platform reads its corner libraries (TYP_LIB_FILES) for synthesis and timing, so the stand-in is also given as ADDITIONAL_TYP_LIBS.
 ``make block-pins`` runs juxtreg/offtrack.py on the final DEF and names every pin of the fixed row whose Via1 is off the flow's Metal2 tracks.
 
@@ -491,10 +680,8 @@ These rules come from the second review of the plan and bind the parts when they
      - The CLK4 stage of the delayed clock chain is enabled only after CLK3 has settled, so waking the chain while CLK is low opens no branch; ju_dedff_1 meets it with CLK in series in the t stage (see `ju_dedff_1`_).
    * - Margins bench
      - Every corner and temperature captures 0 and 1 at both clock edges with the largest CLK transition, changes D and releases reset at both steady CLK levels, and fails on any wrong stored value; benches/margins.sp does all of it for ju_dedff_1 but the release of a reset, which waits for ju_dedffrn_1.
-   * - Characteriser
-     - A setup, hold or recovery value is accepted only where CLK-to-Q also lies within 10% of its table delay.
-   * - Characteriser and Liberty
-     - Minimum CLK high and low pulse widths are measured at each Liberty corner with a 1 followed by a 0 at the next edge, and written into the Liberty and the Verilog checks.
+   * - Characteriser, for each new cell
+     - A setup, hold or recovery value is accepted only where CLK-to-Q also lies within 10% of its table delay, and minimum CLK widths store a 1 followed by a 0 at the next edge; juxtreg/char does both for ju_dedff_1 and ju_rstsync2_1 (see `Characterisation`_).
    * - Register bank
      - RESET_B of every ju_wedrv_2 comes from the synchronised reset, and the bank bench releases reset with WE and WD held high.
 

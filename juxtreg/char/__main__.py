@@ -1,0 +1,135 @@
+"""python -m juxtreg.char CORNER OUT.lib CELL... : characterise the extracted cells at one corner and write their Liberty."""
+
+import argparse
+import json
+import multiprocessing
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from juxtreg.char import cells as known
+from juxtreg.char import libwrite, measure, spice, tables
+from juxtreg.char.cells import KIT_LOADS
+from juxtreg.char.spice import CharError
+
+# searches in one ngspice session
+GROUP = 5
+
+
+def area(lef, name):
+    try:
+        text = Path(lef).read_text()
+    except OSError:
+        raise CharError(f"LEF {lef} is missing") from None
+    match = re.search(rf"MACRO\s+{re.escape(name)}\b.*?\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not match:
+        raise CharError(f"LEF {lef} gives no SIZE of {name}")
+    return float(match[1]) * float(match[2])
+
+
+def tasks(cell, corner, netlist, work):
+    folder = Path(work, corner.name, cell.name)
+    found = [("delay", cell.name, index, (cell, corner, netlist, folder / f"delay{index}", index)) for index in range(len(KIT_LOADS))]
+    found += [("pin", cell.name, pin, (cell, corner, netlist, folder / f"pin_{pin}", pin)) for pin in cell.own_runs]
+    found.append(("leakage", cell.name, None, (cell, corner, netlist, folder / "leakage")))
+    items = []
+    for race in cell.races:
+        related_axis, pin_axis = cell.axis(race.related), cell.axis(race.pin)
+        if race.kind == "pulse":
+            items += [(race, slew, slew) for slew in (related_axis[0], related_axis[-1])]
+        else:
+            items += [(race, related, slew) for related in (related_axis[0], related_axis[-1]) for slew in (pin_axis[0], pin_axis[-1])]
+    for number, start in enumerate(range(0, len(items), GROUP)):
+        found.append(("search", cell.name, number, (cell, corner, netlist, folder / f"search{number}", items[start:start + GROUP])))
+    return found
+
+
+def work(task):
+    kind, _, _, arguments = task
+    begin = time.process_time(), time.time()
+    function = {"delay": measure.delay_run, "pin": measure.pin_run, "leakage": measure.leakage_run, "search": measure.search}[kind]
+    try:
+        result = function(*arguments)
+    except CharError as error:
+        return task[:3], None, f"{kind} run {task[2]} of {task[1]}: {error}", 0
+    # ngspice runs as a child, so its time is the children's
+    used = sum(os.times()[2:4])
+    return task[:3], result, None, (time.time() - begin[1], used)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m juxtreg.char")
+    parser.add_argument("corner")
+    parser.add_argument("out")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    options = parser.parse_args(argv)
+    try:
+        corner = spice.corner(options.corner)
+        chosen = []
+        for name in options.cells:
+            if name not in known.CELLS:
+                raise CharError(f"no characterisation is known for cell {name}; known: {', '.join(known.CELLS)}")
+            netlist = Path(options.netlists, f"{name}.spice")
+            if not netlist.exists():
+                raise CharError(f"netlist {netlist} is missing (signoff extract writes it)")
+            chosen.append((known.CELLS[name], netlist, area(Path(options.lef, f"{name}.lef"), name)))
+        every = [task for cell, netlist, _ in chosen for task in tasks(cell, corner, netlist, options.work)]
+        # searches first, as they take longest
+        every.sort(key=lambda task: task[0] != "search")
+        begin = time.time()
+        results, failures, times = {}, [], []
+        with multiprocessing.get_context("fork").Pool(options.jobs, maxtasksperchild=1) as pool:
+            for key, result, error, spent in pool.imap_unordered(work, every):
+                if error:
+                    failures.append(error)
+                else:
+                    results[key] = result
+                    times.append((key, *spent))
+        if failures:
+            raise CharError(f"{len(failures)} of {len(every)} runs failed:\n  " + "\n  ".join(sorted(failures)))
+        text = libwrite.header(Path(options.out).stem, corner, f"python -m juxtreg.char {' '.join(argv or sys.argv[1:])}")
+        for cell, _, size in chosen:
+            mine = {key: value for key, value in results.items() if key[1] == cell.name}
+            delays = [value for key, value in mine.items() if key[0] == "delay"]
+            pins = [value for key, value in mine.items() if key[0] == "pin"]
+            searches = [entry for key, value in sorted(mine.items(), key=lambda item: str(item[0])) if key[0] == "search" for entry in value]
+            leak = next(value for key, value in mine.items() if key[0] == "leakage")
+            measured = {
+                "arcs": tables.arcs(cell, delays),
+                "output_power": tables.output_power(cell, delays, corner.vdd),
+                "input_power": tables.input_power(cell, delays, pins),
+                "capacitance": tables.capacitance(cell, delays, pins, corner.vdd),
+                "leakage": tables.leakage(leak),
+                "constraints": tables.constraints(cell, searches),
+            }
+            text += libwrite.cell_text(cell, size, measured)
+        text.append("}")
+        out = Path(options.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        partial = out.with_name(out.name + ".partial")
+        partial.write_text("\n".join(text) + "\n")
+        partial.replace(out)
+        report = Path(options.work, corner.name, "times.json")
+        report.write_text(json.dumps([{"run": f"{key[0]} {key[1]} {key[2]}", "wall_s": round(wall, 2), "cpu_s": round(cpu, 2)}
+                                      for key, wall, cpu in sorted(times, key=lambda row: str(row[0]))], indent=1) + "\n")
+        found = [{"cell": key[1], "timing_type": entry["race"].timing_type, "pin": entry["race"].pin, "edge": entry["race"].edge,
+                  "related_slew_ns": entry["related"], "pin_slew_ns": entry["slew"], "value_ns": round(entry["value"] / known.NS, 5),
+                  "resolution_ps": round(entry["resolution"] * 1e12, 2)}
+                 for key, value in sorted(results.items(), key=lambda item: str(item[0])) if key[0] == "search" for entry in value]
+        Path(options.work, corner.name, "searches.json").write_text(json.dumps(found, indent=1) + "\n")
+        cpu = sum(row[2] for row in times)
+        print(f"{out}: {len(every)} runs, {time.time() - begin:.1f} s wall, {cpu:.1f} s of ngspice CPU on {options.jobs} workers")
+    except CharError as error:
+        print(f"juxtreg.char: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,155 @@
+"""The runs of one cell at one corner: delay tables, pin runs, leakage and constraint searches."""
+
+import numpy as np
+
+from juxtreg.char import deck, races, spice, waves
+from juxtreg.char.cells import KIT_LOADS, NS, PF, QUICK, ramp
+from juxtreg.char.deck import Copy
+from juxtreg.char.spice import CharError
+
+# steps of every constraint search after its two ends
+STEPS = 11
+# a pass or a fail at 10% push-out needs no finer step than this
+SEARCH_OPTIONS = "trtol=7"
+SETTLED = 0.02             # an output has settled within this share of VDD before the next slot
+
+
+def slot_time(corner, load):
+    """Time given to each event of a sequence: the output edge at this load, with room to settle."""
+    return (2.0 + 16.0 * load / PF) * NS if corner.name == "tt" else (3.0 + 24.0 * load / PF) * NS
+
+
+def run_sequence(cell, corner, netlist, folder, name, sequence, slews, loads, currents):
+    """Per copy and slot: tag, event pin and level, output edges, energy from VDD and charge of the moving pin.
+    There is one copy for each (slews, load), and every event of the sequence has a slot of its own."""
+    longest = max(slew for pin_slews in slews for slew in pin_slews.values())
+    slot = slot_time(corner, max(loads) * PF) + ramp(longest)
+    copies = [Copy(dict(cell.start), [((k + 1) * slot, pin, level, pin_slews[pin] * NS) for k, (pin, level, _) in enumerate(sequence)],
+                   {pin: load * PF for pin in cell.outputs}) for pin_slews, load in zip(slews, loads)]
+    stop = (len(sequence) + 1) * slot
+    time, columns = deck.run(cell, netlist, corner, copies, stop, folder, name, currents)
+    results = []
+    for copy in copies:
+        rows, events = [], copy.events
+        supply = -columns[f"i(v{copy.node['VDD']})"]
+        for k, (at, pin, level, slew) in enumerate(events):
+            begin = at - ramp(slew / NS) / 2 - 10e-12
+            end = (events[k + 1][0] - ramp(events[k + 1][3] / NS) / 2 - 10e-12) if k + 1 < len(events) else stop - 10e-12
+            settled = (end - 0.1 * (end - begin), end)
+            for output in cell.outputs:
+                volts = waves.window(time, columns[f"v({copy.node[output]})"], *settled)
+                away = min(abs(volts).max(), abs(volts - corner.vdd).max())
+                if away > SETTLED * corner.vdd:
+                    raise CharError(f"{cell.name} at {corner.name}: {output} has not settled at the end of slot {k} "
+                                    f"of {folder}/{name} ({slot / NS:.3g} ns a slot)")
+            base = float(np.mean(waves.window(time, supply, *settled)))
+            energy = corner.vdd * waves.integral(time, supply - base, begin, end)
+            row = {"tag": sequence[k][2], "pin": pin, "level": level, "at": at, "energy": energy, "edges": {}}
+            if pin in currents:
+                source = columns[f"i(v{copy.node[pin]})"]
+                row["charge"] = abs(waves.integral(time, source, begin, end))
+            for output in cell.outputs:
+                volts = columns[f"v({copy.node[output]})"]
+                for rising in (True, False):
+                    found = waves.edge(time, volts, corner.vdd, rising, begin, end)
+                    if found:
+                        row["edges"][(output, int(rising))] = (found[0] - at, found[1])
+            rows.append(row)
+        results.append(rows)
+    return results
+
+
+def delay_run(cell, corner, netlist, folder, index):
+    """All loads of one input slew: the related pins of the arcs take their index-th slew, other pins the first."""
+    related = cell.related()
+    slews = {pin: (cell.axis(pin)[index] if pin in related else QUICK) for pin in cell.inputs}
+    loads = KIT_LOADS
+    rows = run_sequence(cell, corner, netlist, folder, f"delay{index}", cell.sequence, [slews] * len(loads), loads,
+                        currents=cell.inputs if index == 0 else ())
+    return {"index": index, "slews": slews, "rows": rows}
+
+
+def pin_run(cell, corner, netlist, folder, pin):
+    """One copy for each slew of the pin, at the lightest load, over the pin's own sequence."""
+    slews = [{other: (slew if other == pin else QUICK) for other in cell.inputs} for slew in cell.axis(pin)]
+    loads = [KIT_LOADS[0]] * len(slews)
+    rows = run_sequence(cell, corner, netlist, folder, f"pin_{pin}", cell.own_runs[pin], slews, loads, currents=(pin,))
+    return {"pin": pin, "rows": rows}
+
+
+def leakage_run(cell, corner, netlist, folder):
+    """Static power in each state: a transient walks through the states, and each state's node voltages at the end of
+    its hold seed a DC operating point of its own copy, whose supply current is the leakage."""
+    hold = 3 * NS
+    events = [((k + 1) * hold, pin, level, QUICK * NS) for k, ((pin, level), _) in enumerate(cell.states)]
+    walk = Copy(dict(cell.start), events, {pin: KIT_LOADS[0] * PF for pin in cell.outputs})
+    inner = spice.inner_nodes(netlist, cell.name)
+    time, columns = deck.run(cell, netlist, corner, [walk], (len(events) + 1) * hold, folder, "walk", inner=inner)
+
+    states = []
+    for k, ((_, _), when) in enumerate(cell.states):
+        if not when:
+            continue
+        at = (k + 2) * hold - 0.1 * NS
+        levels = {pin: level for pin, level in cell.start.items()}
+        for _, pin, level, _ in events[:k + 1]:
+            levels[pin] = level
+        states.append((when, levels, {node: float(np.interp(at, time, columns[f"v(x0.{node})"])) for node in inner},
+                       {pin: float(np.interp(at, time, columns[f"v({walk.node[pin]})"])) for pin in cell.outputs}))
+
+    ports = spice.subckt_ports(netlist, cell.name)
+    lines, currents = spice.header(corner, netlist), []
+    for k, (_, levels, nodes, outputs) in enumerate(states):
+        names = {pin: f"{pin.lower()}_{k}" for pin in [*cell.inputs, *cell.outputs, "VDD"]} | {"VSS": "0"}
+        lines.append(f"x{k} {' '.join(names[port] for port in ports)} {cell.name}")
+        lines.append(f"v{names['VDD']} {names['VDD']} 0 {corner.vdd:g}")
+        lines += [f"v{names[pin]} {names[pin]} 0 {levels[pin] * corner.vdd:g}" for pin in cell.inputs]
+        lines += [f".nodeset v(x{k}.{node})={volts:.6g}" for node, volts in nodes.items()]
+        lines += [f".nodeset v({names[pin]})={volts:.6g}" for pin, volts in outputs.items()]
+        currents.append(f"i(v{names['VDD']})")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", f"wrdata states.txt {' '.join(currents)}", "quit", ".endc"]
+    spice.simulate(folder, "states", lines)
+    values = spice.read_point(f"{folder}/states.txt", currents)
+    found = {}
+    for (when, *_), current in zip(states, currents):
+        found.setdefault(when, []).append(-corner.vdd * values[current])
+    return found
+
+
+def search(cell, corner, netlist, folder, items, steps=STEPS):
+    """The least passing value of each (race, related slew, pin slew), one after another in one ngspice session:
+    the two ends of the bracket, then a fixed count of bisection steps."""
+    bench = deck.Bench(cell, netlist, corner, folder, "search", SEARCH_OPTIONS)
+    try:
+        return [_search(cell, corner, bench, race, related, slew, steps) for race, related, slew in items]
+    finally:
+        bench.close()
+
+
+def _search(cell, corner, bench, race, related, slew, steps):
+    name = f"{cell.name} at {corner.name}: {race.timing_type} of {race.pin} {'rise' if race.edge else 'fall'} (slews {related:g} and {slew:g} ns)"
+    low, high = races.bracket(race, related, slew)
+    at = races.earliest(race, related, slew)
+
+    def passes(value, reference):
+        made = races.trial(cell, race, value, related, slew, at)
+        time, outputs = bench.trial(Copy(made.start, made.events, {pin: KIT_LOADS[0] * PF for pin in cell.outputs}), made.stop)
+        return races.judge(time, outputs, corner.vdd, made.checks, made.events, reference)
+
+    passed, reference = passes(high, None)
+    if not passed:
+        raise CharError(f"{name} does not store the right value even at {high / NS:.4g} ns (see {bench.folder})")
+    if passes(low, reference)[0]:
+        if race.kind == "pulse":
+            # a pulse as short as its own edges still works
+            return {"race": race, "related": related, "slew": slew, "value": low, "resolution": 0.0, "reference": reference}
+        raise CharError(f"{name} still passes at {low / NS:.4g} ns, the failing end of its bracket (see {bench.folder})")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle, reference)[0]:
+            high = middle
+        else:
+            low = middle
+    return {"race": race, "related": related, "slew": slew, "value": high, "resolution": high - low, "reference": reference}
+
+

@@ -1,0 +1,234 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from juxtreg.char import __main__ as char
+from juxtreg.char import cells, deck, races, spice, tables, waves
+from juxtreg.char.spice import CharError
+
+CASES = Path(__file__).parent / "cases" / "char"
+VDD = 1.2
+
+
+def ramp_wave(top, rising=True):
+    """A straight edge from 0 to top (or back) over 100 ps, sampled every 1 ps."""
+    time = np.arange(0, 301) * 1e-12
+    volts = np.clip((time - 100e-12) / 100e-12, 0, 1) * top
+    return time, volts if rising else top - volts
+
+
+# crossings just past each threshold
+
+@pytest.mark.parametrize("share", [0.2, 0.5, 0.8])
+def test_crossing_found_just_past_the_threshold(share):
+    time, volts = ramp_wave(share * VDD * 1.001)
+    assert len(waves.crossings(time, volts, share * VDD, True)) == 1
+    time, volts = ramp_wave(share * VDD * 0.999)
+    assert len(waves.crossings(time, volts, share * VDD, True)) == 0
+
+
+def test_edge_needs_both_slew_thresholds():
+    time, volts = ramp_wave(0.8 * VDD * 0.999)
+    assert waves.edge(time, volts, VDD, True, 0) is None
+    time, volts = ramp_wave(VDD)
+    middle, slew = waves.edge(time, volts, VDD, True, 0)
+    assert middle == pytest.approx(150e-12, abs=1e-15)
+    assert slew == pytest.approx(60e-12, abs=1e-15)
+
+
+def test_falling_edge_measured_from_80_to_20():
+    time, volts = ramp_wave(VDD, rising=False)
+    middle, slew = waves.edge(time, volts, VDD, False, 0)
+    assert middle == pytest.approx(150e-12, abs=1e-15)
+    assert slew == pytest.approx(60e-12, abs=1e-15)
+    assert waves.edge(time, volts, VDD, True, 0) is None
+
+
+def test_edge_before_start_is_not_taken():
+    time, volts = ramp_wave(VDD)
+    assert waves.edge(time, volts, VDD, True, 200e-12) is None
+
+
+# worst and least, in both orders
+
+@pytest.mark.parametrize("cases", [[("a", 1.0), ("b", 2.0)], [("b", 2.0), ("a", 1.0)]])
+def test_worst_and_least(cases):
+    assert waves.worst(cases) == ("b", 2.0)
+    assert waves.least(cases) == ("a", 1.0)
+
+
+def test_pick_with_a_missing_value_fails():
+    with pytest.raises(CharError, match="no value was measured for b"):
+        waves.worst([("a", 1.0), ("b", None)])
+    with pytest.raises(CharError, match="nothing was measured"):
+        waves.least([])
+
+
+def delay_runs(first, second):
+    """One run at one slew: two slots make the same arc, with these delays in ps, at every load."""
+    rows = []
+    for _ in cells.KIT_LOADS:
+        rows.append([{"tag": ("arc", "rising_edge", "Q", 1), "edges": {("Q", 1): (first * 1e-12, 30e-12)}, "energy": 1e-13},
+                     {"tag": ("arc", "rising_edge", "Q", 1), "edges": {("Q", 1): (second * 1e-12, 20e-12)}, "energy": 3e-13}])
+    return [{"index": 0, "rows": rows}]
+
+
+@pytest.mark.parametrize("first, second", [(100, 120), (120, 100)])
+def test_table_takes_the_slowest_slot(first, second):
+    cell = cells.Cell("c", ("CLK",), ("Q",), "CLK", {}, "", {"Q": "IQ"}, (cells.Arc("Q", "CLK", "rising_edge", "non_unate", (1,)),),
+                      (), {"CLK": 0}, (), ())
+    (delay, transition), = tables.arcs(cell, delay_runs(first, second)).values()
+    assert delay[0, 0] == pytest.approx(0.120)
+    assert transition[0, 0] == pytest.approx(0.030)
+
+
+def test_output_energy_loses_the_load_cv2():
+    cell = cells.Cell("c", ("CLK",), ("Q",), "CLK", {}, "", {"Q": "IQ"}, (cells.Arc("Q", "CLK", "rising_edge", "non_unate", (1,)),),
+                      (), {"CLK": 0}, (), ())
+    power = tables.output_power(cell, delay_runs(100, 100), VDD)[("Q", "CLK")][1]
+    # mean of 0.1 and 0.3 pJ, less C V2 of each load
+    assert power[0, 0] == pytest.approx(0.2 - cells.KIT_LOADS[0] * VDD ** 2)
+    assert power[0, -1] == pytest.approx(0.2 - cells.KIT_LOADS[-1] * VDD ** 2)
+
+
+def test_missing_edge_fails():
+    runs = delay_runs(100, 100)
+    runs[0]["rows"][3][1]["edges"] = {}
+    cell = cells.Cell("c", ("CLK",), ("Q",), "CLK", {}, "", {"Q": "IQ"}, (cells.Arc("Q", "CLK", "rising_edge", "non_unate", (1,)),),
+                      (), {"CLK": 0}, (), ())
+    with pytest.raises(CharError, match="no rising edge of Q"):
+        tables.arcs(cell, runs)
+
+
+# judgement of a constraint trial at its limits
+
+def switching(delay, final=VDD, bump=0.0):
+    """Q rises 50% at 1 ns + delay and ends at final; bump lifts it before the edge."""
+    time = np.linspace(0, 3e-9, 3001)
+    volts = np.clip((time - (1e-9 + delay - 50e-12)) / 100e-12, 0, 1) * final
+    volts += bump * VDD * ((time > 0.3e-9) & (time < 0.4e-9))
+    return time, volts
+
+
+def judged(delay, reference, final=VDD, bump=0.0, checks=None):
+    time, volts = switching(delay, final, bump)
+    events = [(1e-9, "CLK", 1, 20e-12)]
+    checks = checks or [("switch", "Q", 1, 1e-9), ("end", "Q", 1)]
+    return races.judge(time, {"Q": volts}, VDD, checks, events, [reference])[0]
+
+
+def test_push_out_just_past_ten_percent_fails():
+    assert judged(1.099 * 200e-12, 200e-12)
+    assert not judged(1.101 * 200e-12, 200e-12)
+
+
+def test_end_level_just_past_ten_percent_fails():
+    assert judged(200e-12, 200e-12, final=0.901 * VDD)
+    assert not judged(200e-12, 200e-12, final=0.899 * VDD)
+
+
+def test_standing_output_just_past_its_bound_fails():
+    checks = [("stay", "Q", 0, 0, 0.9e-9), ("switch", "Q", 1, 1e-9), ("end", "Q", 1)]
+    assert judged(200e-12, 200e-12, bump=0.249, checks=checks)
+    assert not judged(200e-12, 200e-12, bump=0.251, checks=checks)
+
+
+def test_unknown_check_fails():
+    with pytest.raises(CharError, match="unknown check"):
+        judged(200e-12, 200e-12, checks=[("glitch", "Q", 1)])
+
+
+# stimulus
+
+def test_ramp_is_centred_on_the_event():
+    text = deck.pwl(0, [(1e-9, "CLK", 1, 60e-12)], VDD, "CLK")
+    assert text == "0 0 9.5e-10 0 1.05e-09 1.2"
+
+
+def test_overlapping_edges_fail():
+    with pytest.raises(CharError, match="starts before its last edge"):
+        deck.pwl(0, [(1e-9, "CLK", 1, 60e-12), (1.05e-9, "CLK", 0, 60e-12)], VDD, "CLK")
+
+
+def test_clock_axis_ends_at_max_transition():
+    axis = cells.slew_axis(0.275)
+    assert axis[0] == cells.KIT_SLEWS[0] and axis[-1] == 0.275 and len(axis) == 7
+    assert list(axis) == sorted(axis)
+    assert cells.slew_axis(2.5074) == cells.KIT_SLEWS
+
+
+# ngspice output
+
+def test_truncated_output_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time v(q_0)\n 0 0\n 1e-9 1.2\n")
+    assert spice.read_table(path, ["v(q_0)"], 1e-9)[0][-1] == 1e-9
+    with pytest.raises(CharError, match="before"):
+        spice.read_table(path, ["v(q_0)"], 2e-9)
+
+
+def test_garbled_output_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time v(q_0)\n 0 0\n 1e-9 1.2x\n")
+    with pytest.raises(CharError, match="unreadable value"):
+        spice.read_table(path, ["v(q_0)"], 1e-9)
+    path.write_text(" time v(q_0)\n 0 0\n 1e-9\n")
+    with pytest.raises(CharError, match="unequal length"):
+        spice.read_table(path, ["v(q_0)"], 1e-9)
+    path.write_text(" time v(d_0)\n 0 0\n 1e-9 1\n")
+    with pytest.raises(CharError, match="columns"):
+        spice.read_table(path, ["v(q_0)"], 1e-9)
+    with pytest.raises(CharError, match="wrote no output"):
+        spice.read_table(tmp_path / "none.txt", ["v(q_0)"], 1e-9)
+
+
+def test_garbled_operating_point_fails(tmp_path):
+    path = tmp_path / "states.txt"
+    path.write_text(" vdd_0 i(vvdd_0)\n 1.2 -4e-10\n")
+    assert spice.read_point(path, ["i(vvdd_0)"]) == {"i(vvdd_0)": -4e-10}
+    path.write_text(" vdd_0 i(vvdd_0)\n 1.2 nan?\n")
+    with pytest.raises(CharError, match="unreadable value"):
+        spice.read_point(path, ["i(vvdd_0)"])
+
+
+def test_failed_run_names_its_log(tmp_path):
+    with pytest.raises(CharError, match="run.log"):
+        spice.simulate(tmp_path, "run", ["* broken deck", "x1 a b nosuchcell", ".control", "op", "quit", ".endc"])
+
+
+# inputs that are missing or unknown
+
+def test_missing_netlist_fails_and_keeps_the_old_liberty(tmp_path, capsys):
+    out = tmp_path / "old.lib"
+    out.write_text("kept\n")
+    code = char.main(["tt", str(out), "ju_dedff_1", "--netlists", str(tmp_path), "--work", str(tmp_path / "work")])
+    assert code == 1
+    assert "ju_dedff_1.spice is missing" in capsys.readouterr().err
+    assert out.read_text() == "kept\n"
+
+
+def test_unknown_cell_and_corner_fail(tmp_path, capsys):
+    assert char.main(["tt", str(tmp_path / "x.lib"), "ju_nosuch_1"]) == 1
+    assert "no characterisation is known for cell ju_nosuch_1" in capsys.readouterr().err
+    assert char.main(["nokit", str(tmp_path / "x.lib"), "ju_dedff_1"]) == 1
+    assert "unknown corner 'nokit'" in capsys.readouterr().err
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CharError, match="cornerMOSlv.lib is missing"):
+        spice.kit_file("models", "cornerMOSlv.lib")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(CharError, match="PDK_ROOT is not set"):
+        spice.kit_file("models", "cornerMOSlv.lib")
+
+
+def test_inner_nodes_of_a_netlist(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt c A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nX1 Y A n1 VDD sg13_lv_pmos w=1u l=0.13u\n"
+                    "C0 n1 VSS 1f\n.ends\n")
+    assert spice.inner_nodes(path, "c") == ["n1"]
+    path.write_text(".subckt c A Y VDD VSS\nL0 A Y 1n\n.ends\n")
+    with pytest.raises(CharError, match="cannot read the element L0"):
+        spice.inner_nodes(path, "c")

@@ -1,0 +1,58 @@
+// generated from lib/juxtreg_tt_1p20V_25C.lib by python -m juxtreg.char.verilog; edit the Liberty, not this file
+`timescale 1ns/1ps
+
+`celldefine
+module ju_rstsync2_1 (CLK, RESET_B, Q);
+  input CLK;
+  input RESET_B;
+  output Q;
+
+  reg IQ1;
+  reg IQ2;
+
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) begin
+      IQ1 <= 1'b0;
+      IQ2 <= 1'b0;
+    end else begin
+      IQ1 <= 1'b1;
+      IQ2 <= IQ1;
+    end
+
+  buf (Q, IQ2);
+
+  specify
+    (posedge CLK => (Q +: 1'b1)) = 0.2470;
+    (negedge RESET_B => (Q +: 1'b0)) = 0.2877;
+    $width(posedge CLK, 4.2626);
+    $width(negedge CLK, 4.2626);
+    $recovery(posedge RESET_B, posedge CLK, 1.2391);
+    $removal(posedge RESET_B, posedge CLK, 0.0637);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ju_dedff_1 (CLK, D, Q);
+  input CLK;
+  input D;
+  output Q;
+
+  reg IQ;
+  reg notifier;
+
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+
+  buf (Q, IQ);
+
+  specify
+    (posedge CLK => (Q +: D)) = (0.3177, 0.2881);
+    (negedge CLK => (Q +: D)) = (0.3768, 0.3477);
+    $width(posedge CLK, 0.4967);
+    $width(negedge CLK, 0.6253);
+    $setuphold(posedge CLK, D, 1.4191, 1.6982, notifier);
+    $setuphold(negedge CLK, D, 1.2917, 1.7501, notifier);
+  endspecify
+endmodule
+`endcelldefine

@@ -15,6 +15,8 @@ What is not met yet is listed in signoff/pending.
 | OpenROAD-flow-scripts under `$FLOW_HOME` | the routed test block on the ihp-sg13g2 platform, whose make_tracks.tcl also gives the Metal2 tracks that the pin check counts against |
 | Python 3.11 with venv | the generator, LEF writer and tests, in `.venv` |
 | GNU make, patch, git | the build and fault planting |
+| ngspice 45 with the kit's OSDI models | characterisation and the tests that simulate the cells again |
+| Icarus Verilog | the tests of the Verilog models, and signoff's logic check |
 | `signoff` | the project's sign-off |
 
 `signoff` is a tool that the project needs and does not contain.
@@ -26,24 +28,27 @@ The Python packages are pinned in pyproject.toml (klayout 0.29.12 and lclayout 0
 ## Use
 
 ```
-make          # virtual environment, GDS of every drawn cell, LEF from each GDS
+make          # virtual environment, GDS and LEF of every drawn cell, extracted netlists, Liberty at tt and ss, Verilog models
 make test     # project tests and checks, the routed block, then signoff run on every configuration
 make block    # the routed test block alone (OpenROAD-flow-scripts, to the final GDS)
 make block-kit  # the same block built of kit flops, for the utilisation comparison; not run by make test
 ```
 
-`make views` copies the rebuilt LEF over the committed files in lef/.
+`make views` copies the rebuilt LEF and Liberty over the committed files in lef/ and lib/, and writes verilog/juxtreg.v from the new typical Liberty.
 signoff compares the committed views with the rebuilt ones, so the copy is committed together with the change that made it.
-CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signoff/pending and each stage's time, builds the routed block as a stage of its own and runs `make test`.
+CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signoff/pending and each stage's time, builds the layouts, the characterisation and the routed block as stages of their own and runs `make test`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | juxtreg/ | rules (rule values by name), template, draw (layout generator), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), standin (stand-in Liberty for the routed block), offtrack (where the block's router reached the fixed row's pins) |
+| juxtreg/char/ | characteriser (ngspice runs, searches, Liberty writer), Liberty reader and Verilog model writer |
 | tech/ | lclayout technology file |
 | cells/CELL/ | schematic (CELL.cdl) and layout source (layout.py) |
 | lef/ | committed LEF abstracts, generated |
+| lib/ | committed Liberty at tt and ss, generated |
+| verilog/ | committed Verilog models, generated from the typical Liberty |
 | block/ | routed test block: Verilog, SDC, flow configuration and its Tcl hooks |
 | benches/ | ngspice decks for the specification rows in signoff/juxtreg.toml |
 | runs/ | short reports of named runs, which the documents cite |
