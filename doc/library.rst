@@ -463,10 +463,10 @@ A clock's slew axis ends at the pin's max_transition: the kit's seven slews are 
      - a search at the first and last CLK slew
      - the least high or low width at which ju_dedff_1 stores a 1 at the first edge and a 0 at the second, D changing halfway between them, both within 110% of their delays; ju_rstsync2_1 moves a 1 into Q at the pulse's rising edge
 
-A search runs the passing end of its bracket, which gives the delays of reference, and the failing end, which must fail, then eleven bisection steps, and takes the passing end.
-The bracket is 1 ns beyond half of both ramps on either side (a pulse: from its own edges to 4 ns beyond them), so the step left is at most 5 ps.
+A search runs the passing end of its bracket, which gives the delays of reference, and the failing end, which must fail, then ten bisection steps, and takes the passing end.
+The bracket is 0.5 ns beyond half of both ramps on either side (a pulse: from its own edges to 2 ns beyond them), so the step left is at most 6 ps.
 The searches of a cell run five to an ngspice session in pipe mode, which alters the sources of one copy for each transient and loads the models once.
-They run with ngspice's default truncation tolerance, and the tables with tighter charge and truncation tolerances, which the short slews at the lightest load need.
+Every run has tighter charge and truncation tolerances than ngspice's defaults, which the short slews at the lightest load need; at the defaults a search also passed a CLK pulse of ju_rstsync2_1 that loses its 1 (runs/char.md).
 
 A dual-edge flop in Liberty is a statetable whose rows take D at R and at F of CLK, with rising_edge and falling_edge arcs from CLK to Q and setup and hold against both edges.
 ju_rstsync2_1 is two ff groups, the second taking the first, both cleared while RESET_B is low, so its Q rises at the second rising edge after the release.
@@ -495,16 +495,16 @@ At tt, with a CLK slew of 18.6 ps (runs/char.md).
      - none
      - none
    * - Setup and hold of D, rising edge, D rising (both slews 18.6 ps)
-     - 203 and 164 ps
+     - 202 and 163 ps
      - none
      - 113 and -56 ps
    * - Recovery and removal of RESET_B
      - none
-     - 108 and -28 ps
+     - 107 and -30 ps
      -
    * - Minimum CLK high and low
-     - 334 and 438 ps
-     - 118 and 186 ps
+     - 332 and 438 ps
+     - 121 and 186 ps
      -
    * - Capacitance of CLK, and of D or RESET_B
      - 4.72 and 15.22 fF
@@ -517,7 +517,7 @@ At tt, with a CLK slew of 18.6 ps (runs/char.md).
 
 ju_dedff_1 is 27% slower than sg13g2_dfrbp_1 at the rising edge and 50% slower at the falling edge, and its hold is long, since D is sampled until the pulse window of X has closed.
 D charges the comparator's output y through the transmission gates, which makes its capacitance ten times that of the kit flop's D.
-At ss a half-cycle path from one ju_dedff_1 to the next misses setup by 0.056 ns at a 2 ns clock with an ideal clock tree (runs/liberty-readers.md).
+On the Liberty of an earlier commit (runs/liberty-readers.md), a half-cycle path from one ju_dedff_1 to the next missed setup by 0.051 ns at ss at a 2 ns clock with an ideal clock tree, so a pair of them cannot run at 500 MHz at both edges there.
 
 The models in the tools
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -566,7 +566,7 @@ Characterisation time
 ~~~~~~~~~~~~~~~~~~~~~
 
 The CI log prints the wall and CPU time of the characterisation stage.
-The run recorded in runs/char.md, with nothing else on the machine, took 46.5 s of wall time and 337 s of ngspice CPU at tt, and 48.1 s and 349 s at ss, on 8 cores.
+The run recorded in runs/char.md, with nothing else on the machine, took 72.1 s of wall time and 535 s of ngspice CPU at tt, and 68.2 s and 508 s at ss, on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -575,24 +575,25 @@ The run recorded in runs/char.md, with nothing else on the machine, took 46.5 s 
      - ju_dedff_1
      - ju_rstsync2_1
    * - Delay and energy runs (seven)
-     - 67 s
-     - 98 s
+     - 94 s
+     - 129 s
    * - Pin run and leakage
-     - 11 s
+     - 14 s
      - 2 s
    * - Constraint searches
-     - 124 s
-     - 36 s
+     - 214 s
+     - 82 s
    * - The cell at tt
-     - 202 s
-     - 135 s
+     - 322 s
+     - 213 s
    * - The cell at ss
-     - 207 s
-     - 143 s
+     - 314 s
+     - 193 s
 
-A cell takes 172 s at a corner on average, so nine cells at two corners would take 52 core-minutes against the 60 of the plan's budget.
+A cell takes 261 s at a corner on average, so nine cells at two corners would take 78 core-minutes, over the 60 of the plan's budget.
+The same delay runs of ju_dedff_1 took 28% less CPU in an earlier run on this machine (runs/char.md).
 The delay runs of ju_rstsync2_1 are long because both of its inputs are related pins on the kit's full slew axis, so each slot holds a 4.2 ns ramp.
-The flops with a reset have more arcs and searches than ju_dedff_1, so the margin of 8 core-minutes is small.
+The searches take the most time, and the flops with a reset have more of them than ju_dedff_1, so the characteriser must be made faster before the next cells are characterised.
 
 Pin access
 ----------

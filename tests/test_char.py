@@ -232,3 +232,41 @@ def test_inner_nodes_of_a_netlist(tmp_path):
     path.write_text(".subckt c A Y VDD VSS\nL0 A Y 1n\n.ends\n")
     with pytest.raises(CharError, match="cannot read the element L0"):
         spice.inner_nodes(path, "c")
+
+
+# Liberty writer
+
+def test_written_liberty_reads_back():
+    from juxtreg.char import libread, libwrite
+
+    cell = cells.DEDFF
+    ramp_table = np.arange(49, dtype=float).reshape(7, 7) / 100
+    measured = {
+        "arcs": {(arc, level): (ramp_table + level, ramp_table) for arc in cell.arcs for level in arc.edges},
+        "output_power": {("Q", "CLK"): {0: ramp_table, 1: ramp_table}},
+        "input_power": {pin: {0: [0.001] * 7, 1: [0.002] * 7} for pin in cell.inputs},
+        "capacitance": {pin: (0.004, 0.002) for pin in cell.inputs},
+        "leakage": {"!CLK&!D&!Q": 400.0, "CLK&D&Q": 500.0},
+        "constraints": {(race.timing_type, race.pin, race.edge): np.array([[0.1, 0.2]]) if race.kind == "pulse" else np.array([[0.1, 0.2], [0.3, 0.4]])
+                        for race in cell.races},
+    }
+    text = libwrite.header("case", spice.corner("tt"), "a test") + libwrite.cell_text(cell, 85.2768, measured) + ["}"]
+    library = libread.parse("\n".join(text))
+    dedff = libread.cell(library, "ju_dedff_1")
+    assert float(dedff.get("cell_leakage_power")) == 450.0
+    assert float(libread.pin(dedff, "CLK").get("capacitance")) == pytest.approx(0.003)
+    falling, = libread.timings(libread.pin(dedff, "Q"), "CLK", "falling_edge")
+    table = libread.table(library, falling, "cell_rise")
+    assert table.entry(2, 3) == pytest.approx(ramp_table[2, 3] + 1)
+    assert table.indices[0][-1] == 0.275
+    setup, = libread.timings(libread.pin(dedff, "D"), "CLK", "setup_falling")
+    assert libread.table(library, setup, "fall_constraint").entry(1, 0) == pytest.approx(0.3)
+
+
+def test_settled_just_past_two_percent():
+    from juxtreg.char import measure
+
+    assert not measure.unsettled(np.array([0.0, 0.019 * VDD]), VDD)
+    assert measure.unsettled(np.array([0.0, 0.021 * VDD]), VDD)
+    assert not measure.unsettled(np.array([VDD, 0.981 * VDD]), VDD)
+    assert measure.unsettled(np.array([VDD, 0.979 * VDD]), VDD)

@@ -26,8 +26,8 @@ module ju_rstsync2_1 (CLK, RESET_B, Q);
     (negedge RESET_B => (Q +: 1'b0)) = 0.2877;
     $width(posedge CLK, 4.2626);
     $width(negedge CLK, 4.2626);
-    $recovery(posedge RESET_B, posedge CLK, 1.2391);
-    $removal(posedge RESET_B, posedge CLK, 0.0637);
+    $recovery(posedge RESET_B, posedge CLK, 0.8599);
+    $removal(posedge RESET_B, posedge CLK, 0.0814);
   endspecify
 endmodule
 `endcelldefine
@@ -49,10 +49,10 @@ module ju_dedff_1 (CLK, D, Q);
   specify
     (posedge CLK => (Q +: D)) = (0.3177, 0.2881);
     (negedge CLK => (Q +: D)) = (0.3768, 0.3477);
-    $width(posedge CLK, 0.4967);
-    $width(negedge CLK, 0.6253);
-    $setuphold(posedge CLK, D, 1.4191, 1.6982, notifier);
-    $setuphold(negedge CLK, D, 1.2917, 1.7501, notifier);
+    $width(posedge CLK, 0.4986);
+    $width(negedge CLK, 0.6308);
+    $setuphold(posedge CLK, D, 1.4399, 1.7095, notifier);
+    $setuphold(negedge CLK, D, 1.3127, 1.7341, notifier);
   endspecify
 endmodule
 `endcelldefine

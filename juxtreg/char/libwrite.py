@@ -130,9 +130,7 @@ def cell_text(cell, area, measured):
                   f"      capacitance : {(rise + fall) / 2:.6f};", f"      rise_capacitance : {rise:.6f};", f"      fall_capacitance : {fall:.6f};",
                   f"      max_transition : {cell.axis(pin)[-1]:g};"]
         ends = (cell.axis(pin)[0], cell.axis(pin)[-1])
-        kinds = sorted({(timing_type, related) for (timing_type, constrained, _), related in
-                        ((key, next(race.related for race in cell.races if (race.timing_type, race.pin) == key[:2])) for key in measured["constraints"])
-                        if constrained == pin}, key=lambda kind: ORDER.index(kind[0]))
+        kinds = sorted({(race.timing_type, race.related) for race in cell.races if race.pin == pin}, key=lambda kind: ORDER.index(kind[0]))
         for timing_type, related in kinds:
             lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {timing_type};"]
             for edge in (1, 0):

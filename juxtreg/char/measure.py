@@ -8,10 +8,13 @@ from juxtreg.char.deck import Copy
 from juxtreg.char.spice import CharError
 
 # steps of every constraint search after its two ends
-STEPS = 11
-# a pass or a fail at 10% push-out needs no finer step than this
-SEARCH_OPTIONS = "trtol=7"
+STEPS = 10
 SETTLED = 0.02             # an output has settled within this share of VDD before the next slot
+
+
+def unsettled(volts, vdd):
+    """Whether a wave strays from both rails by more than SETTLED of VDD."""
+    return min(abs(volts).max(), abs(volts - vdd).max()) > SETTLED * vdd
 
 
 def slot_time(corner, load):
@@ -37,9 +40,7 @@ def run_sequence(cell, corner, netlist, folder, name, sequence, slews, loads, cu
             end = (events[k + 1][0] - ramp(events[k + 1][3] / NS) / 2 - 10e-12) if k + 1 < len(events) else stop - 10e-12
             settled = (end - 0.1 * (end - begin), end)
             for output in cell.outputs:
-                volts = waves.window(time, columns[f"v({copy.node[output]})"], *settled)
-                away = min(abs(volts).max(), abs(volts - corner.vdd).max())
-                if away > SETTLED * corner.vdd:
+                if unsettled(waves.window(time, columns[f"v({copy.node[output]})"], *settled), corner.vdd):
                     raise CharError(f"{cell.name} at {corner.name}: {output} has not settled at the end of slot {k} "
                                     f"of {folder}/{name} ({slot / NS:.3g} ns a slot)")
             base = float(np.mean(waves.window(time, supply, *settled)))
@@ -119,7 +120,7 @@ def leakage_run(cell, corner, netlist, folder):
 def search(cell, corner, netlist, folder, items, steps=STEPS):
     """The least passing value of each (race, related slew, pin slew), one after another in one ngspice session:
     the two ends of the bracket, then a fixed count of bisection steps."""
-    bench = deck.Bench(cell, netlist, corner, folder, "search", SEARCH_OPTIONS)
+    bench = deck.Bench(cell, netlist, corner, folder, "search")
     try:
         return [_search(cell, corner, bench, race, related, slew, steps) for race, related, slew in items]
     finally:

@@ -15,15 +15,15 @@ END = 0.10                 # and ends within this share of its rail
 def bracket(race, related_slew, pin_slew):
     """(a value that must fail, one that must pass), in s."""
     if race.kind == "pulse":
-        return 1.02 * ramp(related_slew), 4 * NS + ramp(related_slew)
-    half = 1 * NS + ramp(pin_slew) / 2 + ramp(related_slew) / 2
+        return 1.02 * ramp(related_slew), 2 * NS + ramp(related_slew)
+    half = 0.5 * NS + ramp(pin_slew) / 2 + ramp(related_slew) / 2
     return -half, half
 
 
 def earliest(race, related_slew, pin_slew):
     """The least time of the race's clock edge, after the state is set and with room for the bracket."""
     high = bracket(race, related_slew, pin_slew)[1]
-    return 4 * SETTLE + high + ramp(pin_slew) + ramp(related_slew)
+    return 3 * SETTLE + high + ramp(pin_slew) + ramp(related_slew)
 
 
 def trial(cell, race, value, related_slew, pin_slew, at):
@@ -35,12 +35,13 @@ def trial(cell, race, value, related_slew, pin_slew, at):
 
 
 def _dedff(race, value, related, slew, at):
+    # one edge sets Q, since the cell takes D at either edge
     quick, base = QUICK * NS, SETTLE
     high = bracket(race, related / NS, slew / NS)[1]
     if race.kind == "pulse":
         edge = race.edge
-        start = {"CLK": 1 - edge, "D": 0}
-        events = [(base, "CLK", edge, quick), (2 * base, "CLK", 1 - edge, quick), (3 * base, "D", 1, quick),
+        start = {"CLK": edge, "D": 0}
+        events = [(base, "CLK", 1 - edge, quick), (2 * base, "D", 1, quick),
                   (at, "CLK", edge, related), (at + value / 2, "D", 0, quick), (at + value, "CLK", 1 - edge, related)]
         checks = [("switch", "Q", 1, at), ("switch", "Q", 0, at + value), ("end", "Q", 0)]
         return Trial(start, events, checks, at + value + ramp(related / NS) + base)
@@ -48,13 +49,12 @@ def _dedff(race, value, related, slew, at):
     data = race.edge
     if race.kind == "setup":
         stored = data
-        start = {"CLK": 1 - clock, "D": 1 - data}
-        events = [(base, "CLK", clock, quick), (2 * base, "CLK", 1 - clock, quick),
-                  (at - value, "D", data, slew), (at, "CLK", clock, related)]
+        start = {"CLK": clock, "D": 1 - data}
+        events = [(base, "CLK", 1 - clock, quick), (at - value, "D", data, slew), (at, "CLK", clock, related)]
     elif race.kind == "hold":
         stored = 1 - data
-        start = {"CLK": 1 - clock, "D": data}
-        events = [(base, "CLK", clock, quick), (2 * base, "CLK", 1 - clock, quick), (3 * base, "D", 1 - data, quick),
+        start = {"CLK": clock, "D": data}
+        events = [(base, "CLK", 1 - clock, quick), (2 * base, "D", 1 - data, quick),
                   (at, "CLK", clock, related), (at + value, "D", data, slew)]
     else:
         raise CharError(f"ju_dedff_1 has no {race.kind} race")

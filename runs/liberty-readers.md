@@ -1,6 +1,6 @@
 # Liberty readers
 
-OpenSTA 3.1.0, Yosys 0.69+post (git sha1 v0.69) and OpenROAD 26Q2 reading lib/juxtreg_tt_1p20V_25C.lib and lib/juxtreg_ss_1p08V_125C.lib as `python -m juxtreg.char` wrote them (sha256 a3020dce… and 094eb731…, untracked on the tree of commit 9f74f67), run from scratch scripts outside the repository and not through make.
+OpenSTA 3.1.0, Yosys 0.69+post (git sha1 v0.69) and OpenROAD 26Q2 reading lib/juxtreg_tt_1p20V_25C.lib and lib/juxtreg_ss_1p08V_125C.lib as committed in 1e34077, run from scratch scripts outside the repository and not through make.
 
 The OpenSTA netlist is two ju_dedff_1 in series (first, second) and one ju_rstsync2_1 (sync), all on one clock port.
 Its constraints are a 2 ns clock and 0.4 ns input and output delays on every other port, with an ideal clock and no wire load.
@@ -39,22 +39,22 @@ Every launch and capture pairing between first and second is timed at tt.
 
 | Launch, capture | Setup check | Worst setup slack (ns) | Hold check | Worst hold slack (ns) |
 |---|---|---|---|---|
-| rise, fall (half cycle) | setup_falling | 0.453 | hold_falling | 1.017 |
-| fall, rise (half cycle) | setup_rising | 0.363 | hold_rising | 1.129 |
-| rise, rise | setup_rising | 1.421 | hold_rising | 0.070 |
-| fall, fall | setup_falling | 1.395 | hold_falling | 0.075 |
+| rise, fall (half cycle) | setup_falling | 0.455 | hold_falling | 1.015 |
+| fall, rise (half cycle) | setup_rising | 0.368 | hold_rising | 1.129 |
+| rise, rise | setup_rising | 1.427 | hold_rising | 0.070 |
+| fall, fall | setup_falling | 1.397 | hold_falling | 0.074 |
 
 ```
 Startpoint: first (rising edge-triggered flip-flop clocked by clk)
 Endpoint: second (falling edge-triggered flip-flop clocked by clk)
    0.255    0.255 v first/Q (ju_dedff_1)
             1.000 v second/CLK (ju_dedff_1)
-  -0.292    0.708   library setup time
-            0.453   slack (MET)
+  -0.290    0.710   library setup time
+            0.455   slack (MET)
 ```
 
 The falling-edge tables were confirmed on a copy of the typical file whose setup_falling values were all set to 0.777 and hold_falling to 0.555.
-Every falling capture then reported `-0.777 library setup time` and `0.555 library hold time`, and the rising captures kept 0.324 and 0.233 (setup) and 0.185 and 0.157 (hold).
+Every falling capture then reported `-0.777 library setup time` and `0.555 library hold time`, and the rising captures kept 0.319 and 0.235 (setup) and 0.184 and 0.158 (hold).
 
 `all_registers -cells` returns `first second sync`, `all_registers -fall_clock clk -cells` returns `first second`, and `all_registers -async_pins` returns `sync/RESET_B`.
 This version has only `report_check_types -min_pulse_width`, and `help report_pulse_width_checks` answers `Warning 160: ... no commands match 'report_pulse_width_checks'.`
@@ -62,25 +62,25 @@ This version has only `report_check_types -min_pulse_width`, and `help report_pu
 ```
 first/CLK (low)                         0.424    1.000    0.576 (MET)
 second/CLK (low)                        0.424    1.000    0.576 (MET)
-first/CLK (high)                        0.320    1.000    0.680 (MET)
-second/CLK (high)                       0.320    1.000    0.680 (MET)
+first/CLK (high)                        0.323    1.000    0.677 (MET)
+second/CLK (high)                       0.323    1.000    0.677 (MET)
 sync/CLK (low)                          0.155    1.000    0.845 (MET)
-sync/CLK (high)                         0.091    1.000    0.909 (MET)
+sync/CLK (high)                         0.087    1.000    0.913 (MET)
 ```
 
 ```
 Endpoint: sync (recovery check against rising-edge clock clk)
-  -0.031    1.969   library recovery time
+  -0.102    1.898   library recovery time
 Endpoint: sync (removal check against rising-edge clock clk)
-  -0.029   -0.029   library removal time
+  -0.027   -0.027   library removal time
 ```
 
 The clear arc from RESET_B to Q is timed only after `set sta_preset_clear_arcs_enabled 1`.
 Without it, `report_checks -through sync/RESET_B -to rq` gives `No paths found.`
 
 At ss the same netlist reads without a message.
-The fall-to-rise half cycle from first to second misses setup by 0.056 ns at 2 ns (CLK to Q falling 0.517 ns, setup 0.539 ns).
-The pulse widths at ss are 0.700 ns low and 0.552 ns high for ju_dedff_1, and 0.284 ns and 0.165 ns for ju_rstsync2_1.
+The fall-to-rise half cycle from first to second misses setup by 0.051 ns at 2 ns (CLK to Q falling 0.517 ns, setup 0.534 ns).
+The pulse widths at ss are 0.703 ns low and 0.557 ns high for ju_dedff_1, and 0.287 ns and 0.163 ns for ju_rstsync2_1.
 
 ## Yosys
 
@@ -121,17 +121,19 @@ report_tns
 
 `openroad -no_init -exit` printed four `[INFO ODB-0227]` lines for the LEF files and nothing for either Liberty.
 block/juxtreg_block.v itself is RTL, and OpenROAD's structural reader stops on it with `[ERROR STA-0171] block/juxtreg_block.v line 18, syntax error` (path shortened).
-The script was therefore run on a netlist that Yosys synthesised from that file after `-lib` reads, and again on a copy of the flow's 1_2_yosys.v, and both gave the figures below.
+The script was therefore run on a netlist that Yosys synthesised from that file after `-lib` reads, and again on a copy of the flow's 1_2_yosys.v.
+The table gives the figures of the synthesised netlist.
+The flow's netlist gives the same figures except in two places: the half cycle into ju_dedff_1 has a library setup of 0.31 ns and a slack of 1.86 ns, and the hold requirement at dfixed7/D is 0.23 ns, with the same slack of 0.01 ns.
 
 | Figure | Value |
 |---|---|
 | `report_tns` | `tns max 0.00` |
 | Worst setup path | dfixed2, falling edge, to dfixed_x, slack 0.74 ns |
 | Half cycle into ju_dedff_1 | a count flop at the rising edge to hold[0].flop at the falling edge, library setup 0.32 ns, slack 1.84 ns |
-| Worst hold path | a count flop to dfixed7/D at the rising edge, library hold 0.23 ns, slack 0.01 ns |
+| Worst hold path | a count flop to dfixed7/D at the rising edge, library hold 0.22 ns, slack 0.01 ns |
 | Registers | 60 in all, with the 22 ju_dedff_1 also counted as falling-edge registers |
 | Pulse width | `dfixed0/CLK (low) 0.42 2.50 2.08 (MET)` |
-| Recovery and removal | group[9].sync to group[10].sync/RESET_B, recovery slack 4.75 ns, removal slack 0.25 ns |
+| Recovery and removal | group[9].sync to group[10].sync/RESET_B, recovery slack 4.67 ns, removal slack 0.24 ns |
 
 ## The flow on the characterised Liberty
 
@@ -141,7 +143,7 @@ synth_preamble.tcl reads Liberty only through that file when the HDL frontend is
 ```
 3. Executing Liberty frontend: $FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 Imported 82 cell types from liberty file.
-4. Executing Liberty frontend: juxtreg_tt_1p20V_25C.lib
+4. Executing Liberty frontend: lib/juxtreg_tt_1p20V_25C.lib
 ERROR: Can't resolve wire name IQ in ju_dedff_1.
 ```
 
@@ -169,8 +171,8 @@ OpenROAD's refusal of block/juxtreg_block.v is its structural Verilog reader at 
 
 No reader found a fault in the model.
 Two model figures deserve care, though.
-With an ideal clock the pulse widths are extrapolated below the first index of 0.0186 ns along two-point tables, so sync/CLK high comes out at 0.091 ns against 0.121 ns in the table.
-The hold requirement of ju_dedff_1 at D (0.23 ns in the block) is more than twice the stand-in's fixed 0.1 ns, which leaves a 0.01 ns hold slack in the block with an ideal clock.
+With an ideal clock the pulse widths are extrapolated below the first index of 0.0186 ns along two-point tables, so sync/CLK high comes out at 0.087 ns against 0.118 ns in the table.
+The hold requirement of ju_dedff_1 at D (0.22 ns to 0.23 ns in the block) is more than twice the stand-in's fixed 0.1 ns, which leaves a 0.01 ns hold slack in the block with an ideal clock.
 
 ## Not tried
 
