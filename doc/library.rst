@@ -467,6 +467,7 @@ A search runs the passing end of its bracket, which gives the delays of referenc
 The bracket is 0.5 ns beyond half of both ramps on either side (a pulse: from its own edges to 2 ns beyond them), so the step left is at most 6 ps.
 The searches of a cell run five to an ngspice session in pipe mode, which alters the sources of one copy for each transient and loads the models once.
 Every run has tighter charge and truncation tolerances than ngspice's defaults, which the short slews at the lightest load need; at the defaults a search also passed a CLK pulse of ju_rstsync2_1 that loses its 1 (runs/char.md).
+The tables are integrated by gear, whose supply current stays true at the fastest edges, and the searches, which measure no current, by the trapezoidal method, which takes fewer steps.
 
 A dual-edge flop in Liberty is a statetable whose rows take D at R and at F of CLK, with rising_edge and falling_edge arcs from CLK to Q and setup and hold against both edges.
 ju_rstsync2_1 is two ff groups, the second taking the first, both cleared while RESET_B is low, so its Q rises at the second rising edge after the release.
@@ -503,7 +504,7 @@ At tt, with a CLK slew of 18.6 ps (runs/char.md).
      - 107 and -30 ps
      -
    * - Minimum CLK high and low
-     - 332 and 438 ps
+     - 330 and 438 ps
      - 121 and 186 ps
      -
    * - Capacitance of CLK, and of D or RESET_B
@@ -566,7 +567,7 @@ Characterisation time
 ~~~~~~~~~~~~~~~~~~~~~
 
 The CI log prints the wall and CPU time of the characterisation stage.
-The run recorded in runs/char.md, with nothing else on the machine, took 72.1 s of wall time and 535 s of ngspice CPU at tt, and 68.2 s and 508 s at ss, on 8 cores.
+The run recorded in runs/char.md, with nothing else on the machine, took 82.8 s of wall time and 581 s of ngspice CPU at tt, and 83.9 s and 608 s at ss, on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -575,23 +576,23 @@ The run recorded in runs/char.md, with nothing else on the machine, took 72.1 s 
      - ju_dedff_1
      - ju_rstsync2_1
    * - Delay and energy runs (seven)
-     - 94 s
-     - 129 s
+     - 120 s
+     - 153 s
    * - Pin run and leakage
-     - 14 s
-     - 2 s
+     - 21 s
+     - 3 s
    * - Constraint searches
      - 214 s
-     - 82 s
+     - 70 s
    * - The cell at tt
-     - 322 s
-     - 213 s
+     - 356 s
+     - 225 s
    * - The cell at ss
-     - 314 s
-     - 193 s
+     - 371 s
+     - 238 s
 
-A cell takes 261 s at a corner on average, so nine cells at two corners would take 78 core-minutes, over the 60 of the plan's budget.
-The same delay runs of ju_dedff_1 took 28% less CPU in an earlier run on this machine (runs/char.md).
+A cell takes 297 s at a corner on average in that run, so nine cells at two corners would take 89 core-minutes, over the 60 of the plan's budget.
+The machine's speed is not steady: the same delay runs of ju_dedff_1 at tt took from 67 to 120 s of CPU in four runs (runs/char.md), so the CI log's stage time is the figure to hold against the budget.
 The delay runs of ju_rstsync2_1 are long because both of its inputs are related pins on the kit's full slew axis, so each slot holds a 4.2 ns ramp.
 The searches take the most time, and the flops with a reset have more of them than ju_dedff_1, so the characteriser must be made faster before the next cells are characterised.
 

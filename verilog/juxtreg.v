@@ -49,9 +49,9 @@ module ju_dedff_1 (CLK, D, Q);
   specify
     (posedge CLK => (Q +: D)) = (0.3177, 0.2881);
     (negedge CLK => (Q +: D)) = (0.3768, 0.3477);
-    $width(posedge CLK, 0.4986);
+    $width(posedge CLK, 0.4967);
     $width(negedge CLK, 0.6308);
-    $setuphold(posedge CLK, D, 1.4399, 1.7095, notifier);
+    $setuphold(posedge CLK, D, 1.4450, 1.7095, notifier);
     $setuphold(negedge CLK, D, 1.3127, 1.7341, notifier);
   endspecify
 endmodule

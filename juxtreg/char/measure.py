@@ -9,6 +9,9 @@ from juxtreg.char.spice import CharError
 
 # steps of every constraint search after its two ends
 STEPS = 10
+# trapezoidal steps are longer through an edge and as exact in voltage; gear stays for the runs that integrate
+# supply current, where trap's current rings at the fastest edges
+SEARCH_OPTIONS = "method=trap"
 SETTLED = 0.02             # an output has settled within this share of VDD before the next slot
 
 
@@ -120,7 +123,7 @@ def leakage_run(cell, corner, netlist, folder):
 def search(cell, corner, netlist, folder, items, steps=STEPS):
     """The least passing value of each (race, related slew, pin slew), one after another in one ngspice session:
     the two ends of the bracket, then a fixed count of bisection steps."""
-    bench = deck.Bench(cell, netlist, corner, folder, "search")
+    bench = deck.Bench(cell, netlist, corner, folder, "search", SEARCH_OPTIONS)
     try:
         return [_search(cell, corner, bench, race, related, slew, steps) for race, related, slew in items]
     finally:

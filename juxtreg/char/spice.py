@@ -27,7 +27,7 @@ CORNERS = {
     "ss": Corner("ss", "mos_ss", 1.08, 125),
 }
 
-# gear with tight charge and truncation tolerances: the defaults let the step run over a 20 ps edge at femtofarad nodes
+# tight charge and truncation tolerances: the defaults let the step run over a 20 ps edge at femtofarad nodes
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-15 trtol=0.3"
 
 

@@ -7,31 +7,34 @@ The committed lib/ files are copies of what these runs wrote, and verilog/juxtre
 ## Time
 
 Nothing else ran on the machine.
-Wall time is the run's own print, CPU the ngspice time of each run (build/char/CORNER/times.json), summed; `time make char` gave 17 min 23 s of user time for both corners.
+Wall time is the run's own print, CPU the ngspice time of each run (build/char/CORNER/times.json), summed; `time make char` gave 19 min 49 s of user time for both corners.
 
 | Corner | Runs | Wall | ngspice CPU | ju_dedff_1 CPU | ju_rstsync2_1 CPU |
 |---|---|---|---|---|---|
-| tt | 28 | 72.1 s | 535 s | 322 s | 213 s |
-| ss | 28 | 68.2 s | 508 s | 314 s | 193 s |
+| tt | 28 | 82.8 s | 581 s | 356 s | 225 s |
+| ss | 28 | 83.9 s | 608 s | 371 s | 238 s |
 
 | Runs of ju_dedff_1 at tt | Count | CPU | Longest |
 |---|---|---|---|
-| delay (one slew, seven loads, 11 events) | 7 | 94.0 s | 14.7 s |
-| pin (D, seven slews) | 1 | 11.3 s | 11.4 s |
-| leakage (transient and operating points) | 1 | 2.6 s | 2.6 s |
-| search (one session, five searches of 12 transients) | 8 | 214.4 s | 36.3 s |
+| delay (one slew, seven loads, 11 events) | 7 | 120.3 s | 19.3 s |
+| pin (D, seven slews) | 1 | 17.5 s | 18.1 s |
+| leakage (transient and operating points) | 1 | 3.7 s | 4.0 s |
+| search (one session, five searches of 12 transients) | 8 | 214.4 s | 37.7 s |
 
 | Runs of ju_rstsync2_1 at tt | Count | CPU | Longest |
 |---|---|---|---|
-| delay (one slew, seven loads, 16 events) | 7 | 129.0 s | 22.2 s |
-| leakage | 1 | 2.2 s | 2.3 s |
-| search | 3 | 81.6 s | 38.0 s |
+| delay (one slew, seven loads, 16 events) | 7 | 152.7 s | 25.4 s |
+| leakage | 1 | 3.0 s | 3.1 s |
+| search | 3 | 69.5 s | 31.8 s |
 
-The two corners take 1043 s of CPU for two cells, 261 s for a cell at a corner on average.
-Nine cells at two corners at that rate take 4694 s, 78 core-minutes, against the plan's 60.
+The two corners take 1189 s of CPU for two cells, 297 s for a cell at a corner on average.
+Nine cells at two corners at that rate take 5350 s, 89 core-minutes, against the plan's 60.
 
-The same delay runs of ju_dedff_1 at tt took 67.4 s of CPU in an earlier run of the same code on this machine, so its speed moves by up to a half between runs.
-The searches take most of the time because they run at the tables' tolerances: with ngspice's default truncation tolerance, a narrow CLK high pulse of ju_rstsync2_1 that passed in the search (117.5 ps) lost its 1 at once in tests/test_char_sim.py, which passes at 121.4 ps, the width found at the tables' tolerances.
+The machine's speed is not steady.
+In four runs of the same delay decks of ju_dedff_1 at tt, with nothing else running, their CPU ranged from 67 to 120 s, so a single run gives the time to within a factor of two at best, and the CI log's stage times are the figures to budget against.
+The searches run with the trapezoidal method, which took 21% and 25% less time than gear on the searches of ju_rstsync2_1 and ju_dedff_1 at the first slews, run one after the other, with the same values but for two of 1.1 and 1.9 ps.
+The tables keep gear: with trapezoidal steps, the energy of the quiet CLK fall of ju_rstsync2_1 at the first slew came out at 8.0 fJ against 17.8 fJ, and signoff's arcs check failed on it.
+The searches run at the tables' tolerances: with ngspice's default truncation tolerance, a narrow CLK high pulse of ju_rstsync2_1 that passed in the search (117.5 ps) lost its 1 at once in tests/test_char_sim.py, which passes at 121.4 ps, the width found at the tables' tolerances.
 
 ## Figures
 
@@ -46,13 +49,13 @@ At tt, 1.2 V, 25 C, CLK slew 18.6 ps; delays are 50% to 50%.
 | D or RESET_B capacitance | 15.22 fF | 7.92 fF | 1.55 fF |
 | Mean leakage | 399 pW | 442 pW | 567 pW |
 | Setup, D rise / fall, rising edge (D and CLK 18.6 ps) | 202 / 308 ps | none | 113 / 115 ps |
-| Hold, D rise / fall, rising edge | 163 / 164 ps | none | -56 / -32 ps |
+| Hold, D rise / fall, rising edge | 163 / 163 ps | none | -56 / -32 ps |
 | Setup, D rise / fall, falling edge | 194 / 285 ps | none | none |
 | Hold, D rise / fall, falling edge | 195 / 219 ps | none | none |
 | Recovery / removal of RESET_B | none | 107 / -30 ps | not compared |
-| Minimum CLK high / low | 332 / 438 ps | 121 / 186 ps | not compared |
+| Minimum CLK high / low | 330 / 438 ps | 121 / 186 ps | not compared |
 
-At ss, 1.08 V, 125 C, the same entries of ju_dedff_1 are 514 / 466 ps at the rising edge and 609 / 561 ps at the falling edge (23.4 fF), setup 345 / 483 ps and hold 294 / 273 ps at the rising edge, and minimum CLK high and low 563 and 715 ps.
+At ss, 1.08 V, 125 C, the same entries of ju_dedff_1 are 514 / 466 ps at the rising edge and 609 / 561 ps at the falling edge (23.4 fF), setup 345 / 483 ps and hold 294 / 274 ps at the rising edge, and minimum CLK high and low 561 and 717 ps.
 
 ## signoff
 
