@@ -41,7 +41,7 @@ Review of the architecture
      - Characterisation with searches of separate runs takes 2 to 10 times its budget.
      - serious
      - Constraints on the index ends, searches inside one ngspice session or as parallel copies in one deck, all loads of a slew in one run.
-     - CI stage times, which .ci/run prints, and the budget table in doc/library.rst: two cells at two corners took 1189 s of ngspice CPU in the run of runs/char.md, so nine cells would take 89 core-minutes against 60; over the budget, and not yet made faster
+     - CI stage times, which .ci/run prints, and the budget table in doc/library.rst: two cells at two corners took 983 s of CPU in the characterisation stage of the CI run of commit 769c5cf, so nine cells would take 74 core-minutes against 60 (89 from the run of runs/char.md); over the budget, and not yet made faster
    * - 6
      - The 8 by 8 bank cannot be simulated again in CI (6.4 s per simulated ns for 64 flops).
      - serious

@@ -464,7 +464,7 @@ A clock's slew axis ends at the pin's max_transition: the kit's seven slews are 
      - the least high or low width at which ju_dedff_1 stores a 1 at the first edge and a 0 at the second, D changing halfway between them, both within 110% of their delays; ju_rstsync2_1 moves a 1 into Q at the pulse's rising edge
 
 A search runs the passing end of its bracket, which gives the delays of reference, and the failing end, which must fail, then ten bisection steps, and takes the passing end.
-The bracket is 0.5 ns beyond half of both ramps on either side (a pulse: from its own edges to 2 ns beyond them), so the step left is at most 6 ps.
+The bracket is 0.5 ns beyond half of both ramps on either side (a pulse: from its own edges to 2 ns beyond them), so the step left is at most 9 ps (2 ps where both slews are the first).
 The searches of a cell run five to an ngspice session in pipe mode, which alters the sources of one copy for each transient and loads the models once.
 Every run has tighter charge and truncation tolerances than ngspice's defaults, which the short slews at the lightest load need; at the defaults a search also passed a CLK pulse of ju_rstsync2_1 that loses its 1 (runs/char.md).
 The tables are integrated by gear, whose supply current stays true at the fastest edges, and the searches, which measure no current, by the trapezoidal method, which takes fewer steps.
@@ -517,7 +517,7 @@ At tt, with a CLK slew of 18.6 ps (runs/char.md).
      - 567 pW
 
 ju_dedff_1 is 27% slower than sg13g2_dfrbp_1 at the rising edge and 50% slower at the falling edge, and its hold is long, since D is sampled until the pulse window of X has closed.
-D charges the comparator's output y through the transmission gates, which makes its capacitance ten times that of the kit flop's D.
+D drives the sources of the comparator's transmission gates as well as three gates, and its charge over swing is ten times that of the kit flop's D; how it divides among them was not measured.
 On the Liberty of an earlier commit (runs/liberty-readers.md), a half-cycle path from one ju_dedff_1 to the next missed setup by 0.051 ns at ss at a 2 ns clock with an ideal clock tree, so a pair of them cannot run at 500 MHz at both edges there.
 
 The models in the tools
@@ -593,6 +593,7 @@ The run recorded in runs/char.md, with nothing else on the machine, took 82.8 s 
 
 A cell takes 297 s at a corner on average in that run, so nine cells at two corners would take 89 core-minutes, over the 60 of the plan's budget.
 The machine's speed is not steady: the same delay runs of ju_dedff_1 at tt took from 67 to 120 s of CPU in four runs (runs/char.md), so the CI log's stage time is the figure to hold against the budget.
+The CI run of commit 769c5cf took 135 s of wall time and 983 s of user CPU in its characterisation stage, 246 s for a cell at a corner, which projects to 74 core-minutes for nine cells at two corners, also over the budget.
 The delay runs of ju_rstsync2_1 are long because both of its inputs are related pins on the kit's full slew axis, so each slot holds a 4.2 ns ramp.
 The searches take the most time, and the flops with a reset have more of them than ju_dedff_1, so the characteriser must be made faster before the next cells are characterised.
 

@@ -32,6 +32,7 @@ Nine cells at two corners at that rate take 5350 s, 89 core-minutes, against the
 
 The machine's speed is not steady.
 In four runs of the same delay decks of ju_dedff_1 at tt, with nothing else running, their CPU ranged from 67 to 120 s, so a single run gives the time to within a factor of two at best, and the CI log's stage times are the figures to budget against.
+The CI run of commit 769c5cf printed `time: 135.457 s wall, 982.545 s user, 9.464 s system` for its characterisation stage (tt 510.6 s and ss 470.1 s of ngspice CPU), 246 s for a cell at a corner, or 74 core-minutes for nine cells at two corners.
 The searches run with the trapezoidal method, which took 21% and 25% less time than gear on the searches of ju_rstsync2_1 and ju_dedff_1 at the first slews, run one after the other, with the same values but for two of 1.1 and 1.9 ps.
 The tables keep gear: with trapezoidal steps, the energy of the quiet CLK fall of ju_rstsync2_1 at the first slew came out at 8.0 fJ against 17.8 fJ, and signoff's arcs check failed on it.
 The searches run at the tables' tolerances: with ngspice's default truncation tolerance, a narrow CLK high pulse of ju_rstsync2_1 that passed in the search (117.5 ps) lost its 1 at once in tests/test_char_sim.py, which passes at 121.4 ps, the width found at the tables' tolerances.
