@@ -50,20 +50,7 @@ def test_edge_before_start_is_not_taken():
     assert waves.edge(time, volts, VDD, True, 200e-12) is None
 
 
-# worst and least, in both orders
-
-@pytest.mark.parametrize("cases", [[("a", 1.0), ("b", 2.0)], [("b", 2.0), ("a", 1.0)]])
-def test_worst_and_least(cases):
-    assert waves.worst(cases) == ("b", 2.0)
-    assert waves.least(cases) == ("a", 1.0)
-
-
-def test_pick_with_a_missing_value_fails():
-    with pytest.raises(CharError, match="no value was measured for b"):
-        waves.worst([("a", 1.0), ("b", None)])
-    with pytest.raises(CharError, match="nothing was measured"):
-        waves.least([])
-
+# the slowest slot, in both orders
 
 def delay_runs(first, second):
     """One run at one slew: two slots make the same arc, with these delays in ps, at every load."""

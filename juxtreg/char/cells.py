@@ -70,6 +70,7 @@ class Cell:
 
 
 def ramp(slew_ns):
+    """The length in s of a straight edge, which spends 60% of it between the 20% and 80% points."""
     return slew_ns * NS / 0.6
 
 

@@ -4,14 +4,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from juxtreg.char import spice
+from juxtreg.char.cells import NS, ramp
 from juxtreg.char.spice import CharError
-
-# a straight ramp spends 60% of its length between the 20% and 80% points
-RAMP_PER_SLEW = 1 / 0.6
-
-
-def ramp(slew):
-    return slew * RAMP_PER_SLEW
 
 
 @dataclass
@@ -28,7 +22,7 @@ def pwl(start, events, vdd, pin):
     for time, _, new, slew in sorted(event for event in events if event[1] == pin):
         if new == level:
             raise CharError(f"{pin} is set to {new} at {time:.4g} s, where it already is")
-        begin, end = time - ramp(slew) / 2, time + ramp(slew) / 2
+        begin, end = time - ramp(slew / NS) / 2, time + ramp(slew / NS) / 2
         if begin <= last:
             raise CharError(f"the edge of {pin} at {time:.4g} s starts before its last edge has ended")
         points += [(begin, level * vdd), (end, new * vdd)]

@@ -35,10 +35,6 @@ def edge(time, volts, vdd, rising, start, stop=None, lower=0.2, upper=0.8):
     return middle, end - begin[-1]
 
 
-def level_at(time, volts, at):
-    return float(np.interp(at, time, volts))
-
-
 def integral(time, values, start, stop):
     """Integral of values from start to stop, trapezoidal on the samples and the two interpolated ends."""
     if not time[0] <= start < stop <= time[-1]:
@@ -47,25 +43,6 @@ def integral(time, values, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
     return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)))
-
-
-def worst(cases):
-    """The (label, value) of greatest value; a None value is a measure that failed."""
-    return _pick(cases, max)
-
-
-def least(cases):
-    return _pick(cases, min)
-
-
-def _pick(cases, choose):
-    cases = list(cases)
-    if not cases:
-        raise CharError("nothing was measured to pick from")
-    missing = [label for label, value in cases if value is None]
-    if missing:
-        raise CharError(f"no value was measured for {', '.join(map(str, missing))}")
-    return choose(cases, key=lambda case: case[1])
 
 
 def window(time, values, start, stop, count=25):
