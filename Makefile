@@ -14,6 +14,8 @@ EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 LIBS := build/lib/juxtreg_tt_1p20V_25C.lib build/lib/juxtreg_ss_1p08V_125C.lib
 VERILOG := build/verilog/juxtreg.v
 CHAR := $(wildcard juxtreg/char/*.py)
+# ngspice workers of the characteriser, one thread each; make JOBS=2 keeps it to two cores
+JOBS ?= $(shell nproc)
 
 # the flow's Metal2 tracks, which the pin check counts against; expanded only by the recipes that use it
 TRACKS = $(or $(FLOW_HOME),$(error FLOW_HOME is not set, so the pin check cannot find the flow's make_tracks.tcl))/platforms/ihp-sg13g2/make_tracks.tcl
@@ -33,7 +35,11 @@ $(VENV)/.installed: pyproject.toml
 
 gds: $(GDS)
 
-build/gds/%.gds: cells/%/layout.py juxtreg/draw.py juxtreg/route.py juxtreg/template.py juxtreg/rules.py | venv
+# the generator and everything it reads
+GENERATOR := juxtreg/draw.py juxtreg/source.py juxtreg/geometry.py juxtreg/checks.py juxtreg/devices.py juxtreg/drawing.py \
+	juxtreg/route.py juxtreg/template.py juxtreg/rules.py
+
+build/gds/%.gds: cells/%/layout.py $(GENERATOR) | venv
 	$(PY) -m juxtreg.draw $< $@
 
 lef: $(LEF)
@@ -48,12 +54,12 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 
 char: $(LIBS)
 
-# one corner at a time, each on every core
+# one corner at a time, each on JOBS cores
 build/lib/juxtreg_tt_1p20V_25C.lib: $(EXTRACTED) $(LEF) $(CHAR) | venv
-	$(PY) -m juxtreg.char tt $@ $(DRAWN)
+	$(PY) -m juxtreg.char --jobs $(JOBS) tt $@ $(DRAWN)
 
 build/lib/juxtreg_ss_1p08V_125C.lib: $(EXTRACTED) $(LEF) $(CHAR) | venv
-	$(PY) -m juxtreg.char ss $@ $(DRAWN)
+	$(PY) -m juxtreg.char --jobs $(JOBS) ss $@ $(DRAWN)
 
 verilog: $(VERILOG)
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These tables follow the findings of the review of the architecture, of the review of the wiring change, and the cases of a second review of the plan.
+These tables follow the findings of the review of the architecture, of the review of the wiring change, of the review of the third turn's changes, and the cases of a second review of the plan.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Where that test or run does not exist yet, the row says so, and the part stands in signoff/pending.
 
@@ -122,6 +122,51 @@ These findings come from the review of the change that keeps Metal2 out of row c
      - serious
      - The generator draws every cell that lclayout cannot place and route within a fixed router iteration count; ju_clkdrv_4 is the expected lclayout cell, in GatPoly and Metal1; the spacing fault is caught by the tech test.
      - the fault tech_spacing_loosened, caught by ``make test-tech``; drc on ju_clkdrv_4 once it is drawn
+
+Review of the third turn's changes
+----------------------------------
+
+These findings come from the review of the change that re-sizes the dual-edge latch, makes the routed block dense and timed, and brings characterisation within its budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Holding Y low in reset fights the comparator: with D high in reset the first transmission gate passes D to Y, and a device holding Y low draws current from the D driver for the whole reset.
+     - serious
+     - RESET_B does not touch Y; it holds the chain's two gated stages as Y low would (clk2 and t pulled high, their pull-down stacks cut).
+     - a deck of the flop held in reset with D high that measures the D-source and supply currents; not written yet (ju_dedffrn_1 is not built)
+   * - T2
+     - The characterisation budget had no bar, and nine cells at two corners need 74 to 90 core-minutes against 60.
+     - serious
+     - The budget is judged by a projection with each cell not built costed as its nearest built kind, and no further cell is characterised until it is within 60 core-minutes; the fast corner is costed the same way before it is added.
+     - the CI stage's CPU times and the projection; over the budget, and the locked row budget:characterisation stands in signoff/pending
+   * - T3
+     - Idle power judged by the wiring capacitance of the extracted netlist misses the gate charge of a second finger on a clocked device.
+     - serious
+     - Idle power is measured directly (supply power with D held and the clock running) with the CLK pin capacitance, before and after the re-sizing.
+     - an idle-power deck with a test against C V\ :sup:`2` f by hand; not written yet (the re-sized latch is not drawn)
+   * - T4
+     - Fixed rows need not cover seven phases or the x mirror: a cell 49 or 56 sites wide puts all abutted instances at one phase, and the platform's flipped rows keep every pin's x.
+     - serious
+     - Instances are spaced so that their origins take all seven values of x modulo 3.36 um, the second row holds R180, and ``make block-pins`` fails unless each cell's fourteen cover seven phases in both x orientations.
+     - ``make block-pins`` with a test of a width that is a multiple of seven sites; not written yet (the block still has one fixed row for each cell)
+   * - T5
+     - A standing GDS XOR against an older build cannot hold: it needs committed GDS or a build of a named older commit, and the redraw of ju_dedff_1 would make it a permanent miss.
+     - serious
+     - The XOR of the generator split is a run at the split, recorded in runs/; standing tests cover the refused inputs.
+     - runs/generator-split.md (both cells built before and after the split, 0 differing shapes); tests/test_draw.py and tests/test_route.py for the misspelt setting, a column and a track out of range, and a GDS named for another cell
+   * - T6
+     - CLK max_transition one grid step from a wrong value: 275 ps stores every value right, 300 ps stores one wrong at ss, -40 C.
+     - minor
+     - max_transition is set so that every stored value is right at every corner at 1.25 times it, and at least 200 ps.
+     - the margins bench at 1.25 times max_transition; not run yet (the re-sized latch is not drawn)
 
 Second review of the plan
 -------------------------

@@ -105,7 +105,7 @@ Abutment with kit cells on both sides and in every flip is judged by signoff's a
 Layout generator
 ----------------
 
-juxtreg/draw.py builds a cell from one line of columns that the NMOS and PMOS rows share.
+``python -m juxtreg.draw`` builds a cell from one line of columns that the NMOS and PMOS rows share.
 Diffusion columns and gate columns alternate, and each token names the NMOS and the PMOS net (``VSS/VDD``, ``A/A``).
 In a diffusion token ``.`` is a diffusion with no contact, and in either token ``x`` leaves that row empty.
 A gate column with ``x`` in one row ends that row's diffusion, and ``|`` breaks both rows.
@@ -143,6 +143,28 @@ A Metal1 or Metal2 piece under its minimum area (M1.d, M2.d) is lengthened along
 A GatPoly notch under Gat.b between a contact pad and a wire of its own net is filled, and so is a Metal1 notch under M1.b between a pin and a wire or landing of its own net.
 A device that does not fit its row is refused: an NMOS wider than 0.73 um comes closer than NW.d to the NWell, and a PMOS wider than 1.01 um is enclosed by less than NW.c.
 A cell may set ``contact_limit``, the most contacts on one diffusion; ju_dedff_1 sets one, so that the Metal1 over its 0.72 um devices stays free for the router.
+A layout source can set no other attribute of its cell, so a misspelt setting fails where it is made, and a column or track that the cell does not have is refused with its number.
+The command writes a cell only into a GDS named for it.
+
+The generator's ``Cell`` class is put together from one module for each concern:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - juxtreg/source.py
+     - the calls of a layout source: ``row``, ``gate``, ``pad``, ``bridge``, ``contact``, ``crossunder``, ``poly``, ``m1``, ``m2``, ``jumper``, ``pin`` and ``pin_run``, and the settings of a cell
+   * - juxtreg/geometry.py
+     - the dimensions derived from the rules, and the positions of columns, tracks, diffusions and their contacts
+   * - juxtreg/checks.py
+     - the generator's rule checks: device widths, gate and poly contacts, poly against the diffusion, minimum areas and the sides
+   * - juxtreg/devices.py
+     - the transistors that the columns describe
+   * - juxtreg/drawing.py
+     - the shapes of diffusion, gates, poly, wires and pins, then the template
+   * - juxtreg/draw.py
+     - the ``Cell`` class and the command
 
 Router
 ------
@@ -409,7 +431,9 @@ Characterisation
 ----------------
 
 juxtreg/char characterises each drawn cell on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's sg13_lv models of the corner's process.
-Every ngspice run has one thread and a folder of its own under build/char, and the runs of a corner share the machine's cores.
+Every ngspice run has one thread and a folder of its own under build/char, and the runs of a corner share the machine's cores (``--jobs``, which ``make`` sets from ``JOBS``).
+The command prints a line as each run of the corner ends, with the count of runs done, the cell and the run.
+A corner's row in the table below is all that the characteriser knows of it, including the time given to each event of a run, so a further corner is one more row.
 ``make char`` writes build/lib/juxtreg_tt_1p20V_25C.lib and build/lib/juxtreg_ss_1p08V_125C.lib, ``make views`` copies them into lib/ and writes verilog/juxtreg.v from the committed typical file, and signoff's rebuilt check compares the committed files with the ones just built.
 
 .. list-table::
@@ -419,16 +443,19 @@ Every ngspice run has one thread and a folder of its own under build/char, and t
      - Models
      - VDD
      - Temperature
+     - Slot of an event
      - Liberty
    * - tt
      - mos_tt
      - 1.20 V
      - 25 C
+     - 2 ns, 16 ns per pF of the largest load, and the longest input ramp
      - lib/juxtreg_tt_1p20V_25C.lib
    * - ss
      - mos_ss
      - 1.08 V
      - 125 C
+     - 3 ns, 24 ns per pF of the largest load, and the longest input ramp
      - lib/juxtreg_ss_1p08V_125C.lib
 
 The Liberty has the kit's units (1 ns, 1 pF, 1 pW, 1 V), its 50% delay and 20% to 80% slew thresholds, and its index values.

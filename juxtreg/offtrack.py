@@ -11,11 +11,23 @@ class OfftrackError(Exception):
     pass
 
 
+# sections of DEF 5.8 that close with an END line
+SECTIONS = ("PROPERTYDEFINITIONS", "VIAS", "STYLES", "NONDEFAULTRULES", "REGIONS", "COMPONENTS", "PINS",
+            "PINPROPERTIES", "BLOCKAGES", "SLOTS", "FILLS", "SPECIALNETS", "NETS", "SCANCHAINS", "GROUPS")
+
+
 def read(path, what):
     try:
-        return Path(path).read_text()
+        text = Path(path).read_text()
     except OSError as error:
         raise OfftrackError(f"{what} {path} cannot be read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise OfftrackError(f"{what} {path} is not text") from None
+
+    # a short GDS can decode as ASCII, but its record headers always hold NUL bytes
+    if "\0" in text:
+        raise OfftrackError(f"{what} {path} is not text")
+    return text
 
 
 def lef_pins(text, macro):
@@ -47,12 +59,59 @@ def placed(box, size, location, orient):
     return x + left, y + bottom, x + right, y + top
 
 
-def def_units(text):
+def def_units(text, name="DEF"):
     units = re.search(r"UNITS DISTANCE MICRONS (\d+) ;", text)
     if not units:
-        raise OfftrackError("DEF has no UNITS DISTANCE MICRONS")
+        raise OfftrackError(f"{name} has no UNITS DISTANCE MICRONS")
     if int(units.group(1)) != 1000:
-        raise OfftrackError(f"DEF units of {units.group(1)} a micron are not nm")
+        raise OfftrackError(f"{name} units of {units.group(1)} a micron are not nm")
+
+
+def def_complete(text, name="DEF"):
+    """Fail a DEF that was cut short: a section or the design with no END line, or a COMPONENTS or NETS
+    record with no closing ';' or a count of records other than the section's header gives."""
+    sections = {}
+    section = None
+    number = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        header = re.fullmatch(r"([A-Z]+)(?: (\d+) ;)?", " ".join(words))
+        header = header if header and header.group(1) in SECTIONS else None
+        if section and words == ["END", section]:
+            section = None
+        elif header or words[:1] == ["END"]:
+            if section:
+                raise OfftrackError(f"{name} reaches {' '.join(words)} at line {number} inside {section} "
+                                    f"(no END {section})")
+            if words == ["END", "DESIGN"]:
+                break
+            if header:
+                section = header.group(1)
+                count = int(header.group(2)) if header.group(2) else None
+                sections[section] = (count, [])
+        elif section:
+            sections[section][1].append((number, line))
+    else:
+        if section:
+            raise OfftrackError(f"{name} ends at line {number} inside {section} (no END {section})")
+        raise OfftrackError(f"{name} has no END DESIGN")
+
+    # records of the sections read below
+    for section in ("COMPONENTS", "NETS"):
+        if section not in sections:
+            continue
+        count, lines = sections[section]
+        records = []
+        for number, line in lines:
+            if line.lstrip().startswith("- "):
+                records.append([number, line])
+            elif records and line.strip():
+                records[-1][1] = line
+        for number, last in records:
+            if not last.rstrip().endswith(";"):
+                raise OfftrackError(f"{name} has no ';' closing the {section} record at line {number}")
+        if count is not None and len(records) != count:
+            raise OfftrackError(f"{name} holds {len(records)} {section} records, not the {count} declared")
 
 
 def vias_of(net):
@@ -72,9 +131,10 @@ def vias_of(net):
     return found
 
 
-def report(def_text, lef_text, macro, instances, tracks):
+def report(def_text, lef_text, macro, instances, tracks, def_name="DEF"):
     """{(instance, pin): [(x of each Via1 on the pin, on a track)]} for the named instances."""
-    def_units(def_text)
+    def_complete(def_text, def_name)
+    def_units(def_text, def_name)
     size, pins = lef_pins(lef_text, macro)
     where = {}
     for name, master, x, y, orient in re.findall(r"^\s*- (\S+) (\S+) \+ (?:FIXED|PLACED) \( (-?\d+) (-?\d+) \) (\w+)",
@@ -85,9 +145,9 @@ def report(def_text, lef_text, macro, instances, tracks):
             where[name] = ((int(x), int(y)), orient)
     missing = sorted(set(instances) - set(where))
     if missing:
-        raise OfftrackError(f"DEF places no instance {', '.join(missing)}")
+        raise OfftrackError(f"{def_name} places no instance {', '.join(missing)}")
     if "\nNETS" not in def_text:
-        raise OfftrackError("DEF has no NETS section")
+        raise OfftrackError(f"{def_name} has no NETS section")
     nets = def_text[def_text.index("\nNETS"):]
     result = {}
     for net in re.split(r"\n\s*- ", nets)[1:]:
@@ -113,7 +173,7 @@ def main(argv=None):
         return 2
     try:
         tracks = read_tracks(argv[1])
-        result = report(read(argv[2], "DEF"), read(argv[3], "LEF"), argv[4], argv[5:], tracks)
+        result = report(read(argv[2], "DEF"), read(argv[3], "LEF"), argv[4], argv[5:], tracks, f"DEF {argv[2]}")
     except (OfftrackError, PinError) as error:
         print(f"FAIL {error}")
         return 1

@@ -11,15 +11,31 @@ shared or the pass count runs out.
 
 import heapq
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
-from juxtreg.draw import LayoutError
+from juxtreg.geometry import LayoutError
 
+METAL, POLY = "metal", "poly"
 SUPPLIES = ("VDD", "VSS")
-STEP = {"m": 1.0, "p": 1.6}
-CLIMB = {"m": 1.5, "p": 1.6}
+STEP = {METAL: 1.0, POLY: 1.6}
+CLIMB = {METAL: 1.5, POLY: 1.6}
 CONTACT = 2.5
 # a lane touches nothing but gates, so it is cheaper than the channel
 LANE = 0.6
+
+
+class Node(NamedTuple):
+    """A place on the grid: a layer at a column and a track; track 0 and the one past the last are the rows'
+    contact level in Metal1 and the lanes in poly."""
+    layer: str
+    column: int
+    track: int
+
+
+class Room(NamedTuple):
+    """Room beside a contact pad, at a column boundary and a half track, that keeps Gat.b to other pads."""
+    boundary: int
+    half: int
 
 
 @dataclass
@@ -92,7 +108,7 @@ class Router:
         for track in range(1, self.tracks + 1):
             y = cell.yof(f"t{track}")
             if y + half > bottom - rule.endcap - rule.poly_space and y - half < top + rule.endcap + rule.poly_space:
-                nodes.append(("p", column.index, track))
+                nodes.append(Node(POLY, column.index, track))
         return nodes if row == "n" else nodes[::-1]
 
     def collect(self):
@@ -126,8 +142,8 @@ class Router:
                 # devices also covers the tracks next to it
                 _, covered = self.strip_node(column, row)
                 for other in covered:
-                    self.reserved[("m", column.index, other)] = name
-                node = ("m", column.index, self.level[row])
+                    self.reserved[Node(METAL, column.index, other)] = name
+                node = Node(METAL, column.index, self.level[row])
                 self.reserved[node] = name
                 if name == rail:
                     tied[rail][node] = row
@@ -161,17 +177,26 @@ class Router:
                 del self.nets[net.name]
 
     def hold_pin(self, name, first, last, track, side):
+        cell = self.cell
         if name not in self.nets:
-            raise LayoutError(f"{self.cell.name}: pin {name} is no net to route")
-        if not (1 <= track <= self.tracks and 1 <= track + side <= self.tracks and side in (-1, 1)):
-            raise LayoutError(f"{self.cell.name}: pin {name} on track {track} has no free track on side {side}")
+            raise LayoutError(f"{cell.name}: pin {name} is no net to route")
+        if not 1 <= track <= self.tracks:
+            raise LayoutError(f"{cell.name}: pin {name} is on track {track}, and the cell has tracks 1 to {self.tracks}")
+        if side not in (-1, 1):
+            raise LayoutError(f"{cell.name}: pin {name} grows to side {side}, which is neither 1 (up) nor -1 (down)")
+        if not 1 <= track + side <= self.tracks:
+            raise LayoutError(f"{cell.name}: pin {name} on track {track} has no free track on side {side}, "
+                              f"and the cell has tracks 1 to {self.tracks}")
+        if not (0 <= first < len(cell.columns) and 0 <= last < len(cell.columns)):
+            raise LayoutError(f"{cell.name}: pin {name} runs over columns {first} to {last}, and the cell has "
+                              f"columns 0 to {len(cell.columns) - 1}")
         for index in range(min(first, last), max(first, last) + 1):
-            for node in (("m", index, track), ("m", index, track + side)):
+            for node in (Node(METAL, index, track), Node(METAL, index, track + side)):
                 owner = self.reserved.get(node, name)
                 if owner != name:
-                    raise LayoutError(f"{self.cell.name}: pin {name} overlaps {owner} at column {index}")
+                    raise LayoutError(f"{cell.name}: pin {name} overlaps {owner} at column {index}")
                 self.reserved[node] = name
-            self.nets[name].terminals.append({("m", index, track)})
+            self.nets[name].terminals.append({Node(METAL, index, track)})
 
     # search
 
@@ -179,15 +204,15 @@ class Router:
         layer, index, track = node
         for step in (-1, 1):
             if 0 <= index + step < len(self.cell.columns):
-                other = (layer, index + step, track)
-                if layer == "m" or (index + step, track) in self.poly_nodes:
+                other = Node(layer, index + step, track)
+                if layer == METAL or (index + step, track) in self.poly_nodes:
                     yield other, LANE if self.lane(node) else STEP[layer], None
             if 0 <= track + step <= self.tracks + 1:
-                other = (layer, index, track + step)
-                if layer == "m" or ((index, track + step) in self.poly_nodes and self.climbs(index, track, track + step)):
+                other = Node(layer, index, track + step)
+                if layer == METAL or ((index, track + step) in self.poly_nodes and self.climbs(index, track, track + step)):
                     yield other, CLIMB[layer], None
         if (index, track) in self.contact_nodes:
-            yield ("p" if layer == "m" else "m", index, track), CONTACT, (index, track)
+            yield Node(POLY if layer == METAL else METAL, index, track), CONTACT, (index, track)
 
     def climbs(self, index, track, other):
         """Whether poly may run between a track and a lane on a column: not over a diffusion of that row."""
@@ -199,14 +224,14 @@ class Router:
         return True
 
     def lane(self, node):
-        return node[0] == "p" and node[2] in (0, self.tracks + 1)
+        return node.layer == POLY and node.track in (0, self.tracks + 1)
 
     def room(self, contact):
         """What a contact at a node claims besides its two nodes: the poly above and below its pad,
         and the pad room that keeps Gat.b from contacts on the columns beside it."""
         index, track = contact
-        claims = [("p", index, near) for near in (track - 1, track + 1) if 1 <= near <= self.tracks]
-        claims += [("pad", boundary, half) for boundary in (index - 1, index) for half in range(2 * track - 1, 2 * track + 2)]
+        claims = [Node(POLY, index, near) for near in (track - 1, track + 1) if 1 <= near <= self.tracks]
+        claims += [Room(boundary, half) for boundary in (index - 1, index) for half in range(2 * track - 1, 2 * track + 2)]
         return claims
 
     def price(self, item, usage, history, factor):
@@ -340,9 +365,9 @@ class Router:
 
     def name_of(self, layer, track):
         if track == 0:
-            return "lane_n" if layer == "p" else "n"
+            return "lane_n" if layer == POLY else "n"
         if track > self.tracks:
-            return "lane_p" if layer == "p" else "p"
+            return "lane_p" if layer == POLY else "p"
         return f"t{track}"
 
     def draw(self):
@@ -351,15 +376,16 @@ class Router:
             net = self.nets[name]
             wire = net.supply or name
             tree = self.trees[name]
-            for layer, index, track in sorted(tree):
+            for node in sorted(tree):
+                layer, index, track = node
                 # two nodes of a tree are joined only where a step between them is open
-                steps = {other for other, _, contact in self.neighbours((layer, index, track)) if contact is None}
-                for other in ((layer, index + 1, track), (layer, index, track + 1)):
+                steps = {other for other, _, contact in self.neighbours(node) if contact is None}
+                for other in (Node(layer, index + 1, track), Node(layer, index, track + 1)):
                     if other not in tree or other not in steps:
                         continue
                     start = (index, self.name_of(layer, track))
-                    end = (other[1], self.name_of(layer, other[2]))
-                    if layer == "m":
+                    end = (other.column, self.name_of(layer, other.track))
+                    if layer == METAL:
                         cell.m1(wire, start, end)
                     else:
                         cell.poly(wire, start, end)

@@ -179,6 +179,18 @@ def test_garbled_operating_point_fails(tmp_path):
         spice.read_point(path, ["i(vvdd_0)"])
 
 
+def test_simulation_without_ngspice_names_it(monkeypatch, tmp_path):
+    osdi = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"
+    osdi.parent.mkdir(parents=True)
+    osdi.touch()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(CharError, match="ngspice"):
+        spice.simulate(tmp_path / "run", "run", ["* deck", ".control", "op", "quit", ".endc"])
+    with pytest.raises(CharError, match="ngspice"):
+        spice.Session(tmp_path / "session", "search", ["* deck"])
+
+
 def test_failed_run_names_its_log(tmp_path):
     with pytest.raises(CharError, match="run.log"):
         spice.simulate(tmp_path, "run", ["* broken deck", "x1 a b nosuchcell", ".control", "op", "quit", ".endc"])
@@ -195,6 +207,32 @@ def test_missing_netlist_fails_and_keeps_the_old_liberty(tmp_path, capsys):
     assert out.read_text() == "kept\n"
 
 
+def fake_inputs(folder):
+    """A netlist and LEF of ju_dedff_1 that pass the input checks, though no run can use them."""
+    (folder / "ju_dedff_1.spice").write_text(".subckt ju_dedff_1 CLK D Q VDD VSS\n.ends\n")
+    (folder / "ju_dedff_1.lef").write_text("MACRO ju_dedff_1\n  SIZE 11.52 BY 7.56 ;\nEND ju_dedff_1\n")
+    return ["--netlists", str(folder), "--lef", str(folder), "--work", str(folder / "work"), "--jobs", "2"]
+
+
+def test_missing_ngspice_fails_in_one_line_and_keeps_the_old_liberty(monkeypatch, tmp_path, capsys):
+    out = tmp_path / "old.lib"
+    out.write_text("kept\n")
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert char.main(["tt", str(out), "ju_dedff_1", *fake_inputs(tmp_path)]) == 1
+    error, = capsys.readouterr().err.splitlines()
+    assert error.startswith("juxtreg.char: ") and "ngspice" in error
+    assert out.read_text() == "kept\n"
+
+
+@pytest.mark.parametrize("jobs", ["0", "-2"])
+def test_no_workers_is_a_usage_error(tmp_path, capsys, jobs):
+    with pytest.raises(SystemExit) as stop:
+        char.main(["tt", str(tmp_path / "x.lib"), "ju_dedff_1", "--netlists", str(tmp_path), "--jobs", jobs])
+    assert stop.value.code == 2
+    assert "--jobs" in capsys.readouterr().err
+
+
 def test_unknown_cell_and_corner_fail(tmp_path, capsys):
     assert char.main(["tt", str(tmp_path / "x.lib"), "ju_nosuch_1"]) == 1
     assert "no characterisation is known for cell ju_nosuch_1" in capsys.readouterr().err
@@ -209,6 +247,37 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(CharError, match="PDK_ROOT is not set"):
         spice.kit_file("models", "cornerMOSlv.lib")
+
+
+# progress
+
+def test_progress_names_the_count_and_the_run():
+    tt = spice.corner("tt")
+    assert char.progress(tt, 12, 58, ("search", "ju_dedff_1", 3)) == "tt: 12 of 58 runs done (ju_dedff_1 search 3)"
+    assert char.progress(tt, 1, 58, ("pin", "ju_dedff_1", "D")) == "tt: 1 of 58 runs done (ju_dedff_1 pin D)"
+    assert char.progress(tt, 2, 58, ("leakage", "ju_dedff_1", None), True) == "tt: 2 of 58 runs done (ju_dedff_1 leakage failed)"
+
+
+def failed_run(*arguments):
+    raise CharError("no simulation in this test")
+
+
+def test_progress_line_for_every_finished_run(monkeypatch, tmp_path, capsys):
+    from juxtreg.char import measure
+
+    ngspice = tmp_path / "bin" / "ngspice"
+    ngspice.parent.mkdir()
+    ngspice.write_text("#!/bin/sh\nexit 1\n")
+    ngspice.chmod(0o755)
+    monkeypatch.setenv("PATH", str(ngspice.parent))
+    for name in ("delay_run", "pin_run", "leakage_run", "search"):
+        monkeypatch.setattr(measure, name, failed_run)
+    assert char.main(["tt", str(tmp_path / "x.lib"), "ju_dedff_1", *fake_inputs(tmp_path)]) == 1
+
+    total = len(char.tasks(cells.DEDFF, spice.corner("tt"), tmp_path / "ju_dedff_1.spice", tmp_path / "work"))
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" (")[0] for line in lines] == [f"tt: {done} of {total} runs done" for done in range(1, total + 1)]
+    assert all(line.endswith(" failed)") and "(ju_dedff_1 " in line for line in lines)
 
 
 def test_inner_nodes_of_a_netlist(tmp_path):
@@ -257,3 +326,19 @@ def test_settled_just_past_two_percent():
     assert measure.unsettled(np.array([0.0, 0.021 * VDD]), VDD)
     assert not measure.unsettled(np.array([VDD, 0.981 * VDD]), VDD)
     assert measure.unsettled(np.array([VDD, 0.979 * VDD]), VDD)
+
+
+def test_slot_times_come_from_the_corner_table():
+    from juxtreg.char import measure
+
+    load = cells.KIT_LOADS[-1] * cells.PF
+    assert measure.slot_time(spice.corner("tt"), load) == (2.0 + 16.0 * load / cells.PF) * cells.NS
+    assert measure.slot_time(spice.corner("ss"), load) == (3.0 + 24.0 * load / cells.PF) * cells.NS
+    fast = spice.Corner("ff", "mos_ff", 1.32, -40, 1.0, 8.0)
+    assert measure.slot_time(fast, load) == pytest.approx(3.4e-9)
+
+
+def test_liberty_header_leaves_out_the_worker_count():
+    assert char.without_jobs(["--jobs", "2", "tt", "out.lib", "ju_dedff_1"]) == ["tt", "out.lib", "ju_dedff_1"]
+    assert char.without_jobs(["tt", "--jobs=3", "out.lib"]) == ["tt", "out.lib"]
+    assert char.without_jobs(["ss", "out.lib", "--work", "build/char"]) == ["ss", "out.lib", "--work", "build/char"]

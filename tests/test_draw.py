@@ -113,6 +113,50 @@ def test_command_keeps_what_was_built(tmp_path, capsys):
     assert out.read_bytes() == before
 
 
+def test_misspelt_setting_fails_at_once():
+    cell = Cell("ju_case_inv")
+    with pytest.raises(LayoutError, match="no setting contact_limt .did you mean contact_limit"):
+        cell.contact_limt = 1
+    cell.contact_limit = 1
+    assert cell.contact_limit == 1
+
+
+def test_source_with_a_misspelt_setting(tmp_path, capsys):
+    source = tmp_path / "layout.py"
+    source.write_text("from juxtreg.draw import Cell\ncell = Cell('ju_case_inv')\ncell.contact_limt = 1\n")
+    assert draw.main([str(source), str(tmp_path / "ju_case_inv.gds")]) == 1
+    assert "no setting contact_limt" in capsys.readouterr().err
+    assert not (tmp_path / "ju_case_inv.gds").exists()
+
+
+def test_gds_named_for_another_cell_is_refused(tmp_path, capsys):
+    other = tmp_path / "ju_rstsync2_1.gds"
+    other.write_bytes(b"earlier build")
+    assert draw.main([str(CASE / "layout.py"), str(other)]) == 1
+    message = capsys.readouterr().err
+    assert "draws ju_case_inv" in message and "named for ju_rstsync2_1" in message
+    assert other.read_bytes() == b"earlier build"
+
+
+@pytest.mark.parametrize("call", [
+    lambda cell: cell.gate(3, "t3"),
+    lambda cell: cell.pad(-1, "t3"),
+    lambda cell: cell.bridge("t3", (1, "n"), (9, "n")),
+    lambda cell: cell.contact("Y", 5, "t3"),
+    lambda cell: cell.crossunder("Y", 3, "t3", "t4"),
+])
+def test_column_past_the_last_is_named(call):
+    cell = Cell("ju_case_bad")
+    cell.row("Y/Y A/A VSS/VDD")
+    with pytest.raises(LayoutError, match="there is no column (3|-1|9|5); the cell has columns 0 to 2"):
+        call(cell)
+
+
+def test_width_of_a_column_past_the_last():
+    with pytest.raises(LayoutError, match="no column 7"):
+        Cell("ju_case_bad").row("Y/Y A/A VSS/VDD", widths={7: (420, 630)})
+
+
 def test_label_of_an_l_shaped_pin_lies_on_it(tmp_path):
     cell = Cell("ju_case_bent")
     cell.row("Y/Y A/A VSS/VDD")

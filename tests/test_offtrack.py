@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from juxtreg import offtrack
@@ -32,7 +33,69 @@ END COMPONENTS
       NEW Metal1 ( {via_x} 1600 ) {via} ;
 END NETS
 """
-    return text
+    return text + "END DESIGN\n"
+
+
+# two fixed cells laid out like the flow's 6_final.def, fixed1 mirrored with its pin from x = 12.40 to 13.40 um
+FINAL = """VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN juxtreg_block ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 20160 15120 ) ;
+ROW ROW_0 CoreSite 0 0 N DO 42 BY 1 STEP 480 0 ;
+TRACKS X 0 DO 48 STEP 420 LAYER Metal2 ;
+VIAS 1 ;
+    - via1_2_2200_440_1_5_410_410 + VIARULE Via1Array-0 + CUTSIZE 190 190 + LAYERS Metal1 Via1 Metal2
+      + CUTSPACING 220 220 + ENCLOSURE 5 145 50 5 + ROWCOL 1 5 ;
+END VIAS
+COMPONENTS 2 ;
+    - fixed0 ju_case_1 + FIXED ( 0 0 ) N ;
+    - fixed1 ju_case_1 + FIXED ( 9600 0 ) FN ;
+END COMPONENTS
+PINS 1 ;
+    - clk + NET clk + DIRECTION INPUT + USE SIGNAL
+      + PORT
+        + LAYER Metal2 ( -100 -300 ) ( 100 300 )
+        + PLACED ( 1260 15120 ) S ;
+END PINS
+SPECIALNETS 1 ;
+    - VSS ( * VSS ) + USE GROUND
+      + ROUTED Metal1 440 + SHAPE FOLLOWPIN ( 0 0 ) ( 20160 0 ) ;
+END SPECIALNETS
+NETS 2 ;
+    - clk ( PIN clk ) ( fixed0 A ) + USE SIGNAL
+      + ROUTED Metal2 ( 1260 1600 ) ( * 15120 )
+      NEW Metal1 ( 1260 1600 ) Via1_XY ;
+    - d ( fixed1 A ) + USE SIGNAL
+      + ROUTED Metal2 ( 12605 1600 ) ( * 9000 )
+      NEW Metal1 ( 12605 1600 ) Via1_XY ;
+END NETS
+END DESIGN
+"""
+
+
+def run(tmp_path, def_text, lef_text=LEF, instances=("u1",)):
+    tracks = tmp_path / "make_tracks.tcl"
+    tracks.write_text("make_tracks Metal2 -x_offset 0.0 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42\n")
+    paths = []
+    for name, content in (("6_final.def", def_text), ("cell.lef", lef_text)):
+        paths.append(tmp_path / name)
+        if isinstance(content, bytes):
+            paths[-1].write_bytes(content)
+        else:
+            paths[-1].write_text(content)
+    return offtrack.main(["--tracks", str(tracks), *map(str, paths), "ju_case_1", *instances]), *paths
+
+
+def gds(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("ju_case_1")
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(1000, 1500, 2000, 1710))
+    path = tmp_path / "ju_case_1.gds"
+    layout.write(str(path))
+    return path.read_bytes()
 
 
 def result(def_text):
@@ -90,3 +153,66 @@ def test_missing_files(tmp_path, capsys):
     assert offtrack.main(["--tracks", str(tracks), str(tmp_path / "none.def"), str(tmp_path / "none.lef"),
                           "ju_case_1", "u1"]) == 1
     assert "DEF" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [
+    (block(0, "N", 1260).replace("END DESIGN\n", ""), "has no END DESIGN"),
+    (block(0, "N", 1260).replace("END COMPONENTS\n", ""), "reaches NETS 1 ; at line 4 inside COMPONENTS"),
+    (block(0, "N", 1260).replace("END NETS\n", ""), "reaches END DESIGN at line 9 inside NETS"),
+    (block(0, "N", 1260).replace("END NETS\nEND DESIGN\n", ""), "ends at line 8 inside NETS"),
+    (block(0, "N", 1260).replace("Via1_XY ;", "Via1_XY"), "no ';' closing the NETS record at line 6"),
+    (block(0, "N", 1260).replace("+ FIXED ( 0 0 ) N ;", "+ FIXED ( 0 0 ) N"), "no ';' closing the COMPONENTS"),
+    (block(0, "N", 1260).replace("NETS 1 ;", "NETS 2 ;"), "holds 1 NETS records, not the 2 declared"),
+], ids=["no END DESIGN", "no END COMPONENTS", "no END NETS", "no END NETS nor END DESIGN", "net with no ;",
+        "component with no ;", "net count"])
+def test_def_cut_short(text, message):
+    with pytest.raises(OfftrackError, match=message):
+        result(text)
+
+
+def test_every_cut_of_the_block_fails():
+    text = block(0, "N", 1260)
+    for cut in range(text.index("END DESIGN") + len("END DESIGN")):
+        with pytest.raises(OfftrackError):
+            result(text[:cut])
+
+
+def test_block_cut_inside_nets():
+    text = block(0, "N", 1260)
+    with pytest.raises(OfftrackError, match=r"inside NETS \(no END NETS\)"):
+        result(text[:text.index("NEW Metal1")])
+
+
+def test_final_def_as_written(tmp_path, capsys):
+    assert run(tmp_path, FINAL, instances=("fixed0", "fixed1"))[0] == 0
+    assert capsys.readouterr().out == "2 pins, 2 Via1 on them; off a track: fixed1/A (Via1 at x = 12.605 um)\n"
+
+
+@pytest.mark.parametrize("cut, message", [
+    ("END NETS", "ends at line 33 inside NETS (no END NETS)"),
+    ("NEW Metal1 ( 1260", "ends at line 30 inside NETS (no END NETS)"),
+    ("- d ( fixed1", "ends at line 31 inside NETS (no END NETS)"),
+])
+def test_final_def_cut_inside_nets(tmp_path, capsys, cut, message):
+    status, design, _ = run(tmp_path, FINAL[:FINAL.index(cut)], instances=("fixed0", "fixed1"))
+    assert status == 1
+    assert capsys.readouterr().out == f"FAIL DEF {design} {message}\n"
+
+
+def test_gds_given_as_the_lef(tmp_path, capsys):
+    status, _, lef = run(tmp_path, block(0, "N", 1260), gds(tmp_path))
+    assert status == 1
+    assert capsys.readouterr().out == f"FAIL LEF {lef} is not text\n"
+
+
+def test_gds_given_as_the_def(tmp_path, capsys):
+    status, design, _ = run(tmp_path, gds(tmp_path))
+    assert status == 1
+    assert capsys.readouterr().out == f"FAIL DEF {design} is not text\n"
+
+
+def test_binary_that_decodes_as_ascii(tmp_path, capsys):
+    # a HEADER and BGNLIB record with every byte below 0x80
+    status, _, lef = run(tmp_path, block(0, "N", 1260), b"\x00\x06\x00\x02\x00\x07\x00\x1c\x01\x02" + bytes(24))
+    assert status == 1
+    assert capsys.readouterr().out == f"FAIL LEF {lef} is not text\n"

@@ -3,7 +3,7 @@ import pytest
 
 from juxtreg import template
 from juxtreg.draw import Cell, LayoutError
-from juxtreg.route import Router, route
+from juxtreg.route import METAL, POLY, Node, Router, route
 
 # an inverter driving a second inverter: Y joins the first pair's drains to the second gate
 CHAIN = "VSS/VDD A/A Y/Y | VSS/VDD Y/Y Z/Z"
@@ -20,9 +20,9 @@ def test_chain_routes_in_poly_and_metal1():
     assert set(router.trees) == {"A", "Y", "Z"}
     tree = router.trees["Y"]
     # both drains of the first inverter and the gate of the second
-    assert ("m", 2, 0) in tree
-    assert ("m", 2, cell.track_count() + 1) in tree
-    assert ("p", 4, 1) in tree or ("p", 4, cell.track_count()) in tree
+    assert Node(METAL, 2, 0) in tree
+    assert Node(METAL, 2, cell.track_count() + 1) in tree
+    assert Node(POLY, 4, 1) in tree or Node(POLY, 4, cell.track_count()) in tree
     layout, top = cell.build()
     assert layer(layout, top, "Metal2").is_empty()
 
@@ -46,10 +46,10 @@ def test_gate_owns_the_poly_beside_its_row():
     cell.row(CHAIN)
     router = Router(cell)
     # the gate end reaches 1.13 + 0.18 um; another net's poly keeps Gat.b from it, so t1 and t2 are the gate's
-    assert router.reserved[("p", 1, 1)] == "A"
-    assert router.reserved[("p", 1, 2)] == "A"
-    assert ("p", 1, 3) not in router.reserved
-    assert router.reserved[("p", 1, 6)] == "A"
+    assert router.reserved[Node(POLY, 1, 1)] == "A"
+    assert router.reserved[Node(POLY, 1, 2)] == "A"
+    assert Node(POLY, 1, 3) not in router.reserved
+    assert router.reserved[Node(POLY, 1, 6)] == "A"
 
 
 def test_supply_in_the_other_row_reaches_a_tie():
@@ -58,8 +58,8 @@ def test_supply_in_the_other_row_reaches_a_tie():
     router = route(cell)
     assert "VDD#0" in router.trees
     tree = router.trees["VDD#0"]
-    assert ("m", 4, 0) in tree
-    assert any(node in tree for node in [("m", 0, cell.track_count() + 1), ("m", 4, cell.track_count() + 1)])
+    assert Node(METAL, 4, 0) in tree
+    assert any(node in tree for node in [Node(METAL, 0, cell.track_count() + 1), Node(METAL, 4, cell.track_count() + 1)])
 
 
 def test_supply_with_no_tie():
@@ -76,7 +76,7 @@ def test_closed_net_fails_with_its_name():
     router.contact_nodes.clear()
     router.poly_nodes = {(column, track) for column, track in router.poly_nodes if column != 4}
     for track in range(0, cell.track_count() + 2):
-        router.reserved.setdefault(("m", 4, track), "Z")
+        router.reserved.setdefault(Node(METAL, 4, track), "Z")
     with pytest.raises(LayoutError, match="net Y cannot be routed"):
         router.run()
 
@@ -86,9 +86,9 @@ def test_pin_held_for_its_net():
     cell.row(CHAIN)
     router = route(cell, pins={"Y": (2, 4, 3, 1)})
     tree = router.trees["Y"]
-    assert all(("m", index, 3) in tree for index in (2, 3, 4))
+    assert all(Node(METAL, index, 3) in tree for index in (2, 3, 4))
     others = set().union(*(tree for name, tree in router.trees.items() if name != "Y"))
-    assert not any(("m", index, 4) in others for index in (2, 3, 4))
+    assert not any(Node(METAL, index, 4) in others for index in (2, 3, 4))
     layout, top = cell.build()
     pin = layer(layout, top, "Metal1.pin")
     x0, y = cell.point((2, "t3"))
@@ -98,7 +98,13 @@ def test_pin_held_for_its_net():
 
 @pytest.mark.parametrize("spec, message", [
     ({"Q": (2, 4, 3, 1)}, "pin Q is no net"),
-    ({"Y": (2, 4, 6, 1)}, "no free track"),
+    ({"Y": (2, 4, 6, 1)}, "no free track on side 1, and the cell has tracks 1 to 6"),
+    ({"Y": (2, 4, 1, -1)}, "no free track on side -1, and the cell has tracks 1 to 6"),
+    ({"Y": (2, 4, 9, 1)}, "pin Y is on track 9, and the cell has tracks 1 to 6"),
+    ({"Y": (2, 4, 0, 1)}, "pin Y is on track 0, and the cell has tracks 1 to 6"),
+    ({"Y": (2, 4, 3, 2)}, "grows to side 2"),
+    ({"Y": (4, 6, 3, 1)}, "pin Y runs over columns 4 to 6, and the cell has columns 0 to 5"),
+    ({"Y": (-1, 2, 3, 1)}, "pin Y runs over columns -1 to 2"),
     ({"Y": (2, 4, 3, 1), "A": (3, 5, 4, 1)}, "pin A overlaps Y"),
 ])
 def test_bad_pins(spec, message):
@@ -114,8 +120,8 @@ def test_gate_on_a_supply_reaches_a_tie():
     cell.row("VSS/VDD A/VSS ./. B/VSS Y/Y")
     router = route(cell)
     tree = router.trees["VSS#gates"]
-    assert ("m", 0, 0) in tree
-    assert {("p", 1, cell.track_count()), ("p", 3, cell.track_count())} <= tree
+    assert Node(METAL, 0, 0) in tree
+    assert {Node(POLY, 1, cell.track_count()), Node(POLY, 3, cell.track_count())} <= tree
 
 
 def test_gate_on_a_supply_with_no_tie():
@@ -145,7 +151,7 @@ def test_drawn_wire_joins_only_open_steps():
     cell.row("VSS/VDD A/A Y/Y | x/x", widths={1: (150, 150)})
     router = Router(cell)
     top = cell.track_count()
-    router.trees = {"Y": {("p", 2, top), ("p", 2, top + 1), ("p", 3, top + 1)}}
+    router.trees = {"Y": {Node(POLY, 2, top), Node(POLY, 2, top + 1), Node(POLY, 3, top + 1)}}
     router.vias = {"Y": set()}
     router.draw()
     spans = [(start, end) for net, start, end in cell.polys]

@@ -46,6 +46,35 @@ def tasks(cell, corner, netlist, work):
     return found
 
 
+def progress(corner, done, total, key, failed=False):
+    kind, cell, index = key
+    run = " ".join(str(part) for part in (cell, kind, index) if part is not None)
+    return f"{corner.name}: {done} of {total} runs done ({run}{' failed' if failed else ''})"
+
+
+def workers(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"must be 1 or more, not {count}")
+    return count
+
+
+def without_jobs(words):
+    """The command's words less the worker count, which changes no figure, so a Liberty is the same on any machine."""
+    kept, skip = [], False
+    for word in words:
+        if skip:
+            skip = False
+        elif word == "--jobs":
+            skip = True
+        elif not word.startswith("--jobs="):
+            kept.append(word)
+    return kept
+
+
 def work(task):
     kind, _, _, arguments = task
     begin = time.process_time(), time.time()
@@ -67,7 +96,7 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--work", default="build/char")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=workers, default=os.cpu_count())
     options = parser.parse_args(argv)
     try:
         corner = spice.corner(options.corner)
@@ -79,13 +108,15 @@ def main(argv=None):
             if not netlist.exists():
                 raise CharError(f"netlist {netlist} is missing (signoff extract writes it)")
             chosen.append((known.CELLS[name], netlist, area(Path(options.lef, f"{name}.lef"), name)))
+        spice.find_ngspice()
         every = [task for cell, netlist, _ in chosen for task in tasks(cell, corner, netlist, options.work)]
         # searches first, as they take longest
         every.sort(key=lambda task: task[0] != "search")
         begin = time.time()
         results, failures, times = {}, [], []
         with multiprocessing.get_context("fork").Pool(options.jobs, maxtasksperchild=1) as pool:
-            for key, result, error, spent in pool.imap_unordered(work, every):
+            for done, (key, result, error, spent) in enumerate(pool.imap_unordered(work, every), 1):
+                print(progress(corner, done, len(every), key, bool(error)), flush=True)
                 if error:
                     failures.append(error)
                 else:
@@ -93,7 +124,7 @@ def main(argv=None):
                     times.append((key, *spent))
         if failures:
             raise CharError(f"{len(failures)} of {len(every)} runs failed:\n  " + "\n  ".join(sorted(failures)))
-        text = libwrite.header(Path(options.out).stem, corner, f"python -m juxtreg.char {' '.join(argv or sys.argv[1:])}")
+        text = libwrite.header(Path(options.out).stem, corner, f"python -m juxtreg.char {' '.join(without_jobs(argv or sys.argv[1:]))}")
         for cell, _, size in chosen:
             mine = {key: value for key, value in results.items() if key[1] == cell.name}
             delays = [value for key, value in mine.items() if key[0] == "delay"]

@@ -22,7 +22,7 @@ def unsettled(volts, vdd):
 
 def slot_time(corner, load):
     """Time given to each event of a sequence: the output edge at this load, with room to settle."""
-    return (2.0 + 16.0 * load / PF) * NS if corner.name == "tt" else (3.0 + 24.0 * load / PF) * NS
+    return (corner.slot_ns + corner.slot_ns_per_pf * load / PF) * NS
 
 
 def run_sequence(cell, corner, netlist, folder, name, sequence, slews, loads, currents):

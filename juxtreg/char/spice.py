@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,13 +20,18 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    slot_ns: float
+    slot_ns_per_pf: float
 
 
 # the kit's typical and slow Liberty corners
+# every event of a run is given slot_ns, and slot_ns_per_pf more for each pF of its largest load, to switch and settle
 CORNERS = {
-    "tt": Corner("tt", "mos_tt", 1.2, 25),
-    "ss": Corner("ss", "mos_ss", 1.08, 125),
+    "tt": Corner("tt", "mos_tt", 1.2, 25, 2.0, 16.0),
+    "ss": Corner("ss", "mos_ss", 1.08, 125, 3.0, 24.0),
 }
+
+MISSING = "ngspice is not on the PATH, so no cell can be simulated"
 
 # tight charge and truncation tolerances: the defaults let the step run over a 20 ps edge at femtofarad nodes
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-15 trtol=0.3"
@@ -36,6 +42,11 @@ def corner(name):
         return CORNERS[name]
     except KeyError:
         raise CharError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}") from None
+
+
+def find_ngspice():
+    if not shutil.which("ngspice"):
+        raise CharError(MISSING)
 
 
 def kit_file(*parts):
@@ -116,8 +127,11 @@ def simulate(folder, name, lines):
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n.end\n")
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                  env=dict(os.environ, OMP_NUM_THREADS="1"))
+        except FileNotFoundError:
+            raise CharError(MISSING) from None
     text = log.read_text(errors="replace")
     trouble = re.search(r"(?im)^.*(error|timestep too small|aborted|singular matrix|no such vector|failed).*$", text)
     if done.returncode or trouble:
@@ -164,8 +178,12 @@ class Session:
         self.log = self.folder / f"{name}.log"
         (self.folder / f"{name}.sp").write_text("\n".join(lines) + "\n.end\n")
         self.stream = open(self.log, "w")
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        except FileNotFoundError:
+            self.stream.close()
+            raise CharError(MISSING) from None
         self.count = 0
         self.command(["set wr_singlescale", "set wr_vecnames"])
 

@@ -13,11 +13,11 @@ What is not met yet is listed in signoff/pending.
 |---|---|
 | IHP SG13G2 process kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) | rule values, CoreSite, device models, DRC and LVS decks |
 | OpenROAD-flow-scripts under `$FLOW_HOME` | the routed test block on the ihp-sg13g2 platform, whose make_tracks.tcl also gives the Metal2 tracks that the pin check counts against |
-| Python 3.11 with venv | the generator, LEF writer and tests, in `.venv` |
+| Python 3.11 with venv | the generator, LEF writer and tests, in `.venv`; where `python3` is another version, give `make PYTHON=python3.11` |
 | GNU make, patch, git | the build and fault planting |
 | ngspice 45 with the kit's OSDI models | characterisation and the tests that simulate the cells again |
 | Icarus Verilog | the tests of the Verilog models, and signoff's logic check |
-| `signoff` | the project's sign-off |
+| `signoff` | the project's sign-off, and the extraction that `make` runs for the characteriser (`signoff extract`) |
 
 `signoff` is a tool that the project needs and does not contain.
 It judges DRC, abutment, LVS, extraction, LEF, originality, models and the specification rows, and its last line is the verdict.
@@ -25,24 +25,44 @@ Only a last line of `SIGNOFF PASS` is signed off.
 
 The Python packages are pinned in pyproject.toml (klayout 0.29.12 and lclayout 0.0.18 among them) and installed into `.venv` by `make`.
 
+## Set-up
+
+On a fresh machine that has the kit, the flow, ngspice and `signoff`, two commands set everything up:
+
+```
+apt-get install -y --no-install-recommends make patch git iverilog
+make venv     # .venv with the pinned Python packages
+```
+
 ## Use
 
 ```
 make          # virtual environment, GDS and LEF of every drawn cell, extracted netlists, Liberty at tt and ss, Verilog models
 make test     # project tests and checks, the routed block, then signoff run on every configuration
-make block    # the routed test block alone (OpenROAD-flow-scripts, to the final GDS)
-make block-kit  # the same block built of kit flops, for the utilisation comparison; not run by make test
 ```
 
-`make views` copies the rebuilt LEF and Liberty over the committed files in lef/ and lib/, and writes verilog/juxtreg.v from the new typical Liberty.
-signoff compares the committed views with the rebuilt ones, so the copy is committed together with the change that made it.
+| Target | Does |
+|---|---|
+| `make gds`, `make lef`, `make extract` | GDS, LEF and extracted netlist of every drawn cell |
+| `make char`, `make verilog` | Liberty at tt and ss, and the Verilog models from the committed typical Liberty |
+| `make views` | copies the rebuilt LEF and Liberty over lef/ and lib/, and writes verilog/juxtreg.v from the new typical Liberty |
+| `make pins` | pin access and clear Metal2 tracks of every drawn cell on the flow's tracks |
+| `make block` | the routed test block alone (OpenROAD-flow-scripts, to the final GDS) |
+| `make block-pins` | where the block's router reached the pins of the fixed rows; builds the block first |
+| `make block-kit` | the same block built of kit flops, for the utilisation comparison; not run by `make test` |
+| `make test-tech` | the technology file's test alone |
+| `make clean` | removes build/ |
+
+signoff compares the committed views with the rebuilt ones, so the copy made by `make views` is committed together with the change that made it.
+
+The characteriser runs one ngspice thread for each of `JOBS` workers, every core by default; `make JOBS=2` keeps it to two cores.
 CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signoff/pending and each stage's time, builds the layouts, the characterisation and the routed block as stages of their own and runs `make test`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| juxtreg/ | rules (rule values by name), template, draw (layout generator), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), standin (stand-in Liberty for the routed block), offtrack (where the block's router reached the fixed row's pins) |
+| juxtreg/ | rules (rule values by name), template, draw (layout generator, built of source, geometry, checks, devices and drawing), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), standin (stand-in Liberty for the routed block), offtrack (where the block's router reached the fixed row's pins) |
 | juxtreg/char/ | characteriser (ngspice runs, searches, Liberty writer), Liberty reader and Verilog model writer |
 | tech/ | lclayout technology file |
 | cells/CELL/ | schematic (CELL.cdl) and layout source (layout.py) |
