@@ -22,7 +22,7 @@ TRACKS = $(or $(FLOW_HOME),$(error FLOW_HOME is not set, so the pin check cannot
 
 .SECONDEXPANSION:
 
-.PHONY: all venv gds lef extract char verilog views test check pins signoff test-tech block block-kit block-pins clean
+.PHONY: all venv gds lef extract char verilog views test check pins signoff test-tech block block-kit block-pins block-report block-timing clean
 
 all: gds lef extract char verilog
 
@@ -74,7 +74,7 @@ views: lef char
 	$(PY) -m juxtreg.char.verilog lib/juxtreg_tt_1p20V_25C.lib verilog/juxtreg.v
 
 # project tests and checks, then sign-off of every configuration; each step prints its time
-test: check block-pins signoff
+test: check block-pins block-report signoff
 
 check: all
 	@echo "== project tests"
@@ -91,21 +91,33 @@ signoff: all block
 # routed test block: one flow at a time, on every core, stopped after the final GDS
 FLOW = $(or $(FLOW_HOME),$(error FLOW_HOME is not set, so the routed block has no flow))/Makefile
 CORES := $(shell nproc)
-STANDIN := build/block/juxtreg_standin.lib
+FLOWVIEW := build/block/juxtreg_flow.lib
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/juxtreg_block/base
+BLOCK_LOGS := build/block/logs/ihp-sg13g2/juxtreg_block/base
 
-$(STANDIN): $(GDS) juxtreg/standin.py | venv
-	$(PY) -m juxtreg.standin $@ $(foreach cell,$(DRAWN),$(cell) build/gds/$(cell).gds cells/$(cell)/$(cell).cdl)
+# the committed typical Liberty as the flow's Yosys can read it
+$(FLOWVIEW): lib/juxtreg_tt_1p20V_25C.lib juxtreg/char/flowview.py juxtreg/char/libread.py | venv
+	$(PY) -m juxtreg.char.flowview $< $@
 
-block: $(GDS) $(STANDIN)
+block: $(GDS) $(FLOWVIEW)
 	$(MAKE) -f $(FLOW) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
-		BLOCK_DIR=$(CURDIR)/block PROJECT_DIR=$(CURDIR) BLOCK_LIB=$(CURDIR)/$(STANDIN) NUM_CORES=$(CORES) finish
+		BLOCK_DIR=$(CURDIR)/block PROJECT_DIR=$(CURDIR) BLOCK_LIB=$(CURDIR)/$(FLOWVIEW) NUM_CORES=$(CORES) finish
 
-# where the router reached the pins of the fixed row
+# where the router reached the pins of the fixed rows, and whether they stand at every phase of the tracks
 block-pins: block
-	$(PY) -m juxtreg.offtrack --tracks $(TRACKS) build/block/results/ihp-sg13g2/juxtreg_block/base/6_final.def \
+	$(PY) -m juxtreg.offtrack --tracks $(TRACKS) $(BLOCK_RESULTS)/6_final.def \
 		lef/ju_rstsync2_1.lef ju_rstsync2_1 $(foreach k,0 1 2 3 4 5 6 7 8 9 10 11 12 13,fixed$(k))
-	$(PY) -m juxtreg.offtrack --tracks $(TRACKS) build/block/results/ihp-sg13g2/juxtreg_block/base/6_final.def \
+	$(PY) -m juxtreg.offtrack --tracks $(TRACKS) $(BLOCK_RESULTS)/6_final.def \
 		lef/ju_dedff_1.lef ju_dedff_1 $(foreach k,0 1 2 3 4 5 6 7 8 9 10 11 12 13,dfixed$(k))
+
+# the flow's figures of the block, held to the plan's least core utilisation
+block-report: block
+	$(PY) -m juxtreg.blockreport $(BLOCK_LOGS) --least-utilisation 60
+
+# worst setup and hold paths launched or captured by a ju cell, with the block's extracted parasitics
+block-timing: block
+	KIT_LIB=$(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib FLOW_LIB=$(FLOWVIEW) \
+		RESULTS=$(BLOCK_RESULTS) sta -no_init -no_splash -exit block/ju_paths.tcl
 
 block-kit:
 	$(MAKE) -f $(FLOW) DESIGN_CONFIG=$(CURDIR)/block/config_kit.mk WORK_HOME=$(CURDIR)/build/block_kit \

@@ -1,5 +1,5 @@
 // routed test block: reset synchronisers and dual-edge flops among kit logic, and for each of the two
-// cells a fixed row of it at every placement phase against the Metal2 tracks
+// cells two fixed rows of it at every placement phase against the Metal2 tracks, as drawn and mirrored
 module juxtreg_block (
     input  wire       clk,
     input  wire [3:0] arst_n,
@@ -7,6 +7,7 @@ module juxtreg_block (
     output reg  [7:0] count,
     output wire [3:0] ready,
     output wire [7:0] held,
+    output wire [7:0] mixed,
     output wire       fixed_x,
     output wire       dfixed_x
 );
@@ -47,7 +48,14 @@ module juxtreg_block (
         end
     endgenerate
 
-    // the fixed rows, placed before global placement by fixed_row.tcl
+    // a second rank takes the held count against the count itself, again at both edges
+    generate
+        for (i = 0; i < 8; i = i + 1) begin : mix
+            ju_dedff_1 flop (.CLK(clk), .D(held[i] ^ count[(i + 3) % 8]), .Q(mixed[i]));
+        end
+    endgenerate
+
+    // the fixed rows, placed before global placement by fixed_rows.tcl
     wire [13:0] fixed_q;
     ju_rstsync2_1 fixed0  (.CLK(clk), .RESET_B(arst_n[0]), .Q(fixed_q[0]));
     ju_rstsync2_1 fixed1  (.CLK(clk), .RESET_B(arst_n[1]), .Q(fixed_q[1]));
@@ -65,21 +73,23 @@ module juxtreg_block (
     ju_rstsync2_1 fixed13 (.CLK(clk), .RESET_B(arst_n[1]), .Q(fixed_q[13]));
     assign fixed_x = ^fixed_q;
 
+    // the second rank feeds them, so no count bit drives more than the kit Liberty's max fanout of 8;
+    // a net past it with a dont_touch load stops timing-driven placement (RSZ-3006)
     wire [13:0] dfixed_q;
-    ju_dedff_1 dfixed0  (.CLK(clk), .D(count[0]), .Q(dfixed_q[0]));
-    ju_dedff_1 dfixed1  (.CLK(clk), .D(count[1]), .Q(dfixed_q[1]));
-    ju_dedff_1 dfixed2  (.CLK(clk), .D(count[2]), .Q(dfixed_q[2]));
-    ju_dedff_1 dfixed3  (.CLK(clk), .D(count[3]), .Q(dfixed_q[3]));
-    ju_dedff_1 dfixed4  (.CLK(clk), .D(count[4]), .Q(dfixed_q[4]));
-    ju_dedff_1 dfixed5  (.CLK(clk), .D(count[5]), .Q(dfixed_q[5]));
-    ju_dedff_1 dfixed6  (.CLK(clk), .D(count[6]), .Q(dfixed_q[6]));
-    ju_dedff_1 dfixed7  (.CLK(clk), .D(count[7]), .Q(dfixed_q[7]));
-    ju_dedff_1 dfixed8  (.CLK(clk), .D(count[0]), .Q(dfixed_q[8]));
-    ju_dedff_1 dfixed9  (.CLK(clk), .D(count[1]), .Q(dfixed_q[9]));
-    ju_dedff_1 dfixed10 (.CLK(clk), .D(count[2]), .Q(dfixed_q[10]));
-    ju_dedff_1 dfixed11 (.CLK(clk), .D(count[3]), .Q(dfixed_q[11]));
-    ju_dedff_1 dfixed12 (.CLK(clk), .D(count[4]), .Q(dfixed_q[12]));
-    ju_dedff_1 dfixed13 (.CLK(clk), .D(count[5]), .Q(dfixed_q[13]));
+    ju_dedff_1 dfixed0  (.CLK(clk), .D(mixed[0]), .Q(dfixed_q[0]));
+    ju_dedff_1 dfixed1  (.CLK(clk), .D(mixed[1]), .Q(dfixed_q[1]));
+    ju_dedff_1 dfixed2  (.CLK(clk), .D(mixed[2]), .Q(dfixed_q[2]));
+    ju_dedff_1 dfixed3  (.CLK(clk), .D(mixed[3]), .Q(dfixed_q[3]));
+    ju_dedff_1 dfixed4  (.CLK(clk), .D(mixed[4]), .Q(dfixed_q[4]));
+    ju_dedff_1 dfixed5  (.CLK(clk), .D(mixed[5]), .Q(dfixed_q[5]));
+    ju_dedff_1 dfixed6  (.CLK(clk), .D(mixed[6]), .Q(dfixed_q[6]));
+    ju_dedff_1 dfixed7  (.CLK(clk), .D(mixed[7]), .Q(dfixed_q[7]));
+    ju_dedff_1 dfixed8  (.CLK(clk), .D(mixed[0]), .Q(dfixed_q[8]));
+    ju_dedff_1 dfixed9  (.CLK(clk), .D(mixed[1]), .Q(dfixed_q[9]));
+    ju_dedff_1 dfixed10 (.CLK(clk), .D(mixed[2]), .Q(dfixed_q[10]));
+    ju_dedff_1 dfixed11 (.CLK(clk), .D(mixed[3]), .Q(dfixed_q[11]));
+    ju_dedff_1 dfixed12 (.CLK(clk), .D(mixed[4]), .Q(dfixed_q[12]));
+    ju_dedff_1 dfixed13 (.CLK(clk), .D(mixed[5]), .Q(dfixed_q[13]));
     assign dfixed_x = ^dfixed_q;
 
 endmodule

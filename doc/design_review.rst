@@ -156,7 +156,7 @@ These findings come from the review of the change that re-sizes the dual-edge la
      - Fixed rows need not cover seven phases or the x mirror: a cell 49 or 56 sites wide puts all abutted instances at one phase, and the platform's flipped rows keep every pin's x.
      - serious
      - Instances are spaced so that their origins take all seven values of x modulo 3.36 um, the second row holds R180, and ``make block-pins`` fails unless each cell's fourteen cover seven phases in both x orientations.
-     - ``make block-pins`` with a test of a width that is a multiple of seven sites; not written yet (the block still has one fixed row for each cell)
+     - ``make block-pins``, which fails unless each cell's fourteen fixed instances stand at all seven phases as drawn and all seven mirrored in x; tests/test_offtrack.py, with cells of 49 and 56 sites abutted (one phase each way) and spaced by block/fixed_sites.tcl (seven), and a mirrored row one phase short; the block's fixed rows of ju_rstsync2_1 and ju_dedff_1 take seven of seven both ways (runs/block.md)
    * - T5
      - A standing GDS XOR against an older build cannot hold: it needs committed GDS or a build of a named older commit, and the redraw of ju_dedff_1 would make it a permanent miss.
      - serious

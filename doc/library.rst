@@ -568,7 +568,11 @@ runs/liberty-readers.md records how the tools read both files.
    * - OpenROAD ``read_liberty`` with the kit's typical Liberty
      - reads with no message and times the routed block's netlist, both edges of ju_dedff_1 among them
 
-The flow's synthesis stops at its second read, so the routed block still reads the stand-in Liberty of juxtreg/standin.py, whose Q of ju_dedff_1 has no function; signoff/pending lists this as a fault of the tool.
+The flow's synthesis stops at its second read, so the routed block reads a flow view of the committed typical Liberty instead.
+``python -m juxtreg.char.flowview`` writes it (build/block/juxtreg_flow.lib) with the output function of each statetable cell left out, which is Q of ju_dedff_1, and every other line kept, so OpenSTA finds the same arcs in it as in the committed file and Yosys skips the cell (``Ignoring cell ju_dedff_1 with missing function on output Q``).
+Its first line says that it is generated, by which command, and what it leaves out and why.
+tests/test_flowview.py reads the view as the flow does and in OpenSTA, and compares the arcs that ``report_lib_cell`` lists with those of the committed file.
+signoff/pending lists the statetable read as a fault of the tool.
 
 Verilog models
 ~~~~~~~~~~~~~~
@@ -650,6 +654,7 @@ Routed test block
 
 block/ holds a small design that uses the library's row cells among kit logic, placed and routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform with its own routing tracks.
 ``make block`` runs the flow to the final GDS, and signoff's routed check runs the kit's DRC and LVS on it and checks that every ju\_ instance is the cell as now drawn.
+The flow reads the flow view of the committed typical Liberty (see `The models in the tools`_), so the block is placed, repaired and timed with the characterised tables.
 
 .. list-table::
    :header-rows: 1
@@ -657,44 +662,55 @@ block/ holds a small design that uses the library's row cells among kit logic, p
    * - Part
      - Contents
    * - juxtreg_block.v
-     - 16 ju_rstsync2_1 in four groups, each releasing the next, an 8-bit counter held until the first group is released, 8 ju_dedff_1 that hold the counter at both clock edges, and for the fixed rows 14 more ju_rstsync2_1 (fixed0 to fixed13) and 14 more ju_dedff_1 (dfixed0 to dfixed13)
-   * - fixed_row.tcl
-     - after the floorplan, the 14 instances of each cell abutted in a row of their own from a site on a Metal2 track, ju_rstsync2_1 in the lowest row and ju_dedff_1 in the next: ju_rstsync2_1 is 50 sites, one 0.06 um phase on from the last, ju_dedff_1 47 sites, 0.30 um on, so in either row the first seven cover the seven phases as drawn and the next seven mirrored
+     - 16 ju_rstsync2_1 in four groups, each releasing the next, an 8-bit counter held until the first group is released, 8 ju_dedff_1 that hold the counter at both clock edges, a second rank of 8 ju_dedff_1 that takes the held count against the count, and for the fixed rows 14 more ju_rstsync2_1 (fixed0 to fixed13) and 14 more ju_dedff_1 (dfixed0 to dfixed13, fed by the second rank)
+   * - shared.mk
+     - the floorplan that the block and its kit-flop twin share, a core of 360 sites by 16 rows (172.80 by 60.48 um), and fill cells without decaps
+   * - fixed_rows.tcl, fixed_sites.tcl
+     - after the floorplan, two rows for each cell from the lowest up: seven instances as drawn in the first and seven mirrored in x in the second (MY in an R0 row, R180 in a flipped row), each abutting the one before unless that repeats a phase of the 0.48 um sites against the 0.42 um tracks, and then one site further on
    * - dont_touch.tcl
      - before the floorplan, the supplies are joined and every ju\_ instance is set_dont_touch; cts_release.tcl and cts_freeze.tcl lift it for clock tree synthesis only, which must reconnect the clock pins
    * - config.mk
-     - the project's LEF and GDS, the stand-in Liberty through ADDITIONAL_LIBS and ADDITIONAL_TYP_LIBS, and the ju cells in DONT_USE_CELLS
-   * - config_kit.mk, kit_rstsync.v
-     - the design as it was before ju_dedff_1 joined, with each ju_rstsync2_1 replaced by two sg13g2_dfrbp_1 in a chain (``make block-kit``); it has no counterpart of the ju_dedff_1 instances and was not run again
+     - the project's LEF and GDS, the flow view through ADDITIONAL_LIBS and ADDITIONAL_TYP_LIBS (the platform reads its corner libraries for synthesis and timing), and the ju cells in DONT_USE_CELLS
+   * - config_kit.mk, kit_cells.v
+     - the same design with each ju_rstsync2_1 as two sg13g2_dfrbp_1 in a chain and each ju_dedff_1 as one sg13g2_dfrbp_1, on the same floorplan (``make block-kit``, not run by ``make test``)
+   * - ju_paths.tcl
+     - the worst setup and hold paths launched or captured by a ju cell, in OpenSTA with the block's extracted parasitics (``make block-timing``)
 
-The flow's synthesis cannot read the statetable of ju_dedff_1 (see `The models in the tools`_), so juxtreg/standin.py writes build/block/juxtreg_standin.lib from each cell's function with fixed delays, and its first line says that it stands in for placement and routing only.
-The platform reads its corner libraries (TYP_LIB_FILES) for synthesis and timing, so the stand-in is also given as ADDITIONAL_TYP_LIBS.
-``make block-pins`` runs juxtreg/offtrack.py on the final DEF and names every pin of the fixed row whose Via1 is off the flow's Metal2 tracks.
+``make block-pins`` runs juxtreg/offtrack.py on the final DEF for each cell's fourteen fixed instances.
+It names every pin whose Via1 is off the flow's Metal2 tracks, and fails unless the instances stand at all seven phases as drawn and all seven mirrored in x.
+A mirrored instance meets the tracks from its right side, so its phase is that of its right edge.
+Abutted instances step by their width in sites modulo 7 times 0.06 um, so a cell 49 or 56 sites wide would stand at one phase, and fixed_sites.tcl then leaves a one-site gap between neighbours.
+``make block-report`` prints the flow's figures and fails below the plan's 60% core utilisation.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - ju block
-     - kit-flop block (earlier design)
-   * - Floorplan target
-     - 18.5%
-     - 16%
+     - kit-flop block
    * - Core utilisation after the flow
-     - 23% (6875 of 29785 um2)
-     - 21.7%
+     - 76.2% (7967 of 10451 um2)
+     - 74.3% (7764 of 10451 um2)
    * - Detailed routing
-     - 0 violations after 5 iterations
-     - 0 violations after 4 iterations
+     - 0 violations after iteration 3
+     - 0 violations after iteration 2
    * - Wirelength
-     - 7514 um, 962 vias
-     - 3941 um
+     - 7241 um, 1017 vias
+     - 5822 um, 1428 vias
+   * - Worst setup and hold slack at 5 ns
+     - 0.221 and 0.014 ns
+     - 2.916 and 0.208 ns
    * - Fixed-row pins off a Metal2 track
-     - 0 of 84
-     - no fixed row
+     - 2 of 84 (the CLK pins of fixed2 and fixed10)
+     - no fixed rows
 
 The figures come from runs/block.md.
-The core is set by the fixed row of ju_rstsync2_1 (over 336 um wide) and the platform's TopMetal2 straps (about 57 um tall), so the block runs at a low utilisation.
+The hold time of ju_dedff_1 (0.26 ns at a 0.17 ns D slew) sets the block's worst hold slack, and the flow puts delay cells on some of its D inputs.
+
+The flow needs three settings that a user's block with these cells also needs.
+The core's corners must lie on the row grid, because the floorplan moves a corner that does not and drops a row.
+Decap cells are left out of the fill, because sg13g2_decap_4 beside sg13g2_and2_1 in a flipped row breaks M1.b.
+A net that drives a pin of a dont_touch instance must stay within the fanout limit of 8 (default_max_fanout of the kit's Liberty), because timing-driven placement stops (RSZ-3006) where it would buffer such a net.
 
 Rules for parts not built yet
 -----------------------------

@@ -1,4 +1,4 @@
-"""Where the router reached the pins of placed cells: the Via1 on each pin, and whether it sits on a Metal2 track."""
+"""Where the router reached the pins of placed cells, whether each Via1 sits on a Metal2 track, and the phases the cells stand at."""
 
 import re
 import sys
@@ -131,11 +131,8 @@ def vias_of(net):
     return found
 
 
-def report(def_text, lef_text, macro, instances, tracks, def_name="DEF"):
-    """{(instance, pin): [(x of each Via1 on the pin, on a track)]} for the named instances."""
-    def_complete(def_text, def_name)
-    def_units(def_text, def_name)
-    size, pins = lef_pins(lef_text, macro)
+def placements(def_text, macro, instances, def_name="DEF"):
+    """{instance: ((x, y), orientation)} of the named instances, each of which must be a macro."""
     where = {}
     for name, master, x, y, orient in re.findall(r"^\s*- (\S+) (\S+) \+ (?:FIXED|PLACED) \( (-?\d+) (-?\d+) \) (\w+)",
                                                  def_text, re.M):
@@ -146,6 +143,35 @@ def report(def_text, lef_text, macro, instances, tracks, def_name="DEF"):
     missing = sorted(set(instances) - set(where))
     if missing:
         raise OfftrackError(f"{def_name} places no instance {', '.join(missing)}")
+    return where
+
+
+def site_step(def_text, def_name="DEF"):
+    steps = {int(step) for step in re.findall(r"^ROW \S+ \S+ -?\d+ -?\d+ \w+ DO \d+ BY \d+ STEP (\d+) 0 ;", def_text, re.M)}
+    if len(steps) != 1:
+        raise OfftrackError(f"{def_name} has {'no ROW with a STEP' if not steps else 'rows of several site widths'}")
+    return steps.pop()
+
+
+def uncovered(def_text, lef_text, macro, instances, tracks, def_name="DEF"):
+    """Phases of the tracks (nm) that no instance takes, as drawn (False) and mirrored in x (True). A mirrored
+    instance meets the tracks from its right side, so its phase is that of its right edge."""
+    size, _ = lef_pins(lef_text, macro)
+    site = site_step(def_text, def_name)
+    every = {k * site % tracks.pitch for k in range(tracks.pitch)}
+    taken = {False: set(), True: set()}
+    for (x, _), orient in placements(def_text, macro, instances, def_name).values():
+        mirrored = orient in ("FN", "S")
+        taken[mirrored].add(((x + size[0] if mirrored else x) - tracks.offset) % tracks.pitch)
+    return len(every), {mirrored: sorted(every - phases) for mirrored, phases in taken.items()}
+
+
+def report(def_text, lef_text, macro, instances, tracks, def_name="DEF"):
+    """{(instance, pin): [(x of each Via1 on the pin, on a track)]} for the named instances."""
+    def_complete(def_text, def_name)
+    def_units(def_text, def_name)
+    size, pins = lef_pins(lef_text, macro)
+    where = placements(def_text, macro, instances, def_name)
     if "\nNETS" not in def_text:
         raise OfftrackError(f"{def_name} has no NETS section")
     nets = def_text[def_text.index("\nNETS"):]
@@ -173,7 +199,9 @@ def main(argv=None):
         return 2
     try:
         tracks = read_tracks(argv[1])
-        result = report(read(argv[2], "DEF"), read(argv[3], "LEF"), argv[4], argv[5:], tracks, f"DEF {argv[2]}")
+        def_text, lef_text = read(argv[2], "DEF"), read(argv[3], "LEF")
+        result = report(def_text, lef_text, argv[4], argv[5:], tracks, f"DEF {argv[2]}")
+        count, missing = uncovered(def_text, lef_text, argv[4], argv[5:], tracks, f"DEF {argv[2]}")
     except (OfftrackError, PinError) as error:
         print(f"FAIL {error}")
         return 1
@@ -182,8 +210,16 @@ def main(argv=None):
         if not vias:
             off.append(f"{name}/{pin} (no Via1 on the pin)")
         off += [f"{name}/{pin} (Via1 at x = {x / 1000:g} um)" for x, on_track in vias if not on_track]
-    count = sum(len(vias) for vias in result.values())
-    print(f"{len(result)} pins, {count} Via1 on them; off a track: {', '.join(off) if off else 'none'}")
+    print(f"{len(result)} pins, {sum(len(vias) for vias in result.values())} Via1 on them; "
+          f"off a track: {', '.join(off) if off else 'none'}")
+
+    kinds = ((False, "as drawn"), (True, "mirrored in x"))
+    print(f"{argv[4]}: phases {', '.join(f'{count - len(missing[mirrored])} of {count} {kind}' for mirrored, kind in kinds)}")
+    if missing[False] or missing[True]:
+        gaps = "; ".join(f"{kind} none at {', '.join(f'{phase / 1000:g}' for phase in missing[mirrored])} um"
+                         for mirrored, kind in kinds if missing[mirrored])
+        print(f"FAIL {argv[4]}: the instances do not stand at every phase of the tracks ({gaps})")
+        return 1
     return 0
 
 

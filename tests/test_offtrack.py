@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -22,6 +25,7 @@ END ju_case_1
 
 def block(x, orient, via_x, via="Via1_XY", units=1000, nets=True):
     text = f"""UNITS DISTANCE MICRONS {units} ;
+ROW ROW_0 CoreSite 0 0 N DO 42 BY 1 STEP 480 0 ;
 COMPONENTS 1 ;
     - u1 ju_case_1 + FIXED ( {x} 0 ) {orient} ;
 END COMPONENTS
@@ -124,8 +128,11 @@ def test_command_names_what_is_off(tmp_path, capsys):
                             (1260, "off a track: none")):
         design = tmp_path / "block.def"
         design.write_text(block(0, "N", via_x))
-        assert offtrack.main(["--tracks", str(tracks), str(design), str(lef), "ju_case_1", "u1"]) == 0
-        assert expected in capsys.readouterr().out
+        # one instance stands at one phase of seven, so the command fails after its report
+        assert offtrack.main(["--tracks", str(tracks), str(design), str(lef), "ju_case_1", "u1"]) == 1
+        out = capsys.readouterr().out
+        assert expected in out
+        assert "ju_case_1: phases 1 of 7 as drawn, 0 of 7 mirrored in x" in out
 
 
 @pytest.mark.parametrize("text, message", [
@@ -157,10 +164,10 @@ def test_missing_files(tmp_path, capsys):
 
 @pytest.mark.parametrize("text, message", [
     (block(0, "N", 1260).replace("END DESIGN\n", ""), "has no END DESIGN"),
-    (block(0, "N", 1260).replace("END COMPONENTS\n", ""), "reaches NETS 1 ; at line 4 inside COMPONENTS"),
-    (block(0, "N", 1260).replace("END NETS\n", ""), "reaches END DESIGN at line 9 inside NETS"),
-    (block(0, "N", 1260).replace("END NETS\nEND DESIGN\n", ""), "ends at line 8 inside NETS"),
-    (block(0, "N", 1260).replace("Via1_XY ;", "Via1_XY"), "no ';' closing the NETS record at line 6"),
+    (block(0, "N", 1260).replace("END COMPONENTS\n", ""), "reaches NETS 1 ; at line 5 inside COMPONENTS"),
+    (block(0, "N", 1260).replace("END NETS\n", ""), "reaches END DESIGN at line 10 inside NETS"),
+    (block(0, "N", 1260).replace("END NETS\nEND DESIGN\n", ""), "ends at line 9 inside NETS"),
+    (block(0, "N", 1260).replace("Via1_XY ;", "Via1_XY"), "no ';' closing the NETS record at line 7"),
     (block(0, "N", 1260).replace("+ FIXED ( 0 0 ) N ;", "+ FIXED ( 0 0 ) N"), "no ';' closing the COMPONENTS"),
     (block(0, "N", 1260).replace("NETS 1 ;", "NETS 2 ;"), "holds 1 NETS records, not the 2 declared"),
 ], ids=["no END DESIGN", "no END COMPONENTS", "no END NETS", "no END NETS nor END DESIGN", "net with no ;",
@@ -184,8 +191,13 @@ def test_block_cut_inside_nets():
 
 
 def test_final_def_as_written(tmp_path, capsys):
-    assert run(tmp_path, FINAL, instances=("fixed0", "fixed1"))[0] == 0
-    assert capsys.readouterr().out == "2 pins, 2 Via1 on them; off a track: fixed1/A (Via1 at x = 12.605 um)\n"
+    # fixed0 stands at phase 0 as drawn, and fixed1 mirrored has its right side at 14.40 um, phase 0.12 um
+    assert run(tmp_path, FINAL, instances=("fixed0", "fixed1"))[0] == 1
+    assert capsys.readouterr().out == ("2 pins, 2 Via1 on them; off a track: fixed1/A (Via1 at x = 12.605 um)\n"
+                                       "ju_case_1: phases 1 of 7 as drawn, 1 of 7 mirrored in x\n"
+                                       "FAIL ju_case_1: the instances do not stand at every phase of the tracks "
+                                       "(as drawn none at 0.06, 0.12, 0.18, 0.24, 0.3, 0.36 um; "
+                                       "mirrored in x none at 0, 0.06, 0.18, 0.24, 0.3, 0.36 um)\n")
 
 
 @pytest.mark.parametrize("cut, message", [
@@ -216,3 +228,72 @@ def test_binary_that_decodes_as_ascii(tmp_path, capsys):
     status, _, lef = run(tmp_path, block(0, "N", 1260), b"\x00\x06\x00\x02\x00\x07\x00\x1c\x01\x02" + bytes(24))
     assert status == 1
     assert capsys.readouterr().out == f"FAIL LEF {lef} is not text\n"
+
+
+# fixed rows: seven instances as drawn and seven mirrored in x must stand at all seven phases
+
+FIXED_SITES = Path(__file__).parent.parent / "block" / "fixed_sites.tcl"
+
+
+def fixed_sites(width):
+    result = subprocess.run(["tclsh"], input=f"source {FIXED_SITES}\nputs [fixed_sites {width} 7]\n",
+                            capture_output=True, text=True, check=True)
+    return [int(site) for site in result.stdout.split()]
+
+
+def rows(width, sites, mirrored_sites=None):
+    """A DEF with instances of a cell of `width` sites at these sites of an N row and, mirrored, of an FS row."""
+    lines = ["UNITS DISTANCE MICRONS 1000 ;", "ROW ROW_0 CoreSite 0 0 N DO 500 BY 1 STEP 480 0 ;",
+             "ROW ROW_1 CoreSite 0 3780 FS DO 500 BY 1 STEP 480 0 ;"]
+    placed = [(site, 0, "N") for site in sites] + [(site, 3780, "S") for site in (mirrored_sites or sites)]
+    lines.append(f"COMPONENTS {len(placed)} ;")
+    lines += [f"    - f{k} ju_case_{width} + FIXED ( {site * 480} {y} ) {orient} ;" for k, (site, y, orient) in enumerate(placed)]
+    lines += ["END COMPONENTS", "NETS 0 ;", "END NETS", "END DESIGN"]
+    lef = f"MACRO ju_case_{width}\n  SIZE {width * 0.48:.2f} BY 3.78 ;\nEND ju_case_{width}\n"
+    return "\n".join(lines) + "\n", lef, [f"f{k}" for k in range(len(placed))]
+
+
+def abutted(width):
+    return [k * width for k in range(7)]
+
+
+@pytest.mark.parametrize("width", [49, 56])
+def test_abutted_width_of_seven_sites_stands_at_one_phase(width):
+    text, lef, names = rows(width, abutted(width))
+    count, missing = offtrack.uncovered(text, lef, f"ju_case_{width}", names, TRACKS)
+    assert count == 7
+    assert missing == {False: [60, 120, 180, 240, 300, 360], True: [60, 120, 180, 240, 300, 360]}
+
+
+@pytest.mark.parametrize("width, gaps", [(49, 6), (56, 6), (50, 0), (47, 0)])
+def test_fixed_sites_take_every_phase(width, gaps):
+    sites = fixed_sites(width)
+    assert sorted(site % 7 for site in sites) == list(range(7))
+    steps = [after - before - width for before, after in zip(sites, sites[1:])]
+    assert steps.count(1) == gaps and set(steps) <= {0, 1}
+    text, lef, names = rows(width, sites)
+    assert offtrack.uncovered(text, lef, f"ju_case_{width}", names, TRACKS)[1] == {False: [], True: []}
+
+
+def test_one_mirrored_phase_short_fails(tmp_path, capsys):
+    # the mirrored row loses its last instance, whose right side at 6 x 47 + 47 = 329 = 47 x 7 sites was the one at phase 0
+    sites = fixed_sites(47)
+    text, lef, names = rows(47, sites, sites[:6])
+    count, missing = offtrack.uncovered(text, lef, "ju_case_47", names, TRACKS)
+    assert missing == {False: [], True: [0]}
+    status, _, _ = run(tmp_path, text, lef.replace("ju_case_47", "ju_case_1"), instances=names)
+    assert status == 1
+
+
+def test_every_phase_in_both_orientations_passes(tmp_path, capsys):
+    text, lef, names = rows(47, fixed_sites(47))
+    status, _, _ = run(tmp_path, text.replace("ju_case_47", "ju_case_1"), lef.replace("ju_case_47", "ju_case_1"), instances=names)
+    assert status == 0
+    assert capsys.readouterr().out == ("0 pins, 0 Via1 on them; off a track: none\n"
+                                       "ju_case_1: phases 7 of 7 as drawn, 7 of 7 mirrored in x\n")
+
+
+def test_def_without_rows_fails():
+    text, lef, names = rows(47, fixed_sites(47))
+    with pytest.raises(OfftrackError, match="no ROW with a STEP"):
+        offtrack.uncovered(text.replace("STEP 480 0", ""), lef, "ju_case_47", names, TRACKS)

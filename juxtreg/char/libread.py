@@ -185,15 +185,17 @@ def parse(text, source="<text>"):
     return Parser(text, source).library()
 
 
-def read(path):
-    path = Path(path)
+def text_of(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise LibertyError(f"Liberty file {path} cannot be read: {error.strerror}") from None
     except UnicodeDecodeError:
         raise LibertyError(f"Liberty file {path} is not text") from None
-    return parse(text, str(path))
+
+
+def read(path):
+    return parse(text_of(path), str(path))
 
 
 def cells(library):

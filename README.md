@@ -48,8 +48,10 @@ make test     # project tests and checks, the routed block, then signoff run on 
 | `make views` | copies the rebuilt LEF and Liberty over lef/ and lib/, and writes verilog/juxtreg.v from the new typical Liberty |
 | `make pins` | pin access and clear Metal2 tracks of every drawn cell on the flow's tracks |
 | `make block` | the routed test block alone (OpenROAD-flow-scripts, to the final GDS) |
-| `make block-pins` | where the block's router reached the pins of the fixed rows; builds the block first |
-| `make block-kit` | the same block built of kit flops, for the utilisation comparison; not run by `make test` |
+| `make block-pins` | where the block's router reached the pins of the fixed rows, failing unless each cell's fixed instances stand at every phase of the tracks as drawn and mirrored; builds the block first |
+| `make block-report` | the block's core utilisation (at least 60%), detailed routing, wirelength and worst slacks, from the flow's metrics |
+| `make block-timing` | the worst setup and hold paths launched or captured by a ju cell, in OpenSTA on the routed block |
+| `make block-kit` | the same block built of kit flops on the same floorplan, for comparison; not run by `make test` |
 | `make test-tech` | the technology file's test alone |
 | `make clean` | removes build/ |
 
@@ -62,14 +64,14 @@ CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signo
 
 | Path | Contents |
 |---|---|
-| juxtreg/ | rules (rule values by name), template, draw (layout generator, built of source, geometry, checks, devices and drawing), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), standin (stand-in Liberty for the routed block), offtrack (where the block's router reached the fixed row's pins) |
-| juxtreg/char/ | characteriser (ngspice runs, searches, Liberty writer), Liberty reader and Verilog model writer |
+| juxtreg/ | rules (rule values by name), template, draw (layout generator, built of source, geometry, checks, devices and drawing), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), offtrack (where the block's router reached the fixed rows' pins, and the rows' phases), blockreport (the routed block's figures from the flow's metrics) |
+| juxtreg/char/ | characteriser (ngspice runs, searches, Liberty writer), Liberty reader, Verilog model writer and flowview (the flow's view of the typical Liberty) |
 | tech/ | lclayout technology file |
 | cells/CELL/ | schematic (CELL.cdl) and layout source (layout.py) |
 | lef/ | committed LEF abstracts, generated |
 | lib/ | committed Liberty at tt and ss, generated |
 | verilog/ | committed Verilog models, generated from the typical Liberty |
-| block/ | routed test block: Verilog, SDC, flow configuration and its Tcl hooks |
+| block/ | routed test block: Verilog, SDC, flow configuration and its Tcl hooks, the kit-flop twin and the path report |
 | benches/ | ngspice decks for the specification rows in signoff/juxtreg.toml |
 | runs/ | short reports of named runs, which the documents cite |
 | signoff/ | sign-off configuration, locked limits and the pending list |
