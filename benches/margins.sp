@@ -1,6 +1,6 @@
 * ju_dedff_1 ratioed latch: capture level of x, restore of x before the next 500 MHz edge, and the stored value
-* tclk is the CLK transition, 20% to 80%, and is the largest that the CLK pin's max_transition will allow
-.param tclk=275p
+* tclk is the CLK transition, 20% to 80%, equal to the max_transition of the CLK pin; the stored values are also judged at 1.25 times it
+.param tclk=250p
 .param h={tclk/0.6/2}
 .param e=100p
 vdd vdd 0 {vdd}

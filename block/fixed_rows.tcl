@@ -18,11 +18,6 @@ foreach prefix {fixed dfixed} {
         set y0 [lindex $origin 1]
         set row_orient [$row getOrient]
 
-        set start 0
-        while {($x0 + $start * $site_width) % $track_pitch != 0} {
-            incr start
-        }
-
         if {$half == 0} {
             set orient $row_orient
         } elseif {$row_orient == "R0"} {
@@ -42,7 +37,7 @@ foreach prefix {fixed dfixed} {
             if {[$block findInst $name] == "NULL"} {
                 error "fixed rows: instance $name is missing"
             }
-            set x [expr {$x0 + ($start + $site) * $site_width}]
+            set x [expr {$x0 + $site * $site_width}]
             if {$x + $width * $site_width > [[$row getBBox] xMax]} {
                 error "fixed rows: $name at x = [expr {$x / 1000.0}] um runs past the end of its row"
             }

@@ -1,4 +1,4 @@
-# sites, counted from the row's first site on a Metal2 track, at which count instances of a cell stand side by
+# sites, counted from the row's first site, at which count instances of a cell stand side by
 # side. 0.48 um sites against 0.42 um tracks repeat every seven sites, so each instance abuts the one before
 # unless that puts its origin at a phase already taken, and then stands one site further on; seven instances
 # of any width take all seven phases

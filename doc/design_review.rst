@@ -151,7 +151,7 @@ These findings come from the review of the change that re-sizes the dual-edge la
      - Idle power judged by the wiring capacitance of the extracted netlist misses the gate charge of a second finger on a clocked device.
      - serious
      - Idle power is measured directly (supply power with D held and the clock running) with the CLK pin capacitance, before and after the re-sizing.
-     - an idle-power deck with a test against C V\ :sup:`2` f by hand; not written yet (the re-sized latch is not drawn)
+     - benches/idle.sp, run by signoff as the rows dedff_idle_power and dedff_clk_pin with the figures of the cell before the re-sizing as their limits (8.354 uW and 4.963 fF; 8.207 uW and 4.764 fF after); tests/test_idle.py, which checks the deck once against C V\ :sup:`2` f by hand from the Liberty's CLK pin capacitance and the extracted clk1 node, and the Liberty's CLK pin capacitance against the cell before (runs/dedff-margins.md)
    * - T4
      - Fixed rows need not cover seven phases or the x mirror: a cell 49 or 56 sites wide puts all abutted instances at one phase, and the platform's flipped rows keep every pin's x.
      - serious
@@ -166,7 +166,7 @@ These findings come from the review of the change that re-sizes the dual-edge la
      - CLK max_transition one grid step from a wrong value: 275 ps stores every value right, 300 ps stores one wrong at ss, -40 C.
      - minor
      - max_transition is set so that every stored value is right at every corner at 1.25 times it, and at least 200 ps.
-     - the margins bench at 1.25 times max_transition; not run yet (the re-sized latch is not drawn)
+     - the row dedff_stored, which signoff judges at the CLK max_transition of 250 ps and at 312.5 ps, 1.25 times it, at every corner and temperature; benches/margins.sp runs at 250 ps for dedff_capture and dedff_restore; the sweep of 200 to 400 ps in runs/dedff-margins.md
 
 Second review of the plan
 -------------------------

@@ -31,9 +31,9 @@ Cells
      - Dual-edge flip-flop, Q takes D at both clock edges
      - CLK D Q VDD VSS
      - project generator (see `Layout route of ju_dedff_1`_)
-     - 85.28 um2 (22.56 by 3.78 um)
+     - 92.53 um2 (24.48 by 3.78 um)
      - CLK 14, D 14, Q 14
-     - 54 of 54 (100%)
+     - 59 of 59 (100%)
 
 Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.md and runs/dedff-signoff.md.
 Pin access and clear tracks are counted by juxtreg/pins.py (see `Pin access`_), and the figures are recorded in runs/rstsync2-pins.md and runs/dedff-signoff.md.
@@ -142,7 +142,7 @@ A row cell is wired in GatPoly and Metal1 alone: ``Cell.m2`` refuses any Metal2,
 A Metal1 or Metal2 piece under its minimum area (M1.d, M2.d) is lengthened along its long side where it keeps its spacing, and the generator stops with the piece's place otherwise.
 A GatPoly notch under Gat.b between a contact pad and a wire of its own net is filled, and so is a Metal1 notch under M1.b between a pin and a wire or landing of its own net.
 A device that does not fit its row is refused: an NMOS wider than 0.73 um comes closer than NW.d to the NWell, and a PMOS wider than 1.01 um is enclosed by less than NW.c.
-A cell may set ``contact_limit``, the most contacts on one diffusion; ju_dedff_1 sets one, so that the Metal1 over its 0.72 um devices stays free for the router.
+A cell may set ``contact_limit``, the most contacts on one diffusion; ju_dedff_1 sets one, so that the Metal1 over its 0.66 um devices stays free for the router.
 A layout source can set no other attribute of its cell, so a misspelt setting fails where it is made, and a column or track that the cell does not have is refused with its number.
 The command writes a cell only into a GDS named for it.
 
@@ -179,7 +179,9 @@ Each node holds one net, so a route on the grid keeps M1.b and Gat.b by construc
 Nets are routed by negotiated congestion: every pass routes each net again, in an order that turns by one net a pass, with nodes that several nets want made dearer.
 From the pass that shared the fewest nodes, each net that still shares is routed again, alone or with one other, around everything of the other nets.
 The pass count is a fixed number (160 for ju_rstsync2_1, 250 for ju_dedff_1), and a cell that does not route in it stops the build with the names of the nets that still share.
-A pin is held before routing: it runs along a track over three columns, as wide as a Via1 landing, and the track on one side is kept free of other nets.
+The first pass takes the nets in name order, or, where the layout source gives a seed, in that order shuffled by Python's ``random.Random(seed)``; the same seed gives the same wires on every machine.
+A pin runs along a track over three columns, as wide as a Via1 landing, and the track on one side is kept free of other nets.
+It is either held before routing (``pins``), so the router keeps its nodes for the net, or laid after routing (``late_pins``) on nodes that the route left free, where it must touch the net's own Metal1 on its track; a late pin that overlaps another net or misses its own stops the build with the column or the track.
 A gate on a supply, such as the pull-up of ju_dedff_1 held on with its gates on VSS, is wired to a tie of that supply.
 Poly steps between a track and a lane only on a gate column or on a column with no diffusion in that row, and two nodes of a net are drawn joined only where such a step is open, so no wire crosses a diffusion.
 
@@ -285,11 +287,28 @@ Layout route of ju_dedff_1
 --------------------------
 
 ju_dedff_1 is drawn by the project's generator, as the issue that plans it asks, because lclayout draws every device alike and would lose the ratio of the weak pull-up.
-Its layout source, cells/ju_dedff_1/layout.py, lists the columns in islands that follow the loop of the flop: output and keeper, comparator, feedback and data devices with the pull-ups, clock branches, and the delayed clock chain.
-y then runs from the comparator over the data devices and the branches to the chain, qb from the keeper over the comparator to the feedback, and CLK and clk1 from the CLK inverter over the t stage to the branches; the other nets join neighbouring islands.
-The island order, their orientations, the order of each series stack, two empty islands that leave room for the router, and the pin tracks were found by routing random candidates from a script in build/ that is not in the repository; of 189 candidates of the final circuit with none, one or two empty islands, this one alone routed in 250 passes.
-The router wires the cell in 250 passes, with one contact on each diffusion.
-The cell holds no Metal2, and its pins are 0.95 um runs: Q on track t3, D and CLK on track t1, each with the track above free.
+Its layout source, cells/ju_dedff_1/layout.py, lists the columns in four islands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Island
+     - Columns, left to right
+   * - 1
+     - the keeper's forward inverter and the output inverter in two fingers; the comparator (the D inverter's PMOS, the two transmission gates, the D inverter's NMOS); MP3 on X with the keeper's feedback and MN4; the two fingers of MN3 on either side of X under MP2; the falling-edge branch pair (clk4, clk1, clk1, clk4) and the rising-edge pair (clk3, CLK, CLK, clk3), all on a
+   * - 2
+     - the CLK inverter to clk1, then the clk2 stage
+   * - 3
+     - the clk3 inverter, then the t stage
+   * - 4
+     - the clk4 inverter
+
+The rising-edge pair ends the first island, so CLK runs from its gates to the CLK inverter at the start of the second island and to MNCK in the third, and qi, qb, db and X stay within the first island.
+The router wires the cell in 250 passes from seed 1, with one contact on each diffusion, and lays the pins after routing: Q on track t1 over columns 1 to 3, D on t4 over columns 11 to 13 and CLK on t4 over columns 38 to 40, each 0.95 um long with a free track beside it.
+Two additions to the router were needed for it: a seed that shuffles the first pass's order, and pins laid after routing.
+On these columns, the router as it was (name order, every pin held before routing) leaves X, a, qi and y sharing two nodes after 250 passes, and seed 1 with the pins held leaves db and y sharing one; with the pins laid after routing, seed 1 routes and leaves the three pin places above free (runs of ``python -m juxtreg.draw`` on copies of the layout source with the route call changed).
+The island order, the orientation of each island, the seed and the pin places were found by a search script that is not in the repository: it routed candidates of the four islands over a few seeds and listed, for those that routed, the places left free for each pin; a candidate was then drawn and run in the margins bench and the idle-power deck.
+The cell holds no Metal2.
 
 ju_dedff_1
 ----------
@@ -322,8 +341,8 @@ The device names MN1 to MN8 and MP0 to MP3 follow the paper's figure; the device
 
 - Comparator: y = D xor qi, from two transmission gates that pass D and db and are steered by qi and qb, and an inverter from D to db.
 - Delayed clock chain: clk1 is CLK inverted and is never gated. The clk2 stage is clk1 and y in series (MNC2, MN1) under MP0 and MPY, so clk2 rises as soon as y falls. clk3 is clk2 inverted. The t stage is CLK, y and clk2 in series (MNCK, MN2, MNCT) under MP1 and MPCT, and clk4 is t inverted.
-- Branches: CLK with clk3 (MN6, MN5) opens for one chain delay after a rising edge, clk1 with clk4 (MN8, MN7) after a falling edge; both meet at a.
-- Latch: X falls through MN3 (D) and an open branch against MP2, two PMOS in series with their gates on VSS, and sets qi through MP3; qi falls through MN4 (db) and an open branch.
+- Branches: CLK with clk3 (MN6, MN5) opens for one chain delay after a rising edge, clk1 with clk4 (MN8, MN7) after a falling edge; both meet at a, and each branch is two fingers side by side (A and B).
+- Latch: X falls through MN3 (D, two fingers) and an open branch against MP2, two PMOS in series with their gates on VSS, and sets qi through MP3; qi falls through MN4 (db) and an open branch.
 - Keeper: an inverter from qi to qb and a weak inverter back to qi, each half two devices in series; the lower NMOS of the pull-down has its gate on X.
 - Output: an inverter from qb drives Q, so the latch never sees the load.
 
@@ -349,33 +368,51 @@ It differs from the paper's figure in these places, each found in a run on the c
    * - Devices
      - W / L (um)
      - Reason for the ratio
-   * - MN3, MN5 to MN8
-     - 0.72 / 0.13
-     - X falls through three of them in series against MP2; 0.72 um is the widest NMOS in one finger (NW.d)
+   * - MN3A, MN3B
+     - 0.66 / 0.13, two fingers
+     - X falls through MN3 and an open branch against MP2; two fingers halve the stack's resistance, so MP2 can be strong enough to restore X in time and X still falls below 20% at sf, 125 C. 0.66 um is the widest NMOS that leaves the router a channel track over it with one contact (0.73 um is the row's limit, NW.d)
+   * - MN5A, MN5B, MN7A, MN7B (clk3, clk4)
+     - 0.66 / 0.13, two fingers each
+     - clk3 and clk4 move only when D differs from Q, so their gates' width costs no idle power
+   * - MN6A, MN6B (CLK)
+     - 0.42 / 0.13, two fingers
+     - the rising-edge branch has the faster gate, CLK itself, and needs less width than the falling-edge one; at 0.36 um X stayed at 20.2% at sf, 125 C in the trial, and every 0.1 um of it is CLK pin load
+   * - MN8A, MN8B (clk1)
+     - 0.66 / 0.13, two fingers
+     - clk1 rises a stage later and more slowly than CLK, so the falling-edge window limits X: at 0.50 um X stayed at 22.4% at sf, 125 C in the drawn candidate, and 18.7% at 0.60 um in the trial
    * - MN4
-     - 0.72 / 0.13
+     - 0.66 / 0.13
      - qi falls through it and a branch against the keeper's pull-up
    * - MP2A, MP2B
-     - 0.30 / 0.13, in series
-     - weak enough for X to fall at sf, strong enough to restore X before the next edge at ss; no width meets both rows (runs/dedff-margins.md)
+     - 0.55 / 0.13, in series
+     - weak enough for X to fall below 20% at sf, 125 C, strong enough to restore X before the next edge at ss, 125 C with D still high, when a hangs on X through MN3; 0.50 um gave 15.9% and +97 ps, 0.55 um 17.4% and +147 ps in the trial
    * - MP3
-     - 1.00 / 0.13
-     - the widest PMOS in one finger (NW.c), so qi rises within the window
+     - 0.90 / 0.13
+     - qi rises within the window; 0.90 um leaves the router a channel track over it
    * - MNK, MPK
      - 0.60 / 0.13, 0.90 / 0.13
      - the keeper's forward inverter drives the output inverter and flips before the window closes
    * - MNFA, MNFB, MPFA, MPFB
      - 0.15 / 0.13, in series pairs
      - the keeper's feedback is the weakest the template draws, so MP3 and MN4 overcome it
+   * - MNC1, MPC1 (CLK to clk1)
+     - 0.26 / 0.13, 0.52 / 0.13
+     - MPC1 raises clk1, which opens the falling-edge window: at 0.45 um a 1 was lost at a falling edge with a 312.5 ps CLK transition at ss, -40 C in the trial. MNC1 is weak, so clk1 falls slowly after a rising edge and holds the rising-edge window open; both gates are CLK pin load
+   * - MNC2 (clk1 in the clk2 stage)
+     - 0.36 / 0.13
+     - clk1 load, and a slower fall of clk2 after a falling edge holds the falling-edge window open
    * - MP0
      - 0.15 / 0.13
      - clk2 rises slowly after a rising edge, which holds the rising-edge branch open long enough for X to fall with a slow CLK edge
    * - MPY
      - 0.30 / 0.13
      - lifts clk2 when y falls
-   * - MNCK, MN2, MNCT
+   * - MNCK
+     - 0.36 / 0.13
+     - CLK pin load; t falls through it only once D differs from Q with CLK high, long before the falling edge
+   * - MN2, MNCT
      - 0.60 / 0.13
-     - three in series must pull t low while CLK is still high; at 0.42 um a capture at a falling edge was lost at ss, -40 C
+     - three in series with MNCK must pull t low while CLK is still high; at 0.42 um a capture at a falling edge was lost at ss, -40 C in an earlier trial
    * - MNC3
      - 0.30 / 0.13
      - clk3 falls slowly, for the same reason as MP0
@@ -389,8 +426,9 @@ It differs from the paper's figure in these places, each found in a run on the c
      - 0.74 and 1.12 / 0.13, two fingers each
      - as sg13g2_dfrbp_1 drives its Q, and as ju_rstsync2_1
 
-The schematic holds 38 devices, the layout 40 (the output inverter in two fingers).
-sg13g2_dfrbp_1 takes 52.62 um2 against the cell's 85.28 um2.
+The trials are runs of the margins bench and the idle-power deck on copies of the extracted netlist of a drawn candidate with device widths changed (runs/dedff-margins.md); the sizes above are the drawn cell's.
+The schematic holds 43 devices, the layout 45 (the output inverter in two fingers).
+sg13g2_dfrbp_1 takes 52.62 um2 against the cell's 92.53 um2; the second fingers of MN3 and of the four branch devices made the cell four sites wider than the 85.28 um2 of the cell before them.
 
 Margins
 ~~~~~~~
@@ -399,33 +437,63 @@ The margins bench benches/margins.sp runs on the extracted netlist at tt, ss, sf
 It captures 0 and 1 at both edges at 500 MHz with D changed halfway between edges, then holds CLK low and high for 4 ns each while D changes, and counts every stored value that is wrong just before the next edge (stored_errors, row dedff_stored).
 It prints the highest of the lowest levels of X in the five capture windows of a 1 (x_low_pct, row dedff_capture) and the least time from X reaching 90% of VDD after each of the three captures of a 1 at 500 MHz to the next edge (restore_slack_ps, row dedff_restore).
 
+The deck runs at 250 ps, the CLK max_transition of the Liberty, and signoff judges dedff_stored at 250 ps and at 312.5 ps, 1.25 times it.
+
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst at 275 ps
+     - Worst at 250 ps
      - Where
+     - Before the re-sizing (275 ps)
      - Status
    * - dedff_capture
      - at most 20% of VDD
-     - 22.4%
+     - 17.4%
      - sf, 125 C
-     - missed, pending
+     - 22.4%, sf, 125 C
+     - met
    * - dedff_restore
      - at least 0 ps
-     - -93 ps
+     - +146 ps
      - ss, 125 C
-     - missed, pending
+     - -93 ps, ss, 125 C
+     - met
    * - dedff_stored
      - 0
-     - 0
+     - 0, and 0 at 312.5 ps
      - every corner
+     - 0
      - met
 
-The largest CLK transition at which every stored value is right at every corner is 275 ps, on a grid of 200 to 400 ps, and it is the deck's tclk and the CLK max_transition to be written into the Liberty.
-No transition meets the 20% limit of X at sf, 125 C (22.3% at 200 ps).
-The figures come from runs/dedff-margins.md, which also gives the trial that would meet both rows: a second finger of the X pull-down with a stronger pull-up and a faster falling-edge window.
+The largest CLK transition of a grid of 200 to 400 ps at which every stored value is right at every corner is 312.5 ps, and the first wrong value is at 350 ps, at ss, -40 C, so the CLK max_transition is 250 ps, 312.5 ps over 1.25.
+The figures come from runs/dedff-margins.md, which also gives the trials that set the widths.
+
+Idle power
+~~~~~~~~~~
+
+CLK and clk1 switch at every edge whatever D does, so the charge they switch is the cell's idle power.
+benches/idle.sp runs the extracted cell at tt, 1.2 V, 25 C with a 500 MHz clock, one flop with D held at 0 and one with D held at 1, and prints each flop's supply power and the charge that a rising CLK takes in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit, the cell before the re-sizing
+     - Value
+   * - dedff_idle_power
+     - supply power plus the CLK charge times VDD once a period, the larger of D at 0 and D at 1
+     - at most 8.354 uW
+     - 8.207 uW
+   * - dedff_clk_pin
+     - CLK charge at a rising edge over VDD
+     - at most 4.963 fF
+     - 4.764 fF
+
+tests/test_idle.py checks the deck against C V\ :sup:`2` f by hand from the Liberty's CLK pin capacitance and the clk1 node, and that the Liberty's CLK pin capacitance (4.491 fF) is not above the 4.717 fF of the cell before.
+Of the idle power, 4.78 uW is the cell's own supply and 3.43 uW the clock driver's charge of the CLK pin; by hand, clk1 (5.4 fF, of it 3.2 fF wiring) takes 3.9 uW of the supply, and the rest is the clk1 inverter's diffusion and crossover current.
 
 Characterisation
 ----------------
@@ -460,7 +528,7 @@ A corner's row in the table below is all that the characteriser knows of it, inc
 
 The Liberty has the kit's units (1 ns, 1 pF, 1 pW, 1 V), its 50% delay and 20% to 80% slew thresholds, and its index values.
 Every input edge is a straight ramp.
-A clock's slew axis ends at the pin's max_transition: the kit's seven slews are pressed onto 0.0186 ns to that value, so the CLK axis of ju_dedff_1 is 0.0186, 0.0266, 0.0346, 0.0506, 0.0827, 0.1468 and 0.275 ns.
+A clock's slew axis ends at the pin's max_transition: the kit's seven slews are pressed onto 0.0186 ns to that value, so the CLK axis of ju_dedff_1 is 0.0186, 0.0259, 0.033, 0.0475, 0.0765, 0.1343 and 0.25 ns.
 
 .. list-table::
    :header-rows: 1
@@ -515,15 +583,15 @@ At tt, with a CLK slew of 18.6 ps (runs/char.md).
      - ju_rstsync2_1
      - sg13g2_dfrbp_1 (kit's typical Liberty)
    * - CLK to Q at 23.4 fF, rising edge, Q rise and fall
-     - 315 and 285 ps
+     - 288 and 250 ps
      - 216 ps (rise only)
      - 249 and 224 ps
    * - CLK to Q at 23.4 fF, falling edge, Q rise and fall
-     - 374 and 344 ps
+     - 345 and 309 ps
      - none
      - none
    * - Setup and hold of D, rising edge, D rising (both slews 18.6 ps)
-     - 202 and 163 ps
+     - 233 and 185 ps
      - none
      - 113 and -56 ps
    * - Recovery and removal of RESET_B
@@ -531,19 +599,20 @@ At tt, with a CLK slew of 18.6 ps (runs/char.md).
      - 107 and -30 ps
      -
    * - Minimum CLK high and low
-     - 330 and 438 ps
+     - 291 and 401 ps
      - 121 and 186 ps
      -
    * - Capacitance of CLK, and of D or RESET_B
-     - 4.72 and 15.22 fF
+     - 4.49 and 16.13 fF
      - 10.96 and 7.92 fF
      - 2.80 and 1.55 fF
    * - Mean leakage
-     - 399 pW
+     - 423 pW
      - 442 pW
      - 567 pW
 
-ju_dedff_1 is 27% slower than sg13g2_dfrbp_1 at the rising edge and 50% slower at the falling edge, and its hold is long, since D is sampled until the pulse window of X has closed.
+ju_dedff_1 is 16% slower than sg13g2_dfrbp_1 at the rising edge (Q rise, 288 against 249 ps) and 39% slower at the falling edge, and its hold is long, since D is sampled until the pulse window of X has closed.
+Before the re-sizing it was 27% and 50% slower (315 and 373 ps, the Liberty of commit 1f579e9).
 D drives the sources of the comparator's transmission gates as well as three gates, and its charge over swing is ten times that of the kit flop's D; how it divides among them was not measured.
 On the Liberty of an earlier commit (runs/liberty-readers.md), a half-cycle path from one ju_dedff_1 to the next missed setup by 0.051 ns at ss at a 2 ns clock with an ideal clock tree, so a pair of them cannot run at 500 MHz at both edges there.
 
@@ -689,23 +758,23 @@ Abutted instances step by their width in sites modulo 7 times 0.06 um, so a cell
      - ju block
      - kit-flop block
    * - Core utilisation after the flow
-     - 76.2% (7967 of 10451 um2)
+     - 77.4% (8094 of 10451 um2)
      - 74.3% (7764 of 10451 um2)
    * - Detailed routing
      - 0 violations after iteration 3
      - 0 violations after iteration 2
    * - Wirelength
-     - 7241 um, 1017 vias
+     - 7009 um, 1030 vias
      - 5822 um, 1428 vias
    * - Worst setup and hold slack at 5 ns
-     - 0.221 and 0.014 ns
+     - 0.261 and 0.011 ns
      - 2.916 and 0.208 ns
    * - Fixed-row pins off a Metal2 track
-     - 2 of 84 (the CLK pins of fixed2 and fixed10)
+     - 5 of 84 (the CLK pins of fixed1, fixed6 and fixed8, the D pins of dfixed5 and dfixed9)
      - no fixed rows
 
 The figures come from runs/block.md.
-The hold time of ju_dedff_1 (0.26 ns at a 0.17 ns D slew) sets the block's worst hold slack, and the flow puts delay cells on some of its D inputs.
+The hold time of ju_dedff_1 (0.25 ns at a 0.16 ns D slew) sets the block's worst hold slack, and the flow puts delay cells on some of its D inputs.
 
 The flow needs three settings that a user's block with these cells also needs.
 The core's corners must lie on the row grid, because the floorplan moves a corner that does not and drops a row.

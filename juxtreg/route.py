@@ -10,6 +10,7 @@ shared or the pass count runs out.
 """
 
 import heapq
+import random
 from dataclasses import dataclass, field
 from typing import NamedTuple
 
@@ -46,9 +47,10 @@ class Net:
 
 
 class Router:
-    def __init__(self, cell, passes=80):
+    def __init__(self, cell, passes=80, seed=None):
         self.cell = cell
         self.passes = passes
+        self.seed = seed
         self.tracks = cell.track_count()
         # Metal1 also runs along each row at the level of its contacts, between the contacts of other nets
         self.level = {"n": 0, "p": self.tracks + 1}
@@ -177,6 +179,16 @@ class Router:
                 del self.nets[net.name]
 
     def hold_pin(self, name, first, last, track, side):
+        self.check_pin(name, first, last, track, side)
+        for index in range(min(first, last), max(first, last) + 1):
+            for node in (Node(METAL, index, track), Node(METAL, index, track + side)):
+                owner = self.reserved.get(node, name)
+                if owner != name:
+                    raise LayoutError(f"{self.cell.name}: pin {name} overlaps {owner} at column {index}")
+                self.reserved[node] = name
+            self.nets[name].terminals.append({Node(METAL, index, track)})
+
+    def check_pin(self, name, first, last, track, side):
         cell = self.cell
         if name not in self.nets:
             raise LayoutError(f"{cell.name}: pin {name} is no net to route")
@@ -184,19 +196,29 @@ class Router:
             raise LayoutError(f"{cell.name}: pin {name} is on track {track}, and the cell has tracks 1 to {self.tracks}")
         if side not in (-1, 1):
             raise LayoutError(f"{cell.name}: pin {name} grows to side {side}, which is neither 1 (up) nor -1 (down)")
-        if not 1 <= track + side <= self.tracks:
-            raise LayoutError(f"{cell.name}: pin {name} on track {track} has no free track on side {side}, "
-                              f"and the cell has tracks 1 to {self.tracks}")
         if not (0 <= first < len(cell.columns) and 0 <= last < len(cell.columns)):
             raise LayoutError(f"{cell.name}: pin {name} runs over columns {first} to {last}, and the cell has "
                               f"columns 0 to {len(cell.columns) - 1}")
+
+    def place_pin(self, name, first, last, track, side):
+        """A pin laid after routing on nodes that the route left free, touching the net's own wire on its track."""
+        cell = self.cell
+        self.check_pin(name, first, last, track, side)
+        taken = {}
+        for other, tree in self.trees.items():
+            for item in tree | self.claims[other]:
+                taken[item] = self.nets[other].supply or other
+        touches = False
         for index in range(min(first, last), max(first, last) + 1):
             for node in (Node(METAL, index, track), Node(METAL, index, track + side)):
-                owner = self.reserved.get(node, name)
+                owner = taken.get(node, self.reserved.get(node, name))
                 if owner != name:
-                    raise LayoutError(f"{cell.name}: pin {name} overlaps {owner} at column {index}")
-                self.reserved[node] = name
-            self.nets[name].terminals.append({Node(METAL, index, track)})
+                    raise LayoutError(f"{cell.name}: pin {name} placed after routing overlaps {owner} at column {index}")
+            touches = touches or Node(METAL, index, track) in self.trees.get(name, ())
+        if not touches:
+            raise LayoutError(f"{cell.name}: pin {name} placed after routing does not touch its net on track {track}")
+        for index in range(min(first, last), max(first, last) + 1):
+            self.trees[name].add(Node(METAL, index, track))
 
     # search
 
@@ -295,6 +317,9 @@ class Router:
         shared = []
         best = None
         names = sorted(self.nets)
+        if self.seed is not None:
+            # a fixed shuffle of the first order; a cell that stalls in the sorted order can route in another
+            random.Random(self.seed).shuffle(names)
         for count in range(self.passes):
             # the order turns by one net a pass, so no net is always routed first
             turn = count % len(names)
@@ -393,18 +418,22 @@ class Router:
                 cell.contact(wire, index, f"t{track}")
 
 
-def route(cell, passes=80, pins=None):
+def route(cell, passes=80, pins=None, seed=None, late_pins=None):
     """Route every signal net of a cell whose columns are placed, and draw the wires and pins.
 
     pins maps a net to (first column, last column, track, side): its pin runs along that track and grows
-    toward the track on `side` (+1 above, -1 below), which is kept free of other nets.
+    toward the track on `side` (+1 above, -1 below), which is kept free of other nets. late_pins are given
+    the same way but laid after routing, on nodes that the route left free. seed, where given, shuffles the
+    order in which the first pass routes the nets.
     """
-    router = Router(cell, passes)
+    router = Router(cell, passes, seed)
     for name, (first, last, track, side) in (pins or {}).items():
         router.hold_pin(name, first, last, track, side)
     router.run()
+    for name, (first, last, track, side) in (late_pins or {}).items():
+        router.place_pin(name, first, last, track, side)
     cell.join_gates = False
     router.draw()
-    for name, (first, last, track, side) in (pins or {}).items():
+    for name, (first, last, track, side) in {**(pins or {}), **(late_pins or {})}.items():
         cell.pin_run(name, first, last, f"t{track}", side)
     return router

@@ -314,7 +314,7 @@ def test_written_liberty_reads_back():
     falling, = libread.timings(libread.pin(dedff, "Q"), "CLK", "falling_edge")
     table = libread.table(library, falling, "cell_rise")
     assert table.entry(2, 3) == pytest.approx(ramp_table[2, 3] + 1)
-    assert table.indices[0][-1] == 0.275
+    assert table.indices[0][-1] == 0.25
     setup, = libread.timings(libread.pin(dedff, "D"), "CLK", "setup_falling")
     assert libread.table(library, setup, "fall_constraint").entry(1, 0) == pytest.approx(0.3)
 

@@ -13,6 +13,15 @@ def layer(layout, cell, name):
     return db.Region(cell.shapes(layout.layer(*template.LAYERS[name]))).merged()
 
 
+def assert_pin_run(cell, first, last, track):
+    """The pin along a track from column first to last, grown toward the track above."""
+    layout, top = cell.build()
+    pin = layer(layout, top, "Metal1.pin")
+    x0, y = cell.point((first, f"t{track}"))
+    x1, _ = cell.point((last, f"t{track}"))
+    assert pin.interacting(db.Region(db.Box(x0, y, x1, y + 1))).bbox() == db.Box(x0 - 80, y - 80, x1 + 80, y + 130)
+
+
 def test_chain_routes_in_poly_and_metal1():
     cell = Cell("ju_case_chain")
     cell.row(CHAIN)
@@ -89,17 +98,14 @@ def test_pin_held_for_its_net():
     assert all(Node(METAL, index, 3) in tree for index in (2, 3, 4))
     others = set().union(*(tree for name, tree in router.trees.items() if name != "Y"))
     assert not any(Node(METAL, index, 4) in others for index in (2, 3, 4))
-    layout, top = cell.build()
-    pin = layer(layout, top, "Metal1.pin")
-    x0, y = cell.point((2, "t3"))
-    x1, _ = cell.point((4, "t3"))
-    assert pin.interacting(db.Region(db.Box(x0, y, x1, y + 1))).bbox() == db.Box(x0 - 80, y - 80, x1 + 80, y + 130)
+    assert_pin_run(cell, 2, 4, 3)
 
 
 @pytest.mark.parametrize("spec, message", [
     ({"Q": (2, 4, 3, 1)}, "pin Q is no net"),
-    ({"Y": (2, 4, 6, 1)}, "no free track on side 1, and the cell has tracks 1 to 6"),
-    ({"Y": (2, 4, 1, -1)}, "no free track on side -1, and the cell has tracks 1 to 6"),
+    # a pin grows toward the row level beside its edge track, here onto the contacts of the rails
+    ({"Y": (2, 4, 6, 1)}, "pin Y overlaps VDD at column 3"),
+    ({"Y": (2, 4, 1, -1)}, "pin Y overlaps VSS at column 3"),
     ({"Y": (2, 4, 9, 1)}, "pin Y is on track 9, and the cell has tracks 1 to 6"),
     ({"Y": (2, 4, 0, 1)}, "pin Y is on track 0, and the cell has tracks 1 to 6"),
     ({"Y": (2, 4, 3, 2)}, "grows to side 2"),
@@ -157,3 +163,47 @@ def test_drawn_wire_joins_only_open_steps():
     spans = [(start, end) for net, start, end in cell.polys]
     assert (cell.point((2, f"t{top}")), cell.point((2, "lane_p"))) not in spans
     assert (cell.point((2, "lane_p")), cell.point((3, "lane_p"))) in spans
+
+
+def test_seed_shuffles_the_first_order_and_repeats():
+    orders = {}
+    for seed in (None, 1, 1, 2):
+        cell = Cell("ju_case_chain")
+        cell.row(CHAIN)
+        router = route(cell, seed=seed)
+        # trees are kept in the order in which the first pass routed the nets
+        order = list(router.trees)
+        assert orders.setdefault(seed, order) == order
+    assert orders[None] == ["A", "Y", "Z"]
+    assert orders[1] == ["Y", "Z", "A"]
+    # the chain has one way to route, which every order finds
+    trees = []
+    for seed in (None, 2):
+        cell = Cell("ju_case_chain")
+        cell.row(CHAIN)
+        trees.append(route(cell, seed=seed).trees)
+    assert trees[0] == trees[1]
+
+
+def test_late_pin_laid_on_free_nodes_of_its_net():
+    cell = Cell("ju_case_chain")
+    cell.row(CHAIN)
+    # Y runs up column 2 and along track 3 to the second gate; the track above it is free
+    router = route(cell, late_pins={"Y": (2, 4, 3, 1)})
+    assert all(Node(METAL, index, 3) in router.trees["Y"] for index in (2, 3, 4))
+    assert_pin_run(cell, 2, 4, 3)
+
+
+@pytest.mark.parametrize("spec, message", [
+    # Z at column 5 reaches track 3, but Y's wire holds columns 3 and 4 on it
+    ({"Z": (3, 5, 3, 1)}, "pin Z placed after routing overlaps Y at column 3"),
+    # Y's Metal1 on track 5 is only at column 2
+    ({"Y": (3, 4, 5, 1)}, "pin Y placed after routing does not touch its net on track 5"),
+    ({"Y": (2, 4, 9, 1)}, "pin Y is on track 9, and the cell has tracks 1 to 6"),
+    ({"Q": (2, 4, 3, 1)}, "pin Q is no net"),
+])
+def test_bad_late_pins(spec, message):
+    cell = Cell("ju_case_chain")
+    cell.row(CHAIN)
+    with pytest.raises(LayoutError, match=message):
+        route(cell, late_pins=spec)

@@ -47,12 +47,12 @@ module ju_dedff_1 (CLK, D, Q);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.3177, 0.2881);
-    (negedge CLK => (Q +: D)) = (0.3768, 0.3477);
-    $width(posedge CLK, 0.4967);
-    $width(negedge CLK, 0.6308);
-    $setuphold(posedge CLK, D, 1.4450, 1.7095, notifier);
-    $setuphold(negedge CLK, D, 1.3127, 1.7341, notifier);
+    (posedge CLK => (Q +: D)) = (0.2908, 0.2532);
+    (negedge CLK => (Q +: D)) = (0.3479, 0.3126);
+    $width(posedge CLK, 0.4736);
+    $width(negedge CLK, 0.5884);
+    $setuphold(posedge CLK, D, 1.2771, 1.6179, notifier);
+    $setuphold(negedge CLK, D, 1.0990, 1.5620, notifier);
   endspecify
 endmodule
 `endcelldefine

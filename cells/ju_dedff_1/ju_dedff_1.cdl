@@ -1,5 +1,5 @@
 * ju_dedff_1 dual-edge flip-flop: implicit pulse latch with the delayed clock chain gated by a comparator of D and Q
-* device names MN1..MN8 and MP0..MP3 follow the dual-edge paper, section 3
+* device names MN1..MN8 and MP0..MP3 follow the dual-edge paper, section 3; a suffix A or B is one of two fingers
 .SUBCKT ju_dedff_1 CLK D Q VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:B VSS:B
 
@@ -12,41 +12,46 @@ MNTB y qi db VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MPTB y qb db VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 
 * delayed clock chain: clk1 is never gated; clk2 and t are pulled high as soon as y falls
-MNC1 clk1 CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MPC1 clk1 CLK VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
+MNC1 clk1 CLK VSS VSS sg13_lv_nmos m=1 w=260.00n l=130.00n ng=1
+MPC1 clk1 CLK VDD VDD sg13_lv_pmos m=1 w=520.00n l=130.00n ng=1
 MP0 clk2 clk1 VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MPY clk2 y VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN1 clk2 y n1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MNC2 n1 clk1 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MNC2 n1 clk1 VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
 MNC3 clk3 clk2 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPC3 clk3 clk2 VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 * the t stage pulls down only while CLK is high, so clk4 cannot rise while clk3 settles with CLK low
 MPCT t clk2 VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MP1 t y VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
-MNCK t CLK n3 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MNCK t CLK n3 VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
 MN2 n3 y n2 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 MNCT n2 clk2 VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 MNC4 clk4 t VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MPC4 clk4 t VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 
-* shared clock branches: CLK with clk3 after a rising edge, clk1 with clk4 after a falling edge
-MN5 a clk3 m5 VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
-MN6 m5 CLK VSS VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
-MN7 a clk4 m7 VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
-MN8 m7 clk1 VSS VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
+* shared clock branches, two fingers of each: CLK with clk3 after a rising edge, clk1 with clk4 after a falling edge
+MN5A a clk3 m5a VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
+MN6A m5a CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MN5B a clk3 m5b VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
+MN6B m5b CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MN7A a clk4 m7a VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
+MN8A m7a clk1 VSS VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
+MN7B a clk4 m7b VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
+MN8B m7b clk1 VSS VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
 
-* latch: X falls through MN3 and a branch against the weak pull-up MP2, and sets qi through MP3
-MN3 X D a VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
-MN4 qi db a VSS sg13_lv_nmos m=1 w=720.00n l=130.00n ng=1
-MP2A X VSS p2 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP2B p2 VSS VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP3 qi X VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+* latch: X falls through two fingers of MN3 and a branch against the weak pull-up MP2, and sets qi through MP3
+MN3A X D a VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
+MN3B X D a VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
+MN4 qi db a VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
+MP2A X VSS p2 VDD sg13_lv_pmos m=1 w=550.00n l=130.00n ng=1
+MP2B p2 VSS VDD VDD sg13_lv_pmos m=1 w=550.00n l=130.00n ng=1
+MP3 qi X VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
 
 * keeper: qi to qb, and a weak feedback inverter back to qi whose pull-down is cut off while X is low
 MNK qb qi VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 MPK qb qi VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
-MNFA qi qb f1 VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MNFB f1 X VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
+MNFA qi qb f1 VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MPFA qi qb f2 VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MPFB f2 qb VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 

@@ -112,8 +112,8 @@ DEDFF = Cell(
     inputs=("CLK", "D"),
     outputs=("Q",),
     clock="CLK",
-    # largest CLK transition at which the margins bench stores every value right at every corner
-    max_transition={"CLK": 0.275},
+    # every stored value is right at every corner at 1.25 times it in the margins bench (runs/dedff-margins.md)
+    max_transition={"CLK": 0.25},
     storage='statetable ("CLK D", "IQ") {\n      table : "R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N";\n    }',
     functions={"Q": "IQ"},
     arcs=(Arc("Q", "CLK", "rising_edge", "non_unate", (0, 1)), Arc("Q", "CLK", "falling_edge", "non_unate", (0, 1))),

@@ -1,6 +1,6 @@
 # Characterisation of ju_rstsync2_1 and ju_dedff_1
 
-`make char` on the tree of the commit that last changed this report, 8 cores, one ngspice thread a run: `python -m juxtreg.char tt` and then `ss`, each on the netlists of `signoff extract` and on all eight cores.
+`make char` on the tree of commit 769c5cf, 8 cores, one ngspice thread a run: `python -m juxtreg.char tt` and then `ss`, each on the netlists of `signoff extract` and on all eight cores.
 The committed lib/ files are copies of what these runs wrote, and verilog/juxtreg.v is written from the typical one.
 `signoff run signoff/juxtreg.toml --only logic,liberty,arcs,rebuilt` was run on them afterwards; the whole `signoff run` is in the CI log of the commit.
 
@@ -40,23 +40,25 @@ The searches run at the tables' tolerances: with ngspice's default truncation to
 ## Figures
 
 At tt, 1.2 V, 25 C, CLK slew 18.6 ps; delays are 50% to 50%.
+The column of ju_dedff_1 is read from lib/ as `make char` and `make views` wrote it for the re-sized cell, on the tree of the commit that last changed this report; the time tables above are those of commit 769c5cf, whose ju_dedff_1 had one finger on each latch device.
 
 | Figure | ju_dedff_1 | ju_rstsync2_1 | sg13g2_dfrbp_1 (kit's typical Liberty) |
 |---|---|---|---|
-| CLK to Q at 1 fF, rising edge, Q rise / fall | 248 / 222 ps | 111 ps (rise only) | 190 / 172 ps |
-| CLK to Q at 23.4 fF, rising edge, Q rise / fall | 315 / 285 ps | 216 ps | 249 / 224 ps |
-| CLK to Q at 23.4 fF, falling edge, Q rise / fall | 374 / 344 ps | none | none |
-| CLK capacitance | 4.72 fF | 10.96 fF | 2.80 fF |
-| D or RESET_B capacitance | 15.22 fF | 7.92 fF | 1.55 fF |
-| Mean leakage | 399 pW | 442 pW | 567 pW |
-| Setup, D rise / fall, rising edge (D and CLK 18.6 ps) | 202 / 308 ps | none | 113 / 115 ps |
-| Hold, D rise / fall, rising edge | 163 / 163 ps | none | -56 / -32 ps |
-| Setup, D rise / fall, falling edge | 194 / 285 ps | none | none |
-| Hold, D rise / fall, falling edge | 195 / 219 ps | none | none |
+| CLK to Q at 1 fF, rising edge, Q rise / fall | 223 / 189 ps | 111 ps (rise only) | 190 / 172 ps |
+| CLK to Q at 23.4 fF, rising edge, Q rise / fall | 288 / 250 ps | 216 ps | 249 / 224 ps |
+| CLK to Q at 23.4 fF, falling edge, Q rise / fall | 345 / 309 ps | none | none |
+| CLK capacitance | 4.49 fF | 10.96 fF | 2.80 fF |
+| D or RESET_B capacitance | 16.13 fF | 7.92 fF | 1.55 fF |
+| Mean leakage | 423 pW | 442 pW | 567 pW |
+| Setup, D rise / fall, rising edge (D and CLK 18.6 ps) | 233 / 300 ps | none | 113 / 115 ps |
+| Hold, D rise / fall, rising edge | 185 / 163 ps | none | -56 / -32 ps |
+| Setup, D rise / fall, falling edge | 202 / 260 ps | none | none |
+| Hold, D rise / fall, falling edge | 193 / 202 ps | none | none |
 | Recovery / removal of RESET_B | none | 107 / -30 ps | not compared |
-| Minimum CLK high / low | 330 / 438 ps | 121 / 186 ps | not compared |
+| Minimum CLK high / low | 291 / 401 ps | 121 / 186 ps | not compared |
 
-At ss, 1.08 V, 125 C, the same entries of ju_dedff_1 are 514 / 466 ps at the rising edge and 609 / 561 ps at the falling edge (23.4 fF), setup 345 / 483 ps and hold 294 / 274 ps at the rising edge, and minimum CLK high and low 561 and 717 ps.
+At ss, 1.08 V, 125 C, the same entries of ju_dedff_1 are 473 / 411 ps at the rising edge and 560 / 504 ps at the falling edge (23.4 fF), setup 396 / 482 ps and hold 320 / 285 ps at the rising edge, and minimum CLK high and low 487 and 651 ps.
+Before the re-sizing (the Liberty of commit 1f579e9) the entries of ju_dedff_1 at tt were 248 / 222 ps at 1 fF and 315 / 285 ps at 23.4 fF at the rising edge, 373 / 344 ps at the falling edge, 4.72 fF on CLK and 15.22 fF on D.
 
 ## signoff
 
