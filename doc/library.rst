@@ -140,7 +140,7 @@ A row cell is wired in GatPoly and Metal1 alone: ``Cell.m2`` refuses any Metal2,
      - Cnt.e from the Activ of the column, and Gat.d from it for the pad on a diffusion column
 
 A Metal1 or Metal2 piece under its minimum area (M1.d, M2.d) is lengthened along its long side where it keeps its spacing, and the generator stops with the piece's place otherwise.
-A GatPoly notch under Gat.b between a contact pad and a wire of its own net is filled, and so is a Metal1 notch under M1.b between a pin and a wire or landing of its own net.
+A GatPoly notch under Gat.b between a contact pad and a wire of its own net is filled, and so is a Metal1 notch under M1.b between a pin and a wire, a poly contact landing or a diffusion contact of its own net.
 A device that does not fit its row is refused: an NMOS wider than 0.73 um comes closer than NW.d to the NWell, and a PMOS wider than 1.01 um is enclosed by less than NW.c.
 A cell may set ``contact_limit``, the most contacts on one diffusion; ju_dedff_1 sets one, so that the Metal1 over its 0.66 um devices stays free for the router.
 A layout source can set no other attribute of its cell, so a misspelt setting fails where it is made, and a column or track that the cell does not have is refused with its number.

@@ -212,7 +212,7 @@ class Drawing:
             pins[net] = region
             # a pin grown beside a landing or wire of its own net leaves a notch under M1.b, which is closed
             close = rule.m1_space // 2
-            own = merged(boxes + self.net_metal1(net))
+            own = merged(boxes + self.net_metal1(net) + self.diffusion_metal1(net))
             self.add("Metal1", own.sized(close).sized(-close) - own)
         return pins
 
@@ -234,6 +234,21 @@ class Drawing:
         boxes = [box for layer, name, points, width in self.wires if layer == "Metal1" and name == net
                  for box in self.wire_boxes(points, width)]
         return boxes + [self.landing_box(column, y) for name, column, y in self.contacts if name == net]
+
+    def diffusion_metal1(self, net):
+        """Metal1 landings and strips of a net's diffusion contacts."""
+        rule = self.rule
+        landing = rule.cont // 2 + rule.m1_endcap
+        half = rule.m1_width // 2
+        boxes = []
+        for side in (0, 1):
+            for column in self.columns:
+                if column.kind != "diff" or column.nets[side] != net or not self.contacted(column, side):
+                    continue
+                low, high, count, _ = self.contact_span(column, side)
+                boxes.append(tpl.box(column.x - landing, low, column.x + landing, high))
+                boxes.append(tpl.box(column.x - half, low, column.x + half, high))
+        return boxes
 
     def write(self, path):
         layout, cell = self.build()

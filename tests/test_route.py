@@ -207,3 +207,16 @@ def test_bad_late_pins(spec, message):
     cell.row(CHAIN)
     with pytest.raises(LayoutError, match=message):
         route(cell, late_pins=spec)
+
+
+@pytest.mark.parametrize("pins, late", [({"Y": (1, 3, 1, -1)}, {}), ({}, {"Y": (1, 3, 1, -1)})])
+def test_pin_grown_to_its_contact_leaves_no_notch(pins, late):
+    # Y's pin on track 1, grown toward the NMOS contact of Y at column 2 between two gates: the gap between
+    # the pin and the contact's landing is under M1.b and must be filled
+    cell = Cell("ju_case_chain")
+    cell.row("VSS/VDD A/A Y/Y A/A VSS/VDD | VSS/VDD Y/Y Z/Z")
+    route(cell, pins=pins, late_pins=late)
+    layout, top = cell.build()
+    metal1 = layer(layout, top, "Metal1")
+    assert metal1.notch_check(180).count() == 0
+    assert metal1.space_check(180).count() == 0
