@@ -53,20 +53,11 @@ class Drawing:
                 low, high, count, (bottom, top) = self.contact_span(column, side)
                 # the diffusion reaches toward the rail past the gates beside it
                 self.add("Activ", tpl.box(column.x - reach, bottom, column.x + reach, top))
-                landing = half_cont + rule.m1_endcap
                 for k in range(count):
                     y = low + k * (rule.cont + rule.cont_space)
                     self.add("Cont", tpl.box(column.x - half_cont, y, column.x + half_cont, y + rule.cont))
-                    # endcaps along the row, so the landing is no taller than its contact
-                    self.add("Metal1", tpl.box(column.x - landing, y, column.x + landing, y + rule.cont))
-                strip_bottom, strip_top = low, high
-                net = column.nets[side]
-                if row == "n" and net == "VSS":
-                    strip_bottom = 0
-                if row == "p" and net == "VDD":
-                    strip_top = self.shape.height
-                half = rule.m1_width // 2
-                self.add("Metal1", tpl.box(column.x - half, strip_bottom, column.x + half, strip_top))
+                for box in self.contact_metal1(column, side):
+                    self.add("Metal1", box)
         if self.width - max(c.x for c in self.columns) < self.shape.edge["Activ"] + reach:
             raise LayoutError(f"{self.name}: the columns do not fit in {self.width} nm")
 
@@ -235,20 +226,31 @@ class Drawing:
                  for box in self.wire_boxes(points, width)]
         return boxes + [self.landing_box(column, y) for name, column, y in self.contacts if name == net]
 
-    def diffusion_metal1(self, net):
-        """Metal1 landings and strips of a net's diffusion contacts."""
+    def contact_metal1(self, column, side):
+        """Metal1 of a diffusion column's contacts: a landing on each, and a strip joining them, to the rail for a supply."""
         rule = self.rule
+        low, high, count, _ = self.contact_span(column, side)
         landing = rule.cont // 2 + rule.m1_endcap
-        half = rule.m1_width // 2
         boxes = []
-        for side in (0, 1):
-            for column in self.columns:
-                if column.kind != "diff" or column.nets[side] != net or not self.contacted(column, side):
-                    continue
-                low, high, count, _ = self.contact_span(column, side)
-                boxes.append(tpl.box(column.x - landing, low, column.x + landing, high))
-                boxes.append(tpl.box(column.x - half, low, column.x + half, high))
+        for k in range(count):
+            y = low + k * (rule.cont + rule.cont_space)
+            # endcaps along the row, so the landing is no taller than its contact
+            boxes.append(tpl.box(column.x - landing, y, column.x + landing, y + rule.cont))
+        strip_bottom, strip_top = low, high
+        net = column.nets[side]
+        if side == 0 and net == "VSS":
+            strip_bottom = 0
+        if side == 1 and net == "VDD":
+            strip_top = self.shape.height
+        half = rule.m1_width // 2
+        boxes.append(tpl.box(column.x - half, strip_bottom, column.x + half, strip_top))
         return boxes
+
+    def diffusion_metal1(self, net):
+        """Metal1 of a net's diffusion contacts."""
+        return [box for side in (0, 1) for column in self.columns
+                if column.kind == "diff" and column.nets[side] == net and self.contacted(column, side)
+                for box in self.contact_metal1(column, side)]
 
     def write(self, path):
         layout, cell = self.build()
