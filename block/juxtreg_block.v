@@ -1,4 +1,4 @@
-// routed test block: reset synchronisers and dual-edge flops among kit logic, and for each of the two
+// routed test block: reset synchronisers and dual-edge flops among kit logic, and for each of the three
 // cells two fixed rows of it at every placement phase against the Metal2 tracks, as drawn and mirrored
 module juxtreg_block (
     input  wire       clk,
@@ -8,8 +8,10 @@ module juxtreg_block (
     output wire [3:0] ready,
     output wire [7:0] held,
     output wire [7:0] mixed,
+    output wire [7:0] banked,
     output wire       fixed_x,
-    output wire       dfixed_x
+    output wire       dfixed_x,
+    output wire       rfixed_x
 );
 
     // four groups of four synchronisers; within a group each release waits for the one before
@@ -55,6 +57,15 @@ module juxtreg_block (
         end
     endgenerate
 
+    // a bank of dual-edge flops with reset, each half released by its own synchroniser, which takes the
+    // second rank against the held count
+    generate
+        for (i = 0; i < 8; i = i + 1) begin : bank
+            ju_dedffrn_1 flop (.CLK(clk), .D(mixed[i] ^ held[(i + 1) % 8]), .RESET_B(release_n[i < 4 ? 7 : 11]),
+                               .Q(banked[i]));
+        end
+    endgenerate
+
     // the fixed rows, placed before global placement by fixed_rows.tcl
     wire [13:0] fixed_q;
     ju_rstsync2_1 fixed0  (.CLK(clk), .RESET_B(arst_n[0]), .Q(fixed_q[0]));
@@ -91,5 +102,23 @@ module juxtreg_block (
     ju_dedff_1 dfixed12 (.CLK(clk), .D(mixed[4]), .Q(dfixed_q[12]));
     ju_dedff_1 dfixed13 (.CLK(clk), .D(mixed[5]), .Q(dfixed_q[13]));
     assign dfixed_x = ^dfixed_q;
+
+    // the bank feeds the fixed rows of ju_dedffrn_1, released by the last group's synchronisers
+    wire [13:0] rfixed_q;
+    ju_dedffrn_1 rfixed0  (.CLK(clk), .D(banked[0]), .RESET_B(release_n[12]), .Q(rfixed_q[0]));
+    ju_dedffrn_1 rfixed1  (.CLK(clk), .D(banked[1]), .RESET_B(release_n[13]), .Q(rfixed_q[1]));
+    ju_dedffrn_1 rfixed2  (.CLK(clk), .D(banked[2]), .RESET_B(release_n[14]), .Q(rfixed_q[2]));
+    ju_dedffrn_1 rfixed3  (.CLK(clk), .D(banked[3]), .RESET_B(release_n[15]), .Q(rfixed_q[3]));
+    ju_dedffrn_1 rfixed4  (.CLK(clk), .D(banked[4]), .RESET_B(release_n[12]), .Q(rfixed_q[4]));
+    ju_dedffrn_1 rfixed5  (.CLK(clk), .D(banked[5]), .RESET_B(release_n[13]), .Q(rfixed_q[5]));
+    ju_dedffrn_1 rfixed6  (.CLK(clk), .D(banked[6]), .RESET_B(release_n[14]), .Q(rfixed_q[6]));
+    ju_dedffrn_1 rfixed7  (.CLK(clk), .D(banked[7]), .RESET_B(release_n[15]), .Q(rfixed_q[7]));
+    ju_dedffrn_1 rfixed8  (.CLK(clk), .D(banked[0]), .RESET_B(release_n[12]), .Q(rfixed_q[8]));
+    ju_dedffrn_1 rfixed9  (.CLK(clk), .D(banked[1]), .RESET_B(release_n[13]), .Q(rfixed_q[9]));
+    ju_dedffrn_1 rfixed10 (.CLK(clk), .D(banked[2]), .RESET_B(release_n[14]), .Q(rfixed_q[10]));
+    ju_dedffrn_1 rfixed11 (.CLK(clk), .D(banked[3]), .RESET_B(release_n[15]), .Q(rfixed_q[11]));
+    ju_dedffrn_1 rfixed12 (.CLK(clk), .D(banked[4]), .RESET_B(release_n[12]), .Q(rfixed_q[12]));
+    ju_dedffrn_1 rfixed13 (.CLK(clk), .D(banked[5]), .RESET_B(release_n[13]), .Q(rfixed_q[13]));
+    assign rfixed_x = ^rfixed_q;
 
 endmodule

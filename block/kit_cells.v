@@ -1,5 +1,5 @@
 // the kit-flop version of the block: each synchroniser as two sg13g2_dfrbp_1 in a chain, and each dual-edge
-// flop as one sg13g2_dfrbp_1, which takes D at the rising edge only
+// flop, with or without reset, as one sg13g2_dfrbp_1, which takes D at the rising edge only
 module ju_rstsync2_1 (
     input  wire CLK,
     input  wire RESET_B,
@@ -20,5 +20,16 @@ module ju_dedff_1 (
 );
 
     sg13g2_dfrbp_1 flop (.CLK(CLK), .D(D), .RESET_B(1'b1), .Q(Q), .Q_N());
+
+endmodule
+
+module ju_dedffrn_1 (
+    input  wire CLK,
+    input  wire D,
+    input  wire RESET_B,
+    output wire Q
+);
+
+    sg13g2_dfrbp_1 flop (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q), .Q_N());
 
 endmodule

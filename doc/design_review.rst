@@ -71,7 +71,7 @@ Review of the architecture
      - With RESET_B low and D high the comparator output stays high, X is pulled low at each edge and fights the reset device.
      - minor
      - RESET_B forces Y low in the reset variants.
-     - logic at tt and ss, and the reset case of the margins bench; ju_dedffrn_1 is not built yet
+     - the fix was replaced by that of finding T1 below, since a device holding y low fights D; ju_dedffrn_1's clock branches stay shut in reset, so X is never pulled low: row dedff_reset_hold of the margins bench (Q moves at most 0.002% of VDD in reset with the clock running and D high) and benches/reset_hold.sp
    * - 12
      - Verilog delays taken from a Liberty that is only held within 1% never equal their rebuild.
      - minor
@@ -141,7 +141,7 @@ These findings come from the review of the change that re-sizes the dual-edge la
      - Holding Y low in reset fights the comparator: with D high in reset the first transmission gate passes D to Y, and a device holding Y low draws current from the D driver for the whole reset.
      - serious
      - RESET_B does not touch Y; it holds the chain's two gated stages as Y low would (clk2 and t pulled high, their pull-down stacks cut).
-     - a deck of the flop held in reset with D high that measures the D-source and supply currents; not written yet (ju_dedffrn_1 is not built)
+     - benches/reset_hold.sp, run on the extracted ju_dedffrn_1 at tt by tests/test_reset_hold.py, which fails above 10 nA from the D source with the clock running or above the idle flop's power: 0.362 nA from D (0.041 nA with the clock stopped), 3.991 uA into VDD and 3.992 uA out of VSS, 8.212 uW in reset against 8.459 uW idle (the library manual, section ju_dedffrn_1)
    * - T2
      - The characterisation budget had no bar, and nine cells at two corners need 74 to 90 core-minutes against 60.
      - serious
@@ -188,7 +188,7 @@ Each rule of a part not built is written into the description of its part in doc
      - With CLK low and D = Q, a change of D enables both gated stages, and CLK4, which follows CLK3, rises until CLK3 has risen. CLK1 and CLK4 are then both high and D is taken with no clock edge.
      - built in ju_dedff_1
      - The CLK4 stage is enabled only after CLK3 has settled. In ju_dedff_1 t, the input of the clk4 inverter, is pulled down through CLK in series, so it can fall only while CLK is high; with that device's gate tied high, t fell to 0.74 V at ss, -40 C, in a trial.
-     - margins bench (benches/margins.sp), which changes D at both steady CLK levels at every corner and counts a wrong stored value in row dedff_stored: met (runs/dedff-margins.md); the release of a reset waits for ju_dedffrn_1
+     - margins bench (benches/margins.sp), which changes D at both steady CLK levels at every corner and counts a wrong stored value in row dedff_stored, and releases ju_dedffrn_1 from reset with CLK low and high: met (runs/dedff-margins.md, runs/dedffrn-margins.md)
    * - 2
      - The skewed-corner rows measure X but never check the stored value, and a keeper with fast PMOS can keep Q at 1 against slow NMOS at sf, -40 C.
      - built in ju_dedff_1

@@ -34,9 +34,16 @@ Cells
      - 92.53 um2 (24.48 by 3.78 um)
      - CLK 14, D 14, Q 14
      - 59 of 59 (100%)
+   * - ju_dedffrn_1
+     - Dual-edge flip-flop with active-low asynchronous reset to Q = 0
+     - CLK D RESET_B Q VDD VSS
+     - project generator (see `Layout route of ju_dedffrn_1`_)
+     - 107.05 um2 (28.32 by 3.78 um)
+     - CLK 14, D 14, RESET_B 14, Q 14
+     - 68 of 68 (100%)
 
-Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.md and runs/dedff-signoff.md.
-Pin access and clear tracks are counted by juxtreg/pins.py (see `Pin access`_), and the figures are recorded in runs/rstsync2-pins.md and runs/dedff-signoff.md.
+Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.md, runs/dedff-signoff.md and runs/dedffrn-signoff.md.
+Pin access and clear tracks are counted by juxtreg/pins.py (see `Pin access`_), and the figures are recorded in runs/rstsync2-pins.md, runs/dedff-signoff.md and runs/dedffrn-signoff.md.
 A row cell is wired in GatPoly and Metal1 alone and holds no Metal2, so every track of the router's Metal2 crosses it.
 The other cells of the plan are not built yet, and signoff/pending lists them.
 
@@ -109,6 +116,7 @@ Layout generator
 Diffusion columns and gate columns alternate, and each token names the NMOS and the PMOS net (``VSS/VDD``, ``A/A``).
 In a diffusion token ``.`` is a diffusion with no contact, and in either token ``x`` leaves that row empty.
 A gate column with ``x`` in one row ends that row's diffusion, and ``|`` breaks both rows.
+``Cell.islands`` takes the columns as a list of islands, each a list of tokens in which a gate may carry its NMOS and PMOS widths as ``(token, nmos, pmos)``, and breaks both rows between islands; ju_dedff_1 and ju_dedffrn_1 are written that way.
 The devices are read from the columns, so the layout source describes its transistors apart from the schematic and LVS compares the two.
 The wiring is then found by the router of juxtreg/route.py, or given in the source as gate contacts, poly wires and contacts, Metal1 paths and pins in column and track coordinates.
 A row cell is wired in GatPoly and Metal1 alone: ``Cell.m2`` refuses any Metal2, and only ``Cell.jumper``, a vertical Metal2 jumper on one column that names its reason, may draw one.
@@ -495,6 +503,153 @@ benches/idle.sp runs the extracted cell at tt, 1.2 V, 25 C with a 500 MHz clock,
 tests/test_idle.py checks the deck against C V\ :sup:`2` f by hand from the Liberty's CLK pin capacitance and the clk1 node, and that the Liberty's CLK pin capacitance (4.491 fF) is not above the 4.717 fF of the cell before.
 Of the idle power, 4.78 uW is the cell's own supply and 3.43 uW the clock driver's charge of the CLK pin; by hand, clk1 (5.4 fF, of it 3.2 fF wiring) takes 3.9 uW of the supply, and the rest is the clk1 inverter's diffusion and crossover current.
 
+ju_dedffrn_1
+------------
+
+The flop of the register bank: ju_dedff_1's latch, as re-sized, with an asynchronous active-low reset to Q = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, both edges
+   * - D
+     - input
+     - data
+   * - RESET_B
+     - input
+     - active-low reset: while it is low Q is 0, whatever CLK and D do
+   * - Q
+     - output
+     - D as it was at the last edge of CLK since RESET_B rose, or 0
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+The schematic is cells/ju_dedffrn_1/ju_dedffrn_1.cdl, with ju_dedff_1's device names.
+RESET_B enters in three places and touches neither y nor D (finding T1 of the review of the third turn):
+
+- Keeper: the forward inverter from qi to qb becomes a NAND of qi and RESET_B (MNK and MNR in series, MPK and MPR in parallel), so RESET_B low sets qb high and clears Q through the output inverter at once. qi then falls through the keeper's weak feedback, whose pull-down is on while X is high.
+- clk2 stage: MPR2 pulls clk2 high and MNR2 cuts the stack of y and clk1, as y low would.
+- t stage: MPRT pulls t high and MNRT cuts the stack; from VSS the stack is clk2, RESET_B, CLK and y, so the nodes below y are already low when y rises, and MNCK's source floats while RESET_B is low.
+
+In reset Q is 0, so the comparator's first transmission gate passes D to y, but clk2 high holds clk3 low and t high holds clk4 low, so both clock branches stay shut, X stays high and the latch makes no pulse; CLK and clk1 toggle as in an idle flop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - W / L (um)
+     - Reason for the ratio
+   * - MNK, MNR (keeper NAND)
+     - 0.73 / 0.13
+     - qb falls through the two in series, and the comparator's gates and the output inverter hang on it. At 0.66 um qb fell slowly after a capture of 1, the two transmission gates fought, y stayed high and the rising-edge window stayed open about 0.6 ns, and the 0 at the next falling edge was lost at ss, -40 C with a 200 ps CLK. 0.73 um is the widest NMOS of the row (NW.d); in the trial it kept every value right from 150 to 250 ps, as a second finger of each did
+   * - MPK, MPR
+     - 0.90 / 0.13, 0.63 / 0.13
+     - MPK as in ju_dedff_1; MPR sets qb in reset against no pull-down, since MNR is off
+   * - MN2, MNCK, MNRT, MNCT (t stack of four)
+     - 0.66 / 0.13 each
+     - t must fall through four in series after y rises and before CLK falls; with MNCK at 0.50 um a falling-edge capture was lost at ss, -40 C at 275 ps in the trial, and at 0.60 and 0.66 um every value was right to 275 ps. MNCK adds 0.30 um of CLK gate to ju_dedff_1's
+   * - MNR2 (clk2 stack)
+     - 0.66 / 0.13
+     - in series with MN1 and MNC2, so clk2 falls as fast as in ju_dedff_1 after a rising edge
+   * - MPR2, MPRT
+     - 0.30 / 0.13
+     - they only hold clk2 and t high in reset, and are RESET_B's gate load
+   * - Every other device
+     - as ju_dedff_1, but MN2 and MNCT at 0.66 um (0.60 um in ju_dedff_1)
+     - see `ju_dedff_1`_
+
+The trials are runs of the margins bench on copies of the extracted netlist of a drawn candidate with device widths changed (runs/dedffrn-margins.md); the sizes above are the drawn cell's.
+The schematic holds 51 devices, the layout 53 (the output inverter in two fingers).
+
+Layout route of ju_dedffrn_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cells/ju_dedffrn_1/layout.py lists the columns in five islands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Island
+     - Columns, left to right
+   * - 1
+     - the output inverter in two fingers; the comparator; the keeper NAND, sharing the comparator's VSS/VDD, so RESET_B reaches the clock chain without crossing the comparator; MP3 on X with the keeper's feedback and MN4; MN3 under MP2; the falling-edge and the rising-edge branch pairs
+   * - 2
+     - the CLK inverter to clk1, then the clk2 stage (clk1, RESET_B and y in series from VSS)
+   * - 3
+     - an empty column for the router, where clk3 passes the clk2 stage
+   * - 4
+     - the clk3 inverter, then the t stage
+   * - 5
+     - the clk4 inverter
+
+The router wires it in 250 passes from seed 67 with one contact on each diffusion; CLK is held on track t2 over columns 38 to 40 and RESET_B on t5 over columns 49 to 51, and Q (t1, columns 0 to 2) and D (t6, columns 9 to 11) are laid after routing.
+The cell is 28.32 by 3.78 um (59 sites, 107.05 um2): 15.7% over ju_dedff_1's 92.53 um2 against the aim of 10%, and 2.03 times sg13g2_dfrbp_1's 52.62 um2.
+The margins depend on the route: of the nine seeds of 0 to 83 that routed these columns at these widths, three stored every value right at 250 ps at ss, and seed 67 stores every value right at every corner up to 275 ps, with the first wrong value at 300 ps, at ss (runs/dedffrn-margins.md).
+The column order was found by a search script outside the repository, as for ju_dedff_1.
+
+Margins and reset
+~~~~~~~~~~~~~~~~~
+
+benches/margins.sp runs ju_dedffrn_1 beside ju_dedff_1 on a clock of its own whose edges are 0.8 times tclk, so 200 ps, the CLK max_transition of its Liberty, where ju_dedff_1 has 250 ps, and 250 ps in the run at 1.25 times it.
+After the captures of ju_dedff_1's sequence it holds RESET_B low for 15 ns with the clock running at 500 MHz and D high, and prints the largest excursion of Q in that time (reset_q_excursion_pct, row dedff_reset_hold); it then releases RESET_B with CLK low, and asserts it for 1 ns and releases it with CLK high, low and high again, and counts a wrong value before each of the two edges after each release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst of ju_dedffrn_1
+     - Where
+     - Status
+   * - dedff_capture
+     - at most 20% of VDD
+     - 14.7%
+     - sf, 125 C
+     - met (ju_dedff_1's 17.4% is the row's worst)
+   * - dedff_restore
+     - at least 0 ps
+     - +54 ps
+     - ss, 125 C
+     - met
+   * - dedff_stored
+     - 0
+     - 0 at 200 and at 250 ps
+     - every corner
+     - met
+   * - dedff_reset_hold
+     - at most 10% of VDD
+     - 0.002%
+     - sf, 125 C
+     - met
+
+benches/reset_hold.sp runs the extracted cell at tt, 1.2 V, 25 C: one flop held in reset with a 500 MHz clock and D high, one idle with RESET_B and D high, and two held in reset with the clock stopped low and high, each on its own sources.
+tests/test_reset_hold.py runs it and fails if D carries more than 10 nA with the clock running or 1 nA with it stopped, if the flop in reset draws more than the idle flop, or if the currents into VDD and out of VSS differ by more than 1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - In reset, clock running, D high
+     - Idle, D high
+   * - Current from the D source
+     - 0.362 nA (0.041 nA with the clock stopped)
+     -
+   * - Current into VDD, out of VSS
+     - 3.991 uA, 3.992 uA
+     -
+   * - CLK charge at a rising edge
+     - 5.70 fC
+     -
+   * - Supply power plus CLK charge times VDD once a period
+     - 8.212 uW
+     - 8.459 uW
+
 Characterisation
 ----------------
 
@@ -565,10 +720,11 @@ Every run has tighter charge and truncation tolerances than ngspice's defaults, 
 The tables are integrated by gear, whose supply current stays true at the fastest edges, and the searches, which measure no current, by the trapezoidal method, which takes fewer steps.
 
 A dual-edge flop in Liberty is a statetable whose rows take D at R and at F of CLK, with rising_edge and falling_edge arcs from CLK to Q and setup and hold against both edges.
+ju_dedffrn_1's statetable adds a row that holds IQ low while RESET_B is low, whatever CLK and D do, and Q has a clear arc from RESET_B; its RESET_B has recovery and removal against both clock edges, with D at 1, so that the edge after the release takes a 1.
 ju_rstsync2_1 is two ff groups, the second taking the first, both cleared while RESET_B is low, so its Q rises at the second rising edge after the release.
 
-The minimum CLK widths of ju_dedff_1 follow the rule of the second review, case 5, and store a 1 and then a 0, so that X has recovered before the second edge.
-With D held, as in signoff's trial, a shorter pulse works, so signoff's configuration names pulse widths in models.differs and its arcs check does not compare them; tests/test_char_sim.py checks the widths of both cells at one point instead.
+The minimum CLK widths of ju_dedff_1 and ju_dedffrn_1 follow the rule of the second review, case 5, and store a 1 and then a 0, so that X has recovered before the second edge.
+With D held, as in signoff's trial, a shorter pulse works, so signoff's configuration names pulse widths in models.differs and its arcs check does not compare them; tests/test_char_sim.py checks the CLK widths of all three cells at one point instead.
 
 Figures
 ~~~~~~~
@@ -580,39 +736,64 @@ At tt, with a CLK slew of 18.6 ps (runs/char.md).
 
    * - Figure
      - ju_dedff_1
+     - ju_dedffrn_1
      - ju_rstsync2_1
      - sg13g2_dfrbp_1 (kit's typical Liberty)
    * - CLK to Q at 23.4 fF, rising edge, Q rise and fall
      - 288 and 250 ps
+     - 310 and 277 ps
      - 216 ps (rise only)
      - 249 and 224 ps
    * - CLK to Q at 23.4 fF, falling edge, Q rise and fall
      - 345 and 309 ps
+     - 364 and 325 ps
      - none
      - none
+   * - RESET_B to Q at 23.4 fF (clear, RESET_B slew 18.6 ps)
+     - none
+     - 168 ps
+     -
+     -
    * - Setup and hold of D, rising edge, D rising (both slews 18.6 ps)
      - 233 and 185 ps
+     - 262 and 212 ps
      - none
      - 113 and -56 ps
-   * - Recovery and removal of RESET_B
+   * - Setup and hold of D, falling edge, D rising
+     - 202 and 193 ps
+     - 222 and 260 ps
      - none
+     - none
+   * - Recovery and removal of RESET_B, rising edge
+     - none
+     - 143 and -100 ps
      - 107 and -30 ps
      -
+   * - Recovery and removal of RESET_B, falling edge
+     - none
+     - 115 and -103 ps
+     - none
+     - none
    * - Minimum CLK high and low
      - 291 and 401 ps
+     - 295 and 405 ps
      - 121 and 186 ps
      -
    * - Capacitance of CLK, and of D or RESET_B
      - 4.49 and 16.13 fF
+     - 4.93, 18.52 and 11.21 fF
      - 10.96 and 7.92 fF
      - 2.80 and 1.55 fF
    * - Mean leakage
      - 423 pW
+     - 453 pW
      - 442 pW
      - 567 pW
 
 ju_dedff_1 is 16% slower than sg13g2_dfrbp_1 at the rising edge (Q rise, 288 against 249 ps) and 39% slower at the falling edge, and its hold is long, since D is sampled until the pulse window of X has closed.
 Before the re-sizing it was 27% and 50% slower (315 and 373 ps, the Liberty of commit 1f579e9).
+ju_dedffrn_1 is 8% slower than ju_dedff_1 at each edge (310 against 288 ps, 364 against 345 ps): CLK to Q passes through qb, which the keeper NAND drives through two NMOS in series where ju_dedff_1 has an inverter; how much of the difference that makes was not measured.
+RESET_B takes 11.21 fF: its six gates hold 3.28 um of channel width, and its wire runs from the keeper NAND in the first island to the t stage in the fourth.
 D drives the sources of the comparator's transmission gates as well as three gates, and its charge over swing is ten times that of the kit flop's D; how it divides among them was not measured.
 On the Liberty of an earlier commit (runs/liberty-readers.md), a half-cycle path from one ju_dedff_1 to the next missed setup by 0.051 ns at ss at a 2 ns clock with an ideal clock tree, so a pair of them cannot run at 500 MHz at both edges there.
 
@@ -638,7 +819,7 @@ runs/liberty-readers.md records how the tools read both files.
      - reads with no message and times the routed block's netlist, both edges of ju_dedff_1 among them
 
 The flow's synthesis stops at its second read, so the routed block reads a flow view of the committed typical Liberty instead.
-``python -m juxtreg.char.flowview`` writes it (build/block/juxtreg_flow.lib) with the output function of each statetable cell left out, which is Q of ju_dedff_1, and every other line kept, so OpenSTA finds the same arcs in it as in the committed file and Yosys skips the cell (``Ignoring cell ju_dedff_1 with missing function on output Q``).
+``python -m juxtreg.char.flowview`` writes it (build/block/juxtreg_flow.lib) with the output function of each statetable cell left out, which is Q of ju_dedff_1 and of ju_dedffrn_1, and every other line kept, so OpenSTA finds the same arcs in it as in the committed file and Yosys skips the cell (``Ignoring cell ju_dedff_1 with missing function on output Q``).
 Its first line says that it is generated, by which command, and what it leaves out and why.
 tests/test_flowview.py reads the view as the flow does and in OpenSTA, and compares the arcs that ``report_lib_cell`` lists with those of the committed file.
 signoff/pending lists the statetable read as a fault of the tool.
@@ -647,7 +828,7 @@ Verilog models
 ~~~~~~~~~~~~~~
 
 ``python -m juxtreg.char.verilog LIB OUT`` writes a behavioural module for each cell from the committed typical Liberty, so the rebuilt file equals the committed one.
-ju_dedff_1 takes D at both edges and ju_rstsync2_1 shifts a 1 through two stages that RESET_B clears.
+ju_dedff_1 takes D at both edges, ju_dedffrn_1 does too unless RESET_B is low, when Q is 0, and ju_rstsync2_1 shifts a 1 through two stages that RESET_B clears.
 
 .. list-table::
    :header-rows: 1
@@ -731,9 +912,9 @@ The flow reads the flow view of the committed typical Liberty (see `The models i
    * - Part
      - Contents
    * - juxtreg_block.v
-     - 16 ju_rstsync2_1 in four groups, each releasing the next, an 8-bit counter held until the first group is released, 8 ju_dedff_1 that hold the counter at both clock edges, a second rank of 8 ju_dedff_1 that takes the held count against the count, and for the fixed rows 14 more ju_rstsync2_1 (fixed0 to fixed13) and 14 more ju_dedff_1 (dfixed0 to dfixed13, fed by the second rank)
+     - 16 ju_rstsync2_1 in four groups, each releasing the next, an 8-bit counter held until the first group is released, 8 ju_dedff_1 that hold the counter at both clock edges, a second rank of 8 ju_dedff_1 that takes the held count against the count, a bank of 8 ju_dedffrn_1 whose RESET_B comes from the last synchroniser of the second group (bits 0 to 3) and of the third (bits 4 to 7), and for the fixed rows 14 more ju_rstsync2_1 (fixed0 to fixed13), 14 more ju_dedff_1 (dfixed0 to dfixed13, fed by the second rank) and 14 more ju_dedffrn_1 (rfixed0 to rfixed13, fed by the bank and released by the last group)
    * - shared.mk
-     - the floorplan that the block and its kit-flop twin share, a core of 360 sites by 16 rows (172.80 by 60.48 um), and fill cells without decaps
+     - the floorplan that the block and its kit-flop twin share, a core of 420 sites by 18 rows (201.60 by 68.04 um), so that seven ju_dedffrn_1 fit in a row, and fill cells without decaps
    * - fixed_rows.tcl, fixed_sites.tcl
      - after the floorplan, two rows for each cell from the lowest up: seven instances as drawn in the first and seven mirrored in x in the second (MY in an R0 row, R180 in a flipped row), each abutting the one before unless that repeats a phase of the 0.48 um sites against the 0.42 um tracks, and then one site further on
    * - dont_touch.tcl
@@ -741,7 +922,7 @@ The flow reads the flow view of the committed typical Liberty (see `The models i
    * - config.mk
      - the project's LEF and GDS, the flow view through ADDITIONAL_LIBS and ADDITIONAL_TYP_LIBS (the platform reads its corner libraries for synthesis and timing), and the ju cells in DONT_USE_CELLS
    * - config_kit.mk, kit_cells.v
-     - the same design with each ju_rstsync2_1 as two sg13g2_dfrbp_1 in a chain and each ju_dedff_1 as one sg13g2_dfrbp_1, on the same floorplan (``make block-kit``, not run by ``make test``)
+     - the same design with each ju_rstsync2_1 as two sg13g2_dfrbp_1 in a chain and each ju_dedff_1 or ju_dedffrn_1 as one sg13g2_dfrbp_1, on the same floorplan (``make block-kit``, not run by ``make test``)
    * - ju_paths.tcl
      - the worst setup and hold paths launched or captured by a ju cell, in OpenSTA with the block's extracted parasitics (``make block-timing``)
 
@@ -758,22 +939,22 @@ Abutted instances step by their width in sites modulo 7 times 0.06 um, so a cell
      - ju block
      - kit-flop block
    * - Core utilisation after the flow
-     - 77.4% (8094 of 10451 um2)
-     - 74.3% (7764 of 10451 um2)
+     - 79.2% (10863 of 13717 um2)
+     - 74.3% (7764 of 10451 um2), on the floorplan before the bank of ju_dedffrn_1
    * - Detailed routing
      - 0 violations after iteration 3
      - 0 violations after iteration 2
    * - Wirelength
-     - 7009 um, 1030 vias
+     - 10855 um, 1362 vias
      - 5822 um, 1428 vias
    * - Worst setup and hold slack at 5 ns
-     - 0.261 and 0.011 ns
+     - 0.204 and 0.011 ns
      - 2.916 and 0.208 ns
    * - Fixed-row pins off a Metal2 track
-     - 5 of 84 (the CLK pins of fixed1, fixed6 and fixed8, the D pins of dfixed5 and dfixed9)
+     - 6 of 140 (the CLK pins of fixed6, fixed8, rfixed4 and rfixed10, Q of dfixed12, D of dfixed5)
      - no fixed rows
 
-The figures come from runs/block.md.
+The figures come from runs/block.md; the kit-flop block was not run again on the wider floorplan.
 The hold time of ju_dedff_1 (0.25 ns at a 0.16 ns D slew) sets the block's worst hold slack, and the flow puts delay cells on some of its D inputs.
 
 The flow needs three settings that a user's block with these cells also needs.
@@ -791,10 +972,8 @@ These rules come from the second review of the plan and bind the parts when they
 
    * - Part
      - Rule
-   * - ju_dedffrn_1 and ju_dedffrn_2
-     - The CLK4 stage of the delayed clock chain is enabled only after CLK3 has settled, so waking the chain while CLK is low opens no branch; ju_dedff_1 meets it with CLK in series in the t stage (see `ju_dedff_1`_).
-   * - Margins bench
-     - Every corner and temperature captures 0 and 1 at both clock edges with the largest CLK transition, changes D and releases reset at both steady CLK levels, and fails on any wrong stored value; benches/margins.sp does all of it for ju_dedff_1 but the release of a reset, which waits for ju_dedffrn_1.
+   * - ju_dedffrn_2
+     - The CLK4 stage of the delayed clock chain is enabled only after CLK3 has settled, so waking the chain while CLK is low opens no branch; ju_dedff_1 and ju_dedffrn_1 meet it with CLK in series in the t stage (see `ju_dedff_1`_).
    * - Characteriser, for each new cell
      - A setup, hold or recovery value is accepted only where CLK-to-Q also lies within 10% of its table delay, and minimum CLK widths store a 1 followed by a 0 at the next edge; juxtreg/char does both for ju_dedff_1 and ju_rstsync2_1 (see `Characterisation`_).
    * - Register bank

@@ -67,6 +67,22 @@ class Source:
         self.check_widths()
         self.place()
 
+    def islands(self, islands):
+        """Columns from a list of islands, each a list of tokens, broken by '|' between islands. A gate token may
+        be given as (token, NMOS width, PMOS width) in nm, either width None for the cell's default."""
+        tokens, widths = [], {}
+        for island in islands:
+            if tokens:
+                tokens.append("|")
+            for item in island:
+                if isinstance(item, tuple):
+                    if len(item) != 3:
+                        raise LayoutError(f"{self.name}: column {item!r} is not (token, NMOS width, PMOS width)")
+                    widths[len([token for token in tokens if token != "|"])] = item[1:]
+                    item = item[0]
+                tokens.append(item)
+        self.row(" ".join(tokens), widths=widths)
+
     # contacts, wires and pins
 
     def gate(self, column, track, row=None, dx=0):

@@ -342,3 +342,199 @@ def test_liberty_header_leaves_out_the_worker_count():
     assert char.without_jobs(["--jobs", "2", "tt", "out.lib", "ju_dedff_1"]) == ["tt", "out.lib", "ju_dedff_1"]
     assert char.without_jobs(["tt", "--jobs=3", "out.lib"]) == ["tt", "out.lib"]
     assert char.without_jobs(["ss", "out.lib", "--work", "build/char"]) == ["ss", "out.lib", "--work", "build/char"]
+
+
+# ju_dedffrn_1: arcs, races, statetable and the sequences against the cell's function
+
+DEDFFRN = cells.DEDFFRN
+
+
+def stored(levels, stored_before, pin):
+    """Q of ju_dedffrn_1 after pin has moved to its level in levels."""
+    if not levels["RESET_B"]:
+        return 0
+    return levels["D"] if pin == "CLK" else stored_before
+
+
+def walk(sequence, start, stored_at_start=0):
+    """(pin, level, tag, Q before, Q after, levels before) of each event."""
+    levels, now, found = dict(start), stored_at_start, []
+    for pin, level, tag in sequence:
+        assert levels[pin] != level, f"{pin} is already at {level}"
+        before = dict(levels)
+        levels[pin] = level
+        after = stored(levels, now, pin)
+        found.append((pin, level, tag, now, after, before))
+        now = after
+    return found
+
+
+def test_dedffrn_arcs():
+    assert {(arc.related, arc.kind, arc.sense, arc.edges) for arc in DEDFFRN.arcs} == {
+        ("CLK", "rising_edge", "non_unate", (0, 1)), ("CLK", "falling_edge", "non_unate", (0, 1)),
+        ("RESET_B", "clear", "positive_unate", (0,))}
+    assert DEDFFRN.related() == ["CLK", "RESET_B"]
+    assert DEDFFRN.axis("CLK")[-1] == 0.2 and DEDFFRN.axis("RESET_B") == cells.KIT_SLEWS
+    assert cells.CELLS["ju_dedffrn_1"] is DEDFFRN
+
+
+def test_dedffrn_races():
+    found = {(race.kind, race.pin, race.related, race.timing_type, race.edge) for race in DEDFFRN.races}
+    data = {(kind, "D", "CLK", f"{kind}_{clock}", edge) for kind in ("setup", "hold") for clock in ("rising", "falling") for edge in (0, 1)}
+    reset = {(kind, "RESET_B", "CLK", f"{kind}_{clock}", 1) for kind in ("recovery", "removal") for clock in ("rising", "falling")}
+    pulses = {("pulse", "CLK", "CLK", "min_pulse_width", 1), ("pulse", "CLK", "CLK", "min_pulse_width", 0),
+              ("pulse", "RESET_B", "RESET_B", "min_pulse_width", 0)}
+    assert found == data | reset | pulses
+    assert len(DEDFFRN.races) == len(found)
+
+
+def test_dedffrn_statetable_rows():
+    text = DEDFFRN.storage
+    assert text.startswith('statetable ("CLK D RESET_B", "IQ") {')
+    rows = {row.strip() for row in text.split('table : "')[1].split('"')[0].split(",")}
+    dedff = {row.strip() for row in cells.DEDFF.storage.split('table : "')[1].split('"')[0].split(",")}
+    assert rows == {row.replace(" :", " H :", 1) for row in dedff} | {"- - L : - : L"}
+
+
+def test_dedffrn_sequence_makes_every_edge_it_names():
+    made = set()
+    for pin, level, tag, before, after, levels in walk(DEDFFRN.sequence, DEDFFRN.start):
+        if tag and tag[0] == "arc":
+            kind = {("CLK", 1): "rising_edge", ("CLK", 0): "falling_edge", ("RESET_B", 0): "clear"}[pin, level]
+            assert tag == ("arc", kind, "Q", after) and after != before
+            made.add((kind, after))
+        elif tag:
+            assert tag == ("quiet", pin) and after == before
+            if pin != "D":
+                # the chain stays held, so the slot is the pin's own energy
+                assert levels["D"] == before
+                made.add((pin, level))
+    assert made == {(arc.kind, level) for arc in DEDFFRN.arcs for level in arc.edges} | {
+        ("CLK", 0), ("CLK", 1), ("RESET_B", 0), ("RESET_B", 1)}
+
+
+def test_dedffrn_d_run_is_quiet():
+    events = walk(DEDFFRN.own_runs["D"], DEDFFRN.start)
+    quiet = [(levels["CLK"], level) for pin, level, tag, before, after, levels in events if tag]
+    assert all(after == before for *_, before, after, _ in events)
+    assert sorted(quiet) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_dedffrn_leakage_walk_names_every_state():
+    levels, now, seen = dict(DEDFFRN.start), 0, set()
+    for (pin, level), when in DEDFFRN.states:
+        levels[pin] = level
+        now = stored(levels, now, pin)
+        named = "&".join(("" if value else "!") + name for name, value in [*levels.items(), ("Q", now)])
+        assert when == named
+        seen.add(when)
+    assert len(seen) == 12
+
+
+def test_dedffrn_runs_of_a_corner(tmp_path):
+    found = char.tasks(DEDFFRN, spice.corner("tt"), tmp_path / "ju_dedffrn_1.spice", tmp_path)
+    kinds = [task[0] for task in found]
+    assert kinds.count("delay") == 7 and kinds.count("pin") == 1 and kinds.count("leakage") == 1
+    items = [item for task in found if task[0] == "search" for item in task[3][4]]
+    assert len(items) == 12 * 4 + 3 * 2
+    assert kinds.count("search") == -(-len(items) // char.GROUP)
+
+
+# ju_dedffrn_1: trials of RESET_B against the falling edge
+
+FALLING = {race.timing_type: race for race in DEDFFRN.races if race.pin == "RESET_B"}
+
+
+def test_recovery_trial_at_the_falling_edge():
+    at, value = 8e-9, 0.1e-9
+    made = races.trial(DEDFFRN, FALLING["recovery_falling"], value, 0.25, 0.0186, at)
+    assert made.start == {"CLK": 1, "D": 1, "RESET_B": 0}
+    assert made.events == [(at - value, "RESET_B", 1, 0.0186e-9), (at, "CLK", 0, 0.25e-9)]
+    assert made.checks[1:] == [("switch", "Q", 1, at), ("end", "Q", 1)]
+    assert made.checks[0][:3] == ("stay", "Q", 0) and made.checks[0][4] < at
+
+
+def test_removal_trial_at_the_falling_edge():
+    at, value = 8e-9, -0.05e-9
+    made = races.trial(DEDFFRN, FALLING["removal_falling"], value, 0.25, 0.0186, at)
+    assert made.start == {"CLK": 1, "D": 1, "RESET_B": 0}
+    (edge, _, level, _), (release, _, _, _), (after, pin, again, _) = made.events
+    assert (edge, level, release, pin, again) == (at, 0, at + value, "CLK", 1)
+    assert made.checks == [("stay", "Q", 0, races.SETTLE, after - cells.ramp(cells.QUICK) / 2), ("switch", "Q", 1, after), ("end", "Q", 1)]
+    # the release at the passing end of the bracket has ended and settled before the next edge
+    high = races.bracket(FALLING["removal_falling"], 0.25, 2.5074)[1]
+    made = races.trial(DEDFFRN, FALLING["removal_falling"], high, 0.25, 2.5074, at)
+    assert made.events[2][0] - (at + high + cells.ramp(2.5074) / 2) == pytest.approx(races.SETTLE)
+
+
+def removal_judged(rise_at, delay_ratio=1.0):
+    """The removal trial at the falling edge, judged on a Q that rises 50% at rise_at, or at the next edge plus
+    delay_ratio times 200 ps."""
+    at = 8e-9
+    made = races.trial(DEDFFRN, FALLING["removal_falling"], 0.0, 0.0186, 0.0186, at)
+    after = made.events[2][0]
+    middle = rise_at if rise_at is not None else after + delay_ratio * 200e-12
+    time = np.linspace(0, made.stop, 20001)
+    volts = np.clip((time - (middle - 50e-12)) / 100e-12, 0, 1) * VDD
+    return races.judge(time, {"Q": volts}, VDD, made.checks, made.events, [200e-12])[0]
+
+
+def test_removal_judged_at_the_next_edge():
+    assert removal_judged(None)
+    assert removal_judged(None, 1.099)
+    assert not removal_judged(None, 1.101)
+    # Q taken at the edge that the release should have missed
+    assert not removal_judged(8e-9 + 200e-12)
+
+
+@pytest.mark.parametrize("race", DEDFFRN.races, ids=lambda race: f"{race.timing_type}-{race.pin}-{race.edge}")
+def test_every_dedffrn_trial_is_a_stimulus(race):
+    related_axis, pin_axis = DEDFFRN.axis(race.related), DEDFFRN.axis(race.pin)
+    for related in (related_axis[0], related_axis[-1]):
+        for slew in (pin_axis[0], pin_axis[-1]):
+            if race.kind == "pulse" and slew != related:
+                continue
+            at = races.earliest(race, related, slew)
+            for value in races.bracket(race, related, slew):
+                made = races.trial(DEDFFRN, race, value, related, slew, at)
+                assert set(made.start) == set(DEDFFRN.inputs)
+                for pin in DEDFFRN.inputs:
+                    deck.pwl(made.start[pin], made.events, VDD, pin)
+                assert all(0 < event[0] and event[0] + cells.ramp(event[3] / cells.NS) / 2 < made.stop for event in made.events)
+                assert all(check[-1] < made.stop for check in made.checks if check[0] != "end")
+
+
+def test_unknown_reset_race_fails():
+    with pytest.raises(CharError, match="ju_dedffrn_1 has no setup race of RESET_B"):
+        races.trial(DEDFFRN, cells.Race("setup", "RESET_B", "CLK", "setup_rising", 1), 0.0, 0.0186, 0.0186, 8e-9)
+
+
+def test_dedffrn_liberty_reads_back():
+    from juxtreg.char import libread, libwrite
+
+    measured = {
+        "arcs": {(arc, level): (np.full((7, 7), 0.2 + level / 10), np.full((7, 7), 0.05)) for arc in DEDFFRN.arcs for level in arc.edges},
+        "output_power": {("Q", "CLK"): {0: np.ones((7, 7)), 1: np.ones((7, 7))}, ("Q", "RESET_B"): {0: np.ones((7, 7))}},
+        "input_power": {pin: {0: [0.001] * 7, 1: [0.002] * 7} for pin in DEDFFRN.inputs},
+        "capacitance": {pin: (0.004, 0.002) for pin in DEDFFRN.inputs},
+        "leakage": {when: 400.0 for _, when in DEDFFRN.states if when},
+        "constraints": {(race.timing_type, race.pin, race.edge): np.array([[0.1, 0.2]] if race.kind == "pulse" else [[0.1, 0.2], [0.3, -0.4]])
+                        for race in DEDFFRN.races},
+    }
+    text = libwrite.header("case", spice.corner("tt"), "a test") + libwrite.cell_text(DEDFFRN, 103.4208, measured) + ["}"]
+    library = libread.parse("\n".join(text))
+    cell = libread.cell(library, "ju_dedffrn_1")
+    table, = cell.find("statetable")
+    assert table.names == ["CLK D RESET_B", "IQ"]
+    reset = libread.pin(cell, "RESET_B")
+    assert [(timing.get("related_pin"), timing.get("timing_type")) for timing in reset.find("timing")] == [
+        ("RESET_B", "min_pulse_width"), ("CLK", "recovery_rising"), ("CLK", "removal_rising"),
+        ("CLK", "recovery_falling"), ("CLK", "removal_falling")]
+    pulse, = libread.timings(reset, "RESET_B", "min_pulse_width")
+    assert libread.table(library, pulse, "rise_constraint") is None
+    assert libread.table(library, pulse, "fall_constraint").indices[0] == [0.0186, 2.5074]
+    removal, = libread.timings(reset, "CLK", "removal_falling")
+    assert libread.table(library, removal, "rise_constraint").entry(1, 1) == pytest.approx(-0.4)
+    clear, = libread.timings(libread.pin(cell, "Q"), "RESET_B", "clear")
+    assert clear.get("timing_sense") == "positive_unate" and libread.table(library, clear, "cell_rise") is None
+    assert len(cell.find("leakage_power")) == 12

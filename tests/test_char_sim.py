@@ -78,26 +78,32 @@ def test_dedff_setup_holds_clk_to_q_within_ten_percent(library, tmp_path):
     assert final < 0.9 * VDD or found > 1.01 * dedff_setup(tmp_path, 2e-9)[0]
 
 
-# ju_dedff_1: minimum pulse widths with a 1 and then a 0
+# ju_dedff_1 and ju_dedffrn_1 (RESET_B held high): minimum pulse widths with a 1 and then a 0
 
-def dedff_pulse(folder, width, high):
+PORTS = {"ju_dedff_1": ["CLK", "D", "Q", "VDD", "VSS"], "ju_dedffrn_1": ["CLK", "D", "RESET_B", "Q", "VDD", "VSS"]}
+
+
+def dedff_pulse(folder, width, high, cell="ju_dedff_1"):
     at, first = 4e-9, 1 if high else 0
     clock = ramp(ramp([], 1e-9, first), 2e-9, 1 - first)
     clock = ramp(ramp(clock, at, first), at + width, 1 - first)
     sources = {"CLK": (1 - first, clock), "D": (0, ramp(ramp([], 3e-9, 1), at + width / 2, 0))}
-    time, volts, _ = simulate(folder, "ju_dedff_1", ["CLK", "D", "Q", "VDD", "VSS"], sources, at + width + 1.5e-9)
+    if "RESET_B" in PORTS[cell]:
+        sources["RESET_B"] = (1, [])
+    time, volts, _ = simulate(folder, cell, PORTS[cell], sources, at + width + 1.5e-9)
     return delay(time, volts, at, True), delay(time, volts, at + width, False), volts[-1]
 
 
+@pytest.mark.parametrize("cell", list(PORTS))
 @pytest.mark.parametrize("high", [True, False])
-def test_dedff_pulse_width_stores_a_one_and_then_a_zero(library, tmp_path, high):
-    width = entry(library, "ju_dedff_1", "CLK", "min_pulse_width", "rise_constraint" if high else "fall_constraint", at=(0,))
+def test_dedff_pulse_width_stores_a_one_and_then_a_zero(library, tmp_path, high, cell):
+    width = entry(library, cell, "CLK", "min_pulse_width", "rise_constraint" if high else "fall_constraint", at=(0,))
     first, second = ("rising_edge", "falling_edge") if high else ("falling_edge", "rising_edge")
-    rise = entry(library, "ju_dedff_1", "Q", first, "cell_rise")
-    fall = entry(library, "ju_dedff_1", "Q", second, "cell_fall")
-    up, down, final = dedff_pulse(tmp_path, width, high)
+    rise = entry(library, cell, "Q", first, "cell_rise")
+    fall = entry(library, cell, "Q", second, "cell_fall")
+    up, down, final = dedff_pulse(tmp_path, width, high, cell)
     assert up <= 1.1 * rise and down <= 1.1 * fall and final < 0.1 * VDD
-    up, down, final = dedff_pulse(tmp_path, 0.7 * width, high)
+    up, down, final = dedff_pulse(tmp_path, 0.7 * width, high, cell)
     assert final > 0.1 * VDD or up is None or down is None or up > 1.1 * rise or down > 1.1 * fall
 
 

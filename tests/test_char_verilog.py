@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from juxtreg.char import libread, verilog
@@ -296,3 +297,135 @@ def test_synchroniser_releases_on_the_second_rising_edge(models, tmp_path):
 def test_path_delay_takes_effect(models, tmp_path):
     bench = DEDFF_BENCH.replace('#1 $display("rise %b", Q);\n    D = 0;', '#0.2 $display("early %b", Q);\n    #0.1 $display("late %b", Q);\n    D = 0;')
     assert simulate(models, bench, tmp_path, "-gspecify")[:2] == ["early 0", "late 1"]
+
+
+# ju_dedffrn_1: the statetable with an active-low clear, written by the characteriser with made-up numbers
+
+def dedffrn_text():
+    from juxtreg.char import cells, libwrite, spice
+
+    cell = cells.DEDFFRN
+    delay = np.arange(49, dtype=float).reshape(7, 7) / 1000 + 0.2
+    measured = {
+        "arcs": {(arc, level): (delay + (0.01 if arc.kind == "falling_edge" else 0) - 0.03 * (1 - level) - (0.1 if arc.kind == "clear" else 0),
+                                np.full((7, 7), 0.05))
+                 for arc in cell.arcs for level in arc.edges},
+        "output_power": {("Q", "CLK"): {0: np.ones((7, 7)), 1: np.ones((7, 7))}, ("Q", "RESET_B"): {0: np.ones((7, 7))}},
+        "input_power": {pin: {0: [0.001] * 7, 1: [0.002] * 7} for pin in cell.inputs},
+        "capacitance": {pin: (0.004, 0.002) for pin in cell.inputs},
+        "leakage": {when: 400.0 for _, when in cell.states if when},
+        "constraints": {(race.timing_type, race.pin, race.edge): np.array([[0.2, 0.3]]) for race in cell.races if race.kind == "pulse"},
+    }
+    # the tables peak at different entries, and the fall table is the larger at the falling edge only
+    tables = {"setup_rising": [[0.15, 0.07], [1.25, 1.07]], "hold_rising": [[0.17, 0.26], [0.15, 0.18]],
+              "setup_falling": [[0.13, 0.2], [1.08, 0.89]], "hold_falling": [[0.2, 0.28], [0.38, 0.37]],
+              "recovery_rising": [[0.09, 0.017], [0.97, 0.72]], "removal_rising": [[-0.068, -0.001], [-0.29, -0.21]],
+              "recovery_falling": [[0.079, 0.15], [0.89, 0.67]], "removal_falling": [[-0.07, 0.012], [-0.2, -0.25]]}
+    for race in cell.races:
+        if race.kind != "pulse":
+            values = np.array(tables[race.timing_type])
+            scale = 2 if race.timing_type.endswith("falling") else 0.5
+            measured["constraints"][race.timing_type, race.pin, race.edge] = values if race.edge else values[::-1, ::-1] * scale
+    measured["constraints"]["min_pulse_width", "RESET_B", 0] = np.array([[0.11, 4.26]])
+    text = libwrite.header("juxtreg_tt_1p20V_25C", spice.corner("tt"), "a test") + libwrite.cell_text(cell, 103.4208, measured) + ["}"]
+    return "\n".join(text) + "\n"
+
+
+@pytest.fixture(scope="module")
+def cleared(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cleared")
+    source = folder / "dedffrn.lib"
+    source.write_text(dedffrn_text())
+    out = folder / "juxtreg.v"
+    assert verilog.main([str(source), str(out)]) == 0
+    return out
+
+
+def test_cleared_dual_edge_model(cleared):
+    text = module(cleared.read_text(), "ju_dedffrn_1")
+    assert re.search(r"^module ju_dedffrn_1 \(CLK, D, RESET_B, Q\);", text, re.M)
+    assert ("  always @(posedge CLK or negedge CLK or negedge RESET_B)\n    if (!RESET_B)\n      IQ <= 1'b0;\n"
+            "    else\n      IQ <= D;\n") in text
+    specify = re.search(r"specify\n(.*?)  endspecify", text, re.S).group(1).split("\n")
+    assert [line.strip() for line in specify if line.strip()] == [
+        "(posedge CLK => (Q +: D)) = (0.2080, 0.1780);",
+        "(negedge CLK => (Q +: D)) = (0.2180, 0.1880);",
+        "(negedge RESET_B => (Q +: 1'b0)) = 0.0780;",
+        "$width(posedge CLK, 0.3000);",
+        "$width(negedge CLK, 0.3000);",
+        "$setuphold(posedge CLK, D, 1.2500, 0.2600, notifier);",
+        "$setuphold(negedge CLK, D, 2.1600, 0.7600, notifier);",
+        "$recovery(posedge RESET_B, posedge CLK, 0.9700);",
+        "$removal(posedge RESET_B, posedge CLK, 0.0000);",
+        "$recovery(posedge RESET_B, negedge CLK, 0.8900);",
+        "$removal(posedge RESET_B, negedge CLK, 0.0120);",
+        "$width(negedge RESET_B, 4.2600);",
+    ]
+
+
+CLEARED_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg CLK = 0, D = 1, RESET_B = 0;
+  wire Q;
+  ju_dedffrn_1 dut (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q));
+  initial begin
+    #1 CLK = 1;
+    #1 $display("held at a rising edge %b", Q);
+    CLK = 0;
+    #1 $display("held at a falling edge %b", Q);
+    CLK = 1;
+    #1 RESET_B = 1;
+    #1 $display("released %b", Q);
+    CLK = 0;
+    #1 $display("falling edge %b", Q);
+    D = 0;
+    #1 CLK = 1;
+    #1 $display("rising edge %b", Q);
+    D = 1;
+    #1 CLK = 0;
+    #1 $display("falling edge %b", Q);
+    RESET_B = 0;
+    #1 $display("cleared %b", Q);
+    RESET_B = 1;
+    #1 $display("released %b", Q);
+    CLK = 1;
+    #1 $display("rising edge %b", Q);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_cleared_flop_holds_while_reset_and_takes_d_at_the_next_edge(cleared, tmp_path):
+    assert simulate(cleared, CLEARED_BENCH, tmp_path) == [
+        "held at a rising edge 0", "held at a falling edge 0", "released 0", "falling edge 1", "rising edge 0",
+        "falling edge 1", "cleared 0", "released 0", "rising edge 1"]
+
+
+def cleared_variant(old, new):
+    def make(tmp_path):
+        text = dedffrn_text()
+        assert old in text
+        path = tmp_path / "variant.lib"
+        path.write_text(text.replace(old, new))
+        return path
+    return make
+
+
+@pytest.mark.parametrize("make, message", [
+    (cleared_variant("- - L : - : L", "- - L : - : H"),
+     r"cell ju_dedffrn_1: statetable is not a register that takes D at both edges of CLK, cleared while RESET_B is low"),
+    (cleared_variant(", - - L : - : L", ""), r"cell ju_dedffrn_1: statetable is not a register .* cleared while RESET_B is low"),
+    (cleared_variant("L - H : - : N", "L - : - : N"), r"cell ju_dedffrn_1: statetable row 'L - : - : N' cannot be read"),
+    (cleared_variant('"CLK D RESET_B"', '"CLK D RST"'), r"cell ju_dedffrn_1: statetable column RST is not an input pin"),
+    (cleared_variant('related_pin : "RESET_B";\n        timing_type : min_pulse_width;',
+                     'related_pin : "D";\n        timing_type : min_pulse_width;'),
+     r"cell ju_dedffrn_1: pin RESET_B has a min_pulse_width check against D"),
+    (cleared_variant("timing_type : clear;", "timing_type : preset;"),
+     r"cell ju_dedffrn_1: the model has no path for the preset arc of Q from RESET_B"),
+])
+def test_cleared_failures_name_their_cause(make, message, tmp_path, capsys):
+    out = tmp_path / "juxtreg.v"
+    assert verilog.main([str(make(tmp_path)), str(out)]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not out.exists()

@@ -51,6 +51,20 @@ def test_break_is_wider_than_a_column():
     assert cell.columns[1].x - cell.columns[0].x == cell.rule.column_pitch
 
 
+def test_islands_give_the_row_of_their_tokens():
+    joined = Cell("ju_case_islands")
+    joined.islands([["Y/Y", ("A/A", 720, None), "VSS/VDD"], ["Z/Z", "B/B", "VSS/VDD"]])
+    plain = Cell("ju_case_islands")
+    plain.row("Y/Y A/A VSS/VDD | Z/Z B/B VSS/VDD", widths={1: (720, None)})
+    assert [(c.x, c.kind, c.nets, c.widths) for c in joined.columns] == [(c.x, c.kind, c.nets, c.widths) for c in plain.columns]
+    assert [device.width for device in joined.devices()] == [720, 420, 630, 630]
+
+
+def test_island_column_of_the_wrong_shape_is_named():
+    with pytest.raises(LayoutError, match=r"column \('A/A', 720\) is not \(token, NMOS width, PMOS width\)"):
+        Cell("ju_case_bad").islands([["Y/Y", ("A/A", 720), "VSS/VDD"]])
+
+
 @pytest.mark.parametrize("text, message", [
     ("Y/Y A/A", "end on a diffusion"),
     ("Y/Y A VSS/VDD", "not NMOS/PMOS"),

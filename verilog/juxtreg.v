@@ -56,3 +56,38 @@ module ju_dedff_1 (CLK, D, Q);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module ju_dedffrn_1 (CLK, D, RESET_B, Q);
+  input CLK;
+  input D;
+  input RESET_B;
+  output Q;
+
+  reg IQ;
+  reg notifier;
+
+  always @(posedge CLK or negedge CLK or negedge RESET_B)
+    if (!RESET_B)
+      IQ <= 1'b0;
+    else
+      IQ <= D;
+
+  buf (Q, IQ);
+
+  specify
+    (posedge CLK => (Q +: D)) = (0.3126, 0.2792);
+    (negedge CLK => (Q +: D)) = (0.3664, 0.3276);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.2014;
+    $width(posedge CLK, 0.4393);
+    $width(negedge CLK, 0.5424);
+    $setuphold(posedge CLK, D, 1.2567, 1.5772, notifier);
+    $setuphold(negedge CLK, D, 1.0837, 1.5009, notifier);
+    $recovery(posedge RESET_B, posedge CLK, 0.8446);
+    $removal(posedge RESET_B, posedge CLK, 0.0000);
+    $recovery(posedge RESET_B, negedge CLK, 0.7276);
+    $removal(posedge RESET_B, negedge CLK, 0.0000);
+    $width(negedge RESET_B, 4.2626);
+  endspecify
+endmodule
+`endcelldefine

@@ -37,16 +37,7 @@ islands = [
     ["VSS/VDD", "t/t", "clk4/clk4"],
 ]
 
-tokens, widths = [], {}
-for island in islands:
-    if tokens:
-        tokens.append("|")
-    for item in island:
-        if isinstance(item, tuple):
-            widths[len([t for t in tokens if t != "|"])] = item[1:]
-            item = item[0]
-        tokens.append(item)
-cell.row(" ".join(tokens), widths=widths)
+cell.islands(islands)
 
 # every net is routed in GatPoly and Metal1 from a fixed shuffle of the first pass's order; the pins are laid
 # after routing, each a run of three columns along a track with the track beside it free

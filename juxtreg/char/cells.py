@@ -172,4 +172,66 @@ RSTSYNC = Cell(
     watch=("s1",),
 )
 
-CELLS = {cell.name: cell for cell in (DEDFF, RSTSYNC)}
+# ju_dedffrn_1: ju_dedff_1 with RESET_B low clearing Q and holding the delayed clock chain
+
+# the shortest walk from the cleared start that makes every arc edge and a quiet edge of CLK and RESET_B each way
+DEDFFRN_SEQUENCE = (
+    ("RESET_B", 1, ("quiet", "RESET_B")),
+    ("CLK", 1, ("quiet", "CLK")),
+    ("CLK", 0, ("quiet", "CLK")),
+    ("D", 1, ("quiet", "D")),
+    ("CLK", 1, ("arc", "rising_edge", "Q", 1)),
+    ("D", 0, ("quiet", "D")),
+    ("CLK", 0, ("arc", "falling_edge", "Q", 0)),
+    ("D", 1, ("quiet", "D")),
+    ("CLK", 1, ("arc", "rising_edge", "Q", 1)),
+    ("RESET_B", 0, ("arc", "clear", "Q", 0)),
+    ("RESET_B", 1, None),
+    ("CLK", 0, ("arc", "falling_edge", "Q", 1)),
+    ("D", 0, ("quiet", "D")),
+    ("CLK", 1, ("arc", "rising_edge", "Q", 0)),
+    ("RESET_B", 0, ("quiet", "RESET_B")),
+)
+
+DEDFFRN_D_RUN = (
+    ("RESET_B", 1, None),
+    ("D", 1, ("quiet", "D")),
+    ("D", 0, ("quiet", "D")),
+    ("CLK", 1, None),
+    ("D", 1, ("quiet", "D")),
+    ("D", 0, ("quiet", "D")),
+)
+
+DEDFFRN_STATES = (
+    (("D", 1), "!CLK&D&!RESET_B&!Q"), (("CLK", 1), "CLK&D&!RESET_B&!Q"), (("D", 0), "CLK&!D&!RESET_B&!Q"),
+    (("CLK", 0), "!CLK&!D&!RESET_B&!Q"), (("RESET_B", 1), "!CLK&!D&RESET_B&!Q"), (("CLK", 1), "CLK&!D&RESET_B&!Q"),
+    (("D", 1), "CLK&D&RESET_B&!Q"), (("CLK", 0), "!CLK&D&RESET_B&Q"), (("D", 0), "!CLK&!D&RESET_B&Q"),
+    (("D", 1), "!CLK&D&RESET_B&Q"), (("CLK", 1), "CLK&D&RESET_B&Q"), (("D", 0), "CLK&!D&RESET_B&Q"),
+    (("CLK", 0), "!CLK&!D&RESET_B&!Q"), (("D", 1), "!CLK&D&RESET_B&!Q"),
+)
+
+DEDFFRN = Cell(
+    name="ju_dedffrn_1",
+    inputs=("CLK", "D", "RESET_B"),
+    outputs=("Q",),
+    clock="CLK",
+    # every stored value is right at every corner at 1.25 times it in the margins bench, and at 275 ps; at 300 ps
+    # one is wrong at ss (runs/dedffrn-margins.md)
+    max_transition={"CLK": 0.2},
+    storage=('statetable ("CLK D RESET_B", "IQ") {\n      table : "R L H : - : L, R H H : - : H, F L H : - : L, F H H : - : H, '
+             'L - H : - : N, H - H : - : N, - - L : - : L";\n    }'),
+    functions={"Q": "IQ"},
+    arcs=(Arc("Q", "CLK", "rising_edge", "non_unate", (0, 1)), Arc("Q", "CLK", "falling_edge", "non_unate", (0, 1)),
+          Arc("Q", "RESET_B", "clear", "positive_unate", (0,))),
+    sequence=DEDFFRN_SEQUENCE,
+    start={"CLK": 0, "D": 0, "RESET_B": 0},
+    states=DEDFFRN_STATES,
+    races=tuple(Race(kind, "D", "CLK", f"{kind}_{clock}", edge)
+                for clock in ("rising", "falling") for kind in ("setup", "hold") for edge in (1, 0))
+    + tuple(Race(kind, "RESET_B", "CLK", f"{kind}_{clock}", 1) for clock in ("rising", "falling") for kind in ("recovery", "removal"))
+    + (Race("pulse", "CLK", "CLK", "min_pulse_width", 1), Race("pulse", "CLK", "CLK", "min_pulse_width", 0),
+       Race("pulse", "RESET_B", "RESET_B", "min_pulse_width", 0)),
+    own_runs={"D": DEDFFRN_D_RUN},
+)
+
+CELLS = {cell.name: cell for cell in (DEDFF, RSTSYNC, DEDFFRN)}

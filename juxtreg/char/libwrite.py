@@ -152,4 +152,5 @@ def cell_text(cell, area, measured):
     return lines
 
 
-ORDER = ("min_pulse_width", "setup_rising", "hold_rising", "setup_falling", "hold_falling", "recovery_rising", "removal_rising")
+ORDER = ("min_pulse_width", "setup_rising", "hold_rising", "setup_falling", "hold_falling", "recovery_rising", "removal_rising",
+         "recovery_falling", "removal_falling")

@@ -28,7 +28,7 @@ def earliest(race, related_slew, pin_slew):
 
 def trial(cell, race, value, related_slew, pin_slew, at):
     """The trial at value, with the clock edge of the race at time at. Copies that share at share their edges."""
-    build = {"ju_dedff_1": _dedff, "ju_rstsync2_1": _rstsync}.get(cell.name)
+    build = {"ju_dedff_1": _dedff, "ju_rstsync2_1": _rstsync, "ju_dedffrn_1": _dedffrn}.get(cell.name)
     if build is None:
         raise CharError(f"no races are known for cell {cell.name}")
     return build(race, value, related_slew * NS, pin_slew * NS, at)
@@ -88,6 +88,36 @@ def _rstsync(race, value, related, slew, at):
                   ("stay", "Q", 0, at, at + 4 * gap), ("switch", "Q", 1, at + 4 * gap), ("end", "Q", 1)]
         return Trial(start, events, checks, at + 4 * gap + base)
     raise CharError(f"ju_rstsync2_1 has no {race.kind} race")
+
+
+def _dedffrn(race, value, related, slew, at):
+    # D and CLK races are those of ju_dedff_1 with RESET_B high; RESET_B races start cleared with D at 1
+    if race.pin != "RESET_B":
+        made = _dedff(race, value, related, slew, at)
+        made.start["RESET_B"] = 1
+        return made
+    quick, base = QUICK * NS, SETTLE
+    high = bracket(race, related / NS, slew / NS)[1]
+    if race.kind == "pulse":
+        # D stays at 1 through the pulse, the slower clear, since with D at 0 MN4 joins qi to the branch node
+        start = {"CLK": 0, "D": 1, "RESET_B": 0}
+        events = [(base, "RESET_B", 1, quick), (2 * base, "CLK", 1, quick), (3 * base, "CLK", 0, quick),
+                  (at, "RESET_B", 0, related), (at + value, "RESET_B", 1, related)]
+        checks = [("stay", "Q", 1, 3 * base, at - ramp(related / NS) / 2), ("switch", "Q", 0, at), ("end", "Q", 0)]
+        return Trial(start, events, checks, at + value + ramp(related / NS) + base)
+    clock = 1 if race.timing_type.endswith("rising") else 0
+    start = {"CLK": 1 - clock, "D": 1, "RESET_B": 0}
+    if race.kind == "recovery":
+        events = [(at - value, "RESET_B", 1, slew), (at, "CLK", clock, related)]
+        checks = [("stay", "Q", 0, base, at - ramp(related / NS) / 2), ("switch", "Q", 1, at), ("end", "Q", 1)]
+        return Trial(start, events, checks, at + high + ramp(slew / NS) + base)
+    if race.kind == "removal":
+        # the edge after the release is of the other kind, and takes D
+        after = at + high + ramp(slew / NS) / 2 + base
+        events = [(at, "CLK", clock, related), (at + value, "RESET_B", 1, slew), (after, "CLK", 1 - clock, quick)]
+        checks = [("stay", "Q", 0, base, after - ramp(QUICK) / 2), ("switch", "Q", 1, after), ("end", "Q", 1)]
+        return Trial(start, events, checks, after + base)
+    raise CharError(f"ju_dedffrn_1 has no {race.kind} race of {race.pin}")
 
 
 def judge(time, outputs, vdd, checks, events, reference=None):

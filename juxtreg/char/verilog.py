@@ -21,6 +21,10 @@ DUAL_EDGE_ROWS = sorted([
     ("L", "-", "-", "N"), ("H", "-", "-", "N"),
 ])
 
+# clock, data, active-low clear, current state, next state
+CLEARED_DUAL_EDGE_ROWS = sorted([(clock, data, "H", state, following) for clock, data, state, following in DUAL_EDGE_ROWS]
+                                + [("-", "-", "L", "-", "L")])
+
 
 class ModelError(Exception):
     pass
@@ -79,9 +83,10 @@ def dual_edge(cell, inputs, outputs):
     if len(table.names) != 2:
         raise ModelError(f"cell {cell.name}: statetable has {len(table.names)} name lists, not 2")
     columns, states = table.names[0].split(), table.names[1].split()
-    if len(columns) != 2 or len(states) != 1:
-        raise ModelError(f"cell {cell.name}: statetable ({', '.join(table.names)}) is not one clock, one data, one state")
-    clock, data = columns
+    if len(columns) not in (2, 3) or len(states) != 1:
+        raise ModelError(f"cell {cell.name}: statetable ({', '.join(table.names)}) is not one clock, one data, "
+                         "an optional clear and one state")
+    clock, data, *clear = columns
     state = identifier(cell, states[0], "state")
     for name in columns:
         if name not in inputs:
@@ -90,21 +95,35 @@ def dual_edge(cell, inputs, outputs):
     rows = []
     for row in (table.get("table") or "").split(","):
         fields = [field.split() for field in row.split(":")]
-        if len(fields) != 3 or len(fields[0]) != 2 or len(fields[1]) != 1 or len(fields[2]) != 1:
+        if len(fields) != 3 or len(fields[0]) != len(columns) or len(fields[1]) != 1 or len(fields[2]) != 1:
             raise ModelError(f"cell {cell.name}: statetable row {row.strip()!r} cannot be read")
         rows.append((*fields[0], *fields[1], *fields[2]))
-    if sorted(rows) != DUAL_EDGE_ROWS:
-        raise ModelError(f"cell {cell.name}: statetable is not a register that takes {data} at both edges of {clock}")
+    if sorted(rows) != (CLEARED_DUAL_EDGE_ROWS if clear else DUAL_EDGE_ROWS):
+        cleared = f", cleared while {clear[0]} is low," if clear else ""
+        raise ModelError(f"cell {cell.name}: statetable is not a register that takes {data} at both edges of {clock}{cleared}")
 
     model = Model(cell, clock, None, state)
     model.output = driven_output(model, outputs, state)
     model.registers = [state]
-    model.behaviour = [f"always @(posedge {clock} or negedge {clock})", f"  {state} <= {data};"]
     model.arcs = {
         (clock, "rising_edge"): ("posedge", data, ("rise", "fall")),
         (clock, "falling_edge"): ("negedge", data, ("rise", "fall")),
     }
     model.checks[data] = {"setup_rising", "hold_rising", "setup_falling", "hold_falling"}
+    if not clear:
+        model.behaviour = [f"always @(posedge {clock} or negedge {clock})", f"  {state} <= {data};"]
+    else:
+        reset = clear[0]
+        model.behaviour = [
+            f"always @(posedge {clock} or negedge {clock} or negedge {reset})",
+            f"  if (!{reset})",
+            f"    {state} <= 1'b0;",
+            "  else",
+            f"    {state} <= {data};",
+        ]
+        model.arcs[reset, "clear"] = ("negedge", "1'b0", ("fall",))
+        model.checks[reset] = {"recovery_rising", "removal_rising", "recovery_falling", "removal_falling", "min_pulse_width"}
+        model.release[reset] = "posedge"
     return model
 
 
@@ -234,10 +253,12 @@ class Writer:
             for timing in pin.find("timing"):
                 related = timing.get("related_pin")
                 kind = timing.get("timing_type", "combinational")
-                if related != clock or kind not in model.checks.get(name, ()):
+                # a pulse width is the pin's own and may name the pin itself
+                against = related == clock or kind == "min_pulse_width" and related == name
+                if not against or kind not in model.checks.get(name, ()):
                     model.fail(f"pin {name} has a {kind} check against {related}, which the model does not take")
                 if kind in groups:
-                    model.fail(f"pin {name} has {kind} against {clock} twice")
+                    model.fail(f"pin {name} has {kind} twice")
                 groups[kind] = timing
 
             for side, edge in (("rising", "posedge"), ("falling", "negedge")):
