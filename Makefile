@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 
 # cells drawn by the project's generator
-DRAWN := ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1
+DRAWN := ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1 ju_sync2rn_1
 
 GDS := $(DRAWN:%=build/gds/%.gds)
 LEF := $(DRAWN:%=build/lef/%.lef)
@@ -111,6 +111,8 @@ block-pins: block
 		lef/ju_dedff_1.lef ju_dedff_1 $(foreach k,0 1 2 3 4 5 6 7 8 9 10 11 12 13,dfixed$(k))
 	$(PY) -m juxtreg.offtrack --tracks $(TRACKS) $(BLOCK_RESULTS)/6_final.def \
 		lef/ju_dedffrn_1.lef ju_dedffrn_1 $(foreach k,0 1 2 3 4 5 6 7 8 9 10 11 12 13,rfixed$(k))
+	$(PY) -m juxtreg.offtrack --tracks $(TRACKS) $(BLOCK_RESULTS)/6_final.def \
+		lef/ju_sync2rn_1.lef ju_sync2rn_1 $(foreach k,0 1 2 3 4 5 6 7 8 9 10 11 12 13,sfixed$(k))
 
 # the flow's figures of the block, held to the plan's least core utilisation
 block-report: block

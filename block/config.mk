@@ -8,13 +8,13 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 
 # the project's views; the flow view is the committed typical Liberty less the statetable output functions
 export ADDITIONAL_LEFS = $(PROJECT_DIR)/lef/ju_rstsync2_1.lef $(PROJECT_DIR)/lef/ju_dedff_1.lef \
-	$(PROJECT_DIR)/lef/ju_dedffrn_1.lef
+	$(PROJECT_DIR)/lef/ju_dedffrn_1.lef $(PROJECT_DIR)/lef/ju_sync2rn_1.lef
 export ADDITIONAL_LIBS = $(BLOCK_LIB)
 # the platform reads its corner libraries, so the flow view joins the typical one
 export ADDITIONAL_TYP_LIBS = $(BLOCK_LIB)
 export ADDITIONAL_GDS = $(PROJECT_DIR)/build/gds/ju_rstsync2_1.gds $(PROJECT_DIR)/build/gds/ju_dedff_1.gds \
-	$(PROJECT_DIR)/build/gds/ju_dedffrn_1.gds
-export DONT_USE_CELLS += ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1
+	$(PROJECT_DIR)/build/gds/ju_dedffrn_1.gds $(PROJECT_DIR)/build/gds/ju_sync2rn_1.gds
+export DONT_USE_CELLS += ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1 ju_sync2rn_1
 
 include $(BLOCK_DIR)/shared.mk
 

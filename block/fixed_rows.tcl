@@ -9,7 +9,7 @@ set track_pitch 420
 set rows [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]]
 
 set index 0
-foreach prefix {fixed dfixed rfixed} {
+foreach prefix {fixed dfixed rfixed sfixed} {
     foreach half {0 1} {
         set row [lindex $rows $index]
         incr index

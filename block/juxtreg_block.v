@@ -1,17 +1,20 @@
-// routed test block: reset synchronisers and dual-edge flops among kit logic, and for each of the three
-// cells two fixed rows of it at every placement phase against the Metal2 tracks, as drawn and mirrored
+// routed test block: reset synchronisers, status synchronisers and dual-edge flops among kit logic, and for each
+// of the four cells two fixed rows of it at every placement phase against the Metal2 tracks, as drawn and mirrored
 module juxtreg_block (
     input  wire       clk,
     input  wire [3:0] arst_n,
     input  wire       en,
+    input  wire [3:0] status,
     output reg  [7:0] count,
     output wire [3:0] ready,
     output wire [7:0] held,
     output wire [7:0] mixed,
     output wire [7:0] banked,
+    output wire [3:0] seen,
     output wire       fixed_x,
     output wire       dfixed_x,
-    output wire       rfixed_x
+    output wire       rfixed_x,
+    output wire       sfixed_x
 );
 
     // four groups of four synchronisers; within a group each release waits for the one before
@@ -40,7 +43,7 @@ module juxtreg_block (
 
     assign ready[0] = release_n[3] & count[7];
     assign ready[1] = release_n[7] & (count[6:4] == 3'b101);
-    assign ready[2] = release_n[11] & ^count;
+    assign ready[2] = release_n[11] & ^held;
     assign ready[3] = release_n[15] & (count[3:0] == 4'hf);
 
     // the counter held by dual-edge flops, which take it at both clock edges
@@ -120,5 +123,34 @@ module juxtreg_block (
     ju_dedffrn_1 rfixed12 (.CLK(clk), .D(banked[4]), .RESET_B(release_n[12]), .Q(rfixed_q[12]));
     ju_dedffrn_1 rfixed13 (.CLK(clk), .D(banked[5]), .RESET_B(release_n[13]), .Q(rfixed_q[13]));
     assign rfixed_x = ^rfixed_q;
+
+    // status inputs from outside the clock's domain, each through a two-stage synchroniser released with the
+    // first group, and compared with the held count
+    wire [3:0] status_s;
+    generate
+        for (i = 0; i < 4; i = i + 1) begin : status_sync
+            ju_sync2rn_1 sync (.CLK(clk), .D(status[i]), .RESET_B(release_n[3]), .Q(status_s[i]));
+        end
+    endgenerate
+    assign seen = status_s ^ held[7:4];
+
+    // the fixed rows of ju_sync2rn_1 take the status inputs as well, released by the third group, so that no
+    // release net drives more than eight cells
+    wire [13:0] sfixed_q;
+    ju_sync2rn_1 sfixed0  (.CLK(clk), .D(status[0]), .RESET_B(release_n[8]), .Q(sfixed_q[0]));
+    ju_sync2rn_1 sfixed1  (.CLK(clk), .D(status[1]), .RESET_B(release_n[9]), .Q(sfixed_q[1]));
+    ju_sync2rn_1 sfixed2  (.CLK(clk), .D(status[2]), .RESET_B(release_n[10]), .Q(sfixed_q[2]));
+    ju_sync2rn_1 sfixed3  (.CLK(clk), .D(status[3]), .RESET_B(release_n[8]), .Q(sfixed_q[3]));
+    ju_sync2rn_1 sfixed4  (.CLK(clk), .D(status[0]), .RESET_B(release_n[9]), .Q(sfixed_q[4]));
+    ju_sync2rn_1 sfixed5  (.CLK(clk), .D(status[1]), .RESET_B(release_n[10]), .Q(sfixed_q[5]));
+    ju_sync2rn_1 sfixed6  (.CLK(clk), .D(status[2]), .RESET_B(release_n[8]), .Q(sfixed_q[6]));
+    ju_sync2rn_1 sfixed7  (.CLK(clk), .D(status[3]), .RESET_B(release_n[9]), .Q(sfixed_q[7]));
+    ju_sync2rn_1 sfixed8  (.CLK(clk), .D(status[0]), .RESET_B(release_n[10]), .Q(sfixed_q[8]));
+    ju_sync2rn_1 sfixed9  (.CLK(clk), .D(status[1]), .RESET_B(release_n[8]), .Q(sfixed_q[9]));
+    ju_sync2rn_1 sfixed10 (.CLK(clk), .D(status[2]), .RESET_B(release_n[9]), .Q(sfixed_q[10]));
+    ju_sync2rn_1 sfixed11 (.CLK(clk), .D(status[3]), .RESET_B(release_n[10]), .Q(sfixed_q[11]));
+    ju_sync2rn_1 sfixed12 (.CLK(clk), .D(status[0]), .RESET_B(release_n[8]), .Q(sfixed_q[12]));
+    ju_sync2rn_1 sfixed13 (.CLK(clk), .D(status[1]), .RESET_B(release_n[9]), .Q(sfixed_q[13]));
+    assign sfixed_x = ^sfixed_q;
 
 endmodule

@@ -146,7 +146,7 @@ These findings come from the review of the change that re-sizes the dual-edge la
      - The characterisation budget had no bar, and nine cells at two corners need 74 to 90 core-minutes against 60.
      - serious
      - The budget is judged by a projection with each cell not built costed as its nearest built kind, and no further cell is characterised until it is within 60 core-minutes; the fast corner is costed the same way before it is added.
-     - the CI stage's CPU times and the projection; over the budget, and the locked row budget:characterisation stands in signoff/pending
+     - the characteriser's CPU time of each cell at each corner, printed after the corner in the CI log, and the projection in the library manual (section Characterisation time): searches that share their guesses within a session took 36 to 38% less CPU in the dual-edge flops, which brought the projection with ju_sync2rn_1 costed as ju_rstsync2_1 to 59.4 core-minutes; with ju_sync2rn_1 built and costed as itself, a run with 8 workers projects 75.3 core-minutes, so the locked row budget:characterisation stands in signoff/pending with that projection, and no further cell is characterised until it is met
    * - T3
      - Idle power judged by the wiring capacitance of the extracted netlist misses the gate charge of a second finger on a clocked device.
      - serious

@@ -41,9 +41,16 @@ Cells
      - 107.05 um2 (28.32 by 3.78 um)
      - CLK 14, D 14, RESET_B 14, Q 14
      - 68 of 68 (100%)
+   * - ju_sync2rn_1
+     - Two-stage synchroniser, rising edge, active-low asynchronous reset to Q = 0
+     - CLK D RESET_B Q VDD VSS
+     - project generator (see `ju_sync2rn_1`_)
+     - 92.53 um2 (24.48 by 3.78 um)
+     - CLK 14, D 14, RESET_B 14, Q 14
+     - 59 of 59 (100%)
 
-Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.md, runs/dedff-signoff.md and runs/dedffrn-signoff.md.
-Pin access and clear tracks are counted by juxtreg/pins.py (see `Pin access`_), and the figures are recorded in runs/rstsync2-pins.md, runs/dedff-signoff.md and runs/dedffrn-signoff.md.
+Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.md, runs/dedff-signoff.md, runs/dedffrn-signoff.md and runs/sync2rn-signoff.md.
+Pin access and clear tracks are counted by juxtreg/pins.py (see `Pin access`_), and the figures are recorded in runs/rstsync2-pins.md, runs/dedff-signoff.md, runs/dedffrn-signoff.md and runs/sync2rn-signoff.md.
 A row cell is wired in GatPoly and Metal1 alone and holds no Metal2, so every track of the router's Metal2 crosses it.
 The other cells of the plan are not built yet, and signoff/pending lists them.
 
@@ -290,6 +297,93 @@ The function bench benches/rstsync2.sp runs at tt, ss, sf and fs, each at -40 C 
 The figures come from the signoff run in runs/rstsync2-signoff.md.
 
 The pin counts and the clear-track share of the cell are given in the cell table above.
+
+ju_sync2rn_1
+------------
+
+A two-stage synchroniser for status inputs that cross into the bank's clock: two rising-edge master-slave flip-flops with an active-low asynchronous reset to Q = 0.
+Q takes D at the second rising edge of CLK after D was sampled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, rising edge
+   * - D
+     - input
+     - data, asynchronous to CLK
+   * - RESET_B
+     - input
+     - asynchronous reset, active low; both stages and Q are 0 while it is low
+   * - Q
+     - output
+     - D as it was two rising edges of CLK before
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+The circuit is that of ju_rstsync2_1 with D in place of the tie to VDD: the master switch of stage 1 is a full transmission gate from D (MN1A on cn1, MP1A on CLK), and stage 2 takes s1, the output of stage 1.
+While CLK is high the master loop of stage 1, a NAND of m1 and RESET_B to b1 and a clocked inverter from b1 back to m1, holds what it took; a D that changed near the edge leaves this loop near its balance point, and the loop's gain over its own load sets how fast it leaves it (the resolution time constant).
+The schematic is cells/ju_sync2rn_1/ju_sync2rn_1.cdl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - W / L (um)
+     - Reason
+   * - MN1B, MN1C, MN1D, MN1E (stage-1 master loop)
+     - 0.66 / 0.13
+     - the regenerating pair of stage 1: tau of the schematic at tt fell from 48.2 ps with every loop device at the template's widths to 42.0 ps with all eight widened, and to 46.6 ps with only the NAND widened (runs/tau.md)
+   * - MP1B, MP1C, MP1D, MP1E
+     - 0.90 / 0.13
+     - as above; 0.90 um leaves the router a channel track over the PMOS with one contact
+   * - Every other device of both stages and the clock inverters
+     - 0.42 / 0.13 NMOS, 0.63 / 0.13 PMOS
+     - the loads on m1 and b1 (the switches and the slave) stay at the template's widths, so the widened loop drives little besides itself
+   * - Output inverter
+     - 0.74 and 1.12 / 0.13, two fingers each
+     - as ju_rstsync2_1
+
+cells/ju_sync2rn_1/layout.py lists the columns as ju_rstsync2_1's with the stage-1 switch on D and an empty column between the stages, where s1 and cn2 pass each other, and sets one contact on each diffusion so that the channel over the wide loop devices stays free.
+The router wires it in 160 passes from seed 3 with D held on track t1 over columns 3 to 5, RESET_B on t3 over columns 20 to 22 and Q on t3 over columns 54 to 56, and lays CLK after routing on t2 over columns 7 to 9.
+The column order was found by a search script outside the repository, as for ju_dedff_1: with both stages at the template's widths and no empty column, no seed of 0 to 23 left room for D.
+The cell is 24.48 by 3.78 um (51 sites, 92.53 um2), 12% under the 105.24 um2 of two sg13g2_dfrbp_1.
+On the extracted cell tau is 48.4 ps at tt and 91.9 ps at ss, 0.64 and 0.66 times that of sg13g2_dfrbp_1, which a user would chain instead (see `Resolution time constant`_).
+
+At tt, with input slews of 18.6 ps (lib/juxtreg_tt_1p20V_25C.lib):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ju_sync2rn_1
+     - ju_rstsync2_1
+   * - CLK to Q at 23.4 fF, Q rise and fall
+     - 215 and 244 ps
+     - 216 ps (rise only)
+   * - RESET_B to Q at 23.4 fF
+     - 259 ps
+     -
+   * - Setup and hold of D, D rising
+     - 109 and -40 ps
+     - none
+   * - Recovery and removal of RESET_B
+     - 79 and -31 ps
+     - 107 and -30 ps
+   * - Minimum CLK high and low
+     - 118 and 185 ps
+     - 121 and 186 ps
+   * - Capacitance of CLK, D and RESET_B
+     - 12.66, 4.98 and 8.04 fF
+     - 10.96 fF on CLK, 7.92 fF on RESET_B
+   * - Mean leakage
+     - 454 pW
+     - 442 pW
 
 Layout route of ju_dedff_1
 --------------------------
@@ -713,9 +807,36 @@ A clock's slew axis ends at the pin's max_transition: the kit's seven slews are 
      - a search at the first and last CLK slew
      - the least high or low width at which ju_dedff_1 stores a 1 at the first edge and a 0 at the second, D changing halfway between them, both within 110% of their delays; ju_rstsync2_1 moves a 1 into Q at the pulse's rising edge
 
-A search runs the passing end of its bracket, which gives the delays of reference, and the failing end, which must fail, then ten bisection steps, and takes the passing end.
-The bracket is 0.5 ns beyond half of both ramps on either side (a pulse: from its own edges to 2 ns beyond them), so the step left is at most 9 ps (2 ps where both slews are the first).
-The searches of a cell run five to an ngspice session in pipe mode, which alters the sources of one copy for each transient and loads the models once.
+A search first runs the passing end of its bracket, which gives the delays of reference.
+The bracket is 0.5 ns beyond half of both ramps on either side (a pulse: from its own edges to 2 ns beyond them).
+A pulse search also runs the failing end next, since a pulse as short as its own edges can still work, and takes that end if it passes.
+Every search ends when a pass and a fail lie at most 2 ps apart, and takes the value 2 ps above the fail, which is at or above the pass.
+The pass itself is not taken, because the interpolation can leave it a fraction of a picosecond above the search's own limit, where the finer deck of tests/test_char_sim.py already finds the first stage of ju_rstsync2_1 pushed out by more than 10% at its recovery.
+It gives up with an error after 60 trials.
+
+The searches of one kind and pin run in one ngspice session in pipe mode (the 16 setup searches of D, for example), which alters the sources of one copy for each transient and loads the models once.
+The session runs every race at one pair of slews before any at the next, and each search starts from a guess taken from the values already found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value found
+     - Guess, with 50 ps more on either side
+   * - the same race at other slews
+     - that value, give or take half the change of each ramp
+   * - the race of the same kind, pin and edge at the other clock edge, at the same slews
+     - that value, give or take half the related ramp and a twentieth of the pin's ramp
+
+The narrowest guess is taken, cut to the bracket.
+Its ends are taken on trust until the search has moved toward one of them twice in a row or ends on it, and that end is then run.
+An end that proves wrong widens the guess beyond it, twice as far each time, up to the bracket, and the characteriser prints each widening after the corner.
+A failing end of the bracket that passes stops the run with an error.
+
+Between the ends, a trial is placed where the push-out of the delays is foretold to reach 10%.
+Near the limit the push-out grows about exponentially as the value falls, so its logarithm is interpolated between a pass and a fail, with the Illinois rule when one end stands still, or extrapolated from the two least passing values.
+A trial goes to the middle instead when the fail gives no push-out (Q never switched, or the stored value is wrong), when the estimate falls outside the bracket, or when two trials have not halved it.
+An estimate closer than 1.8 ps to an end is moved to 1.8 ps from it, so one more trial can close the search.
+
 Every run has tighter charge and truncation tolerances than ngspice's defaults, which the short slews at the lightest load need; at the defaults a search also passed a CLK pulse of ju_rstsync2_1 that loses its 1 (runs/char.md).
 The tables are integrated by gear, whose supply current stays true at the fastest edges, and the searches, which measure no current, by the trapezoidal method, which takes fewer steps.
 
@@ -724,7 +845,7 @@ ju_dedffrn_1's statetable adds a row that holds IQ low while RESET_B is low, wha
 ju_rstsync2_1 is two ff groups, the second taking the first, both cleared while RESET_B is low, so its Q rises at the second rising edge after the release.
 
 The minimum CLK widths of ju_dedff_1 and ju_dedffrn_1 follow the rule of the second review, case 5, and store a 1 and then a 0, so that X has recovered before the second edge.
-With D held, as in signoff's trial, a shorter pulse works, so signoff's configuration names pulse widths in models.differs and its arcs check does not compare them; tests/test_char_sim.py checks the CLK widths of all three cells at one point instead.
+With D held, as in signoff's trial, a shorter pulse works, so signoff's configuration names pulse widths in models.differs and its arcs check does not compare them; tests/test_char_sim.py checks the CLK widths of all four cells at one point instead.
 
 Figures
 ~~~~~~~
@@ -756,27 +877,27 @@ At tt, with a CLK slew of 18.6 ps (runs/char.md).
      -
    * - Setup and hold of D, rising edge, D rising (both slews 18.6 ps)
      - 233 and 185 ps
-     - 262 and 212 ps
+     - 263 and 212 ps
      - none
      - 113 and -56 ps
    * - Setup and hold of D, falling edge, D rising
      - 202 and 193 ps
-     - 222 and 260 ps
+     - 223 and 262 ps
      - none
      - none
    * - Recovery and removal of RESET_B, rising edge
      - none
-     - 143 and -100 ps
-     - 107 and -30 ps
+     - 144 and -99 ps
+     - 107 and -29 ps
      -
    * - Recovery and removal of RESET_B, falling edge
      - none
-     - 115 and -103 ps
+     - 116 and -101 ps
      - none
      - none
    * - Minimum CLK high and low
-     - 291 and 401 ps
-     - 295 and 405 ps
+     - 290 and 401 ps
+     - 296 and 405 ps
      - 121 and 186 ps
      -
    * - Capacitance of CLK, and of D or RESET_B
@@ -847,36 +968,219 @@ ju_dedff_1 takes D at both edges, ju_dedffrn_1 does too unless RESET_B is low, w
 Characterisation time
 ~~~~~~~~~~~~~~~~~~~~~
 
-The CI log prints the wall and CPU time of the characterisation stage.
-The run recorded in runs/char.md, with nothing else on the machine, took 82.8 s of wall time and 581 s of ngspice CPU at tt, and 83.9 s and 608 s at ss, on 8 cores.
+After each corner the characteriser prints the ngspice CPU time of each cell, split by kind of run, and the corner's total.
+It writes the time of every run to build/char/CORNER/times.json, and every search with its trial count to build/char/CORNER/searches.json.
+The plan's budget is 60 core-minutes for the nine cells of the library at tt and ss, about 200 s a cell at a corner.
+
+The figures below are the mean of two runs of the characteriser with 4 workers on an 8-core machine that other jobs shared (load average 4 to 16), before the guided searches (ten bisection steps after both ends of the bracket, five searches to a session) and after them.
+CPU time is the figure to compare, but it is not steady on a shared machine: in the four runs the delay runs of ju_rstsync2_1, which the change leaves alone, took 75 to 106 s at tt.
+The trial counts do not vary, and the two runs after the change wrote the same Liberty.
 
 .. list-table::
    :header-rows: 1
 
-   * - Part of one corner (tt)
-     - ju_dedff_1
-     - ju_rstsync2_1
-   * - Delay and energy runs (seven)
-     - 120 s
-     - 153 s
-   * - Pin run and leakage
-     - 21 s
-     - 3 s
-   * - Constraint searches
-     - 214 s
-     - 70 s
-   * - The cell at tt
-     - 356 s
-     - 225 s
-   * - The cell at ss
-     - 371 s
-     - 238 s
+   * - Cell
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - Search trials at tt, before and after
+   * - ju_rstsync2_1
+     - 127 s
+     - 139 s
+     - 131 s
+     - 117 s
+     - 124, 112
+   * - ju_dedff_1
+     - 252 s
+     - 209 s
+     - 241 s
+     - 182 s
+     - 432, 294
+   * - ju_dedffrn_1
+     - 384 s
+     - 322 s
+     - 387 s
+     - 268 s
+     - 638, 438
+   * - The corner
+     - 762 s
+     - 670 s
+     - 760 s
+     - 567 s
+     - 1194, 844
 
-A cell takes 297 s at a corner on average in that run, so nine cells at two corners would take 89 core-minutes, over the 60 of the plan's budget.
-The machine's speed is not steady: the same delay runs of ju_dedff_1 at tt took from 67 to 120 s of CPU in four runs (runs/char.md), so the CI log's stage time is the figure to hold against the budget.
-The CI run of commit 769c5cf took 135 s of wall time and 983 s of user CPU in its characterisation stage, 246 s for a cell at a corner, which projects to 74 core-minutes for nine cells at two corners, also over the budget.
-The delay runs of ju_rstsync2_1 are long because both of its inputs are related pins on the kit's full slew axis, so each slot holds a 4.2 ns ramp.
-The searches take the most time, and the flops with a reset have more of them than ju_dedff_1, so the characteriser must be made faster before the next cells are characterised.
+The searches alone took 38% and 36% less CPU in ju_dedff_1 and ju_dedffrn_1, and 8% less in ju_rstsync2_1, whose twelve searches have the fewest guesses to share.
+The constraint tables before and after differ by at most 4.5 ps, within the steps that the two searches left, and every other table is unchanged.
+After the change the searches still take the most time in the flops with a reset (180 s of 322 s for ju_dedffrn_1 at tt), while ju_rstsync2_1 spends most of its time in the delay runs, because both of its inputs are related pins on the kit's full slew axis and each slot holds a 4.2 ns ramp.
+
+The cells that are not yet built are costed as their nearest built kind, which gives this projection of the two corners together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Costed as
+     - Before
+     - After
+   * - ju_rstsync2_1
+     - itself
+     - 258 s
+     - 256 s
+   * - ju_dedff_1
+     - itself
+     - 493 s
+     - 392 s
+   * - ju_dedffrn_1
+     - itself
+     - 771 s
+     - 590 s
+   * - ju_dedffrn_2
+     - ju_dedffrn_1
+     - 771 s
+     - 590 s
+   * - ju_sdetffrn_1
+     - ju_dedffrn_1
+     - 771 s
+     - 590 s
+   * - ju_sync2rn_1
+     - ju_rstsync2_1
+     - 258 s
+     - 256 s
+   * - ju_sync3rn_1
+     - 1.5 times ju_sync2rn_1
+     - 387 s
+     - 383 s
+   * - ju_clkdrv_4
+     - ju_rstsync2_1
+     - 258 s
+     - 256 s
+   * - ju_wedrv_2
+     - ju_rstsync2_1
+     - 258 s
+     - 256 s
+   * - The library
+     -
+     - 4224 s (70.4 min)
+     - 3566 s (59.4 min)
+
+The projection after the change lies at the budget rather than inside it: the two runs after the change project to 60.2 and 58.6 core-minutes, and the two before it to 69.7 and 71.0.
+The cells costed as ju_rstsync2_1 are 5.5 of the nine, and their time is mostly delay runs, so those runs are where a margin has to come from.
+
+With ju_sync2rn_1 built, the projection costs it as itself and ju_sync3rn_1 as 1.5 times it.
+``make char`` with 8 workers and nothing else on the machine (runs/sync2rn-signoff.md) took these CPU times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss
+     - Both corners
+     - Cells costed as it
+   * - ju_rstsync2_1
+     - 157 s
+     - 150 s
+     - 307 s
+     - 3 (itself, ju_clkdrv_4, ju_wedrv_2)
+   * - ju_dedff_1
+     - 232 s
+     - 211 s
+     - 443 s
+     - 1
+   * - ju_dedffrn_1
+     - 350 s
+     - 322 s
+     - 672 s
+     - 3 (itself, ju_dedffrn_2, ju_sdetffrn_1)
+   * - ju_sync2rn_1
+     - 249 s
+     - 208 s
+     - 457 s
+     - 2.5 (itself, and ju_sync3rn_1 as 1.5)
+
+The nine cells at two corners then project to 4521 s, 75.3 core-minutes, over the budget of 60.
+Eight workers on eight cores take more CPU a run than four (ju_dedffrn_1 350 s at tt against 322 s), and ju_sync2rn_1 costs 1.5 times ju_rstsync2_1, whose place it took in the projection above, so the budget is not met, and signoff/pending keeps the row budget:characterisation with this projection.
+
+Resolution time constant
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m juxtreg.tau CELL`` measures the resolution time constant (tau) of the first stage of ju_sync2rn_1 and of the kit's sg13g2_dfrbp_1.
+Under signoff it is the command of the benches tau_sync2 and tau_dfrbp, runs once for each corner in $SIGNOFF_DIR, and reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+Outside signoff it takes ``--netlist``, ``--dir`` and either ``--header`` and ``--vdd`` or ``--corner``, which writes a header from the kit's corner.
+A schematic (CDL) is accepted, and its M cards become instances of the kit's device subcircuits.
+
+The cell is cleared by RESET_B, which rises at 0.2 ns.
+D then rises ahead of the rising CLK edge at 1 ns, both as 40 ps ramps, and CLK stays high to the end of the run, 3 ns after the edge.
+A rising D is used because the reset leaves every stage at 0, so D changes the stored value without an earlier clock edge, and the timed edge is the rise that the capture sets off.
+A falling D would meet the same loop at its balance point but needs a 1 stored first.
+The timed output is the first stage's output s1 in ju_sync2rn_1, probed by its schematic name, which the extracted netlist keeps, and Q with 5 fF in sg13g2_dfrbp_1.
+
+The offset of D ahead of CLK, 50% to 50%, is bisected between 200 ps, where D must be captured, and -100 ps, where it must be missed.
+Two end runs and 19 halvings leave a bracket of 0.57 fs, and the balance offset is its middle.
+A run whose output ends between 20% and 80% of VDD, ends that resolve alike, a missing or garbled measure and a failed ngspice run all stop the bench with a message and a non-zero exit.
+CLK-to-output delay is then measured at 13 offsets past the balance offset, spaced evenly in log from 5 fs to 50 ps, on the capturing side.
+The local slope of delay against the natural log of the offset is taken between neighbouring points, and the steady region is the longest run of points whose local slopes all lie within 5% of the run's median.
+At least 5 points must be steady, and tau is the negative of the least-squares slope over them.
+
+For ju_sync2rn_1, tau is also taken from one run at the capturing end of the final bracket, from the growth of v(b1) - v(m1) in the stage-1 master loop.
+The pair balances away from equal voltages (-14.5 mV at tt) because the NAND and the clocked inverter trip at different levels, so the differential's plateau, where it changes most slowly, is subtracted first.
+ln of the remainder is fitted against time from its last value under 10 mV to its first over 300 mV.
+tests/test_tau.py checks the two methods within 20% of each other at tt.
+
+Every run is integrated by gear with reltol 1e-5, vntol 0.1 uV, abstol 1 fA, chgtol 1e-18 C and trtol 1, because a femtosecond of offset moves the sampled node by tens of microvolts.
+A grid of PWL breakpoints holds the time step to 0.25 ps from 80 ps before to 60 ps after the CLK edge, and the step is at most 1 ps elsewhere.
+A cell at a corner takes 35 ngspice runs and about 200 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - tau
+     - tau from v(b1) - v(m1)
+     - Balance offset
+     - Steady points
+   * - ju_sync2rn_1 (schematic, loop at the template's widths)
+     - tt
+     - 48.2 ps
+     - 50.8 ps
+     - 48.09 ps
+     - 7, 5 fs to 500 fs
+   * - ju_sync2rn_1 (schematic, loop at the template's widths)
+     - ss
+     - 91.6 ps
+     - 95.8 ps
+     - 71.98 ps
+     - 8, 5 fs to 1.08 ps
+   * - ju_sync2rn_1 (extracted, as drawn)
+     - tt
+     - 48.4 ps
+     - 17.0 ps (does not hold, see below)
+     - 67.46 ps
+     - 7, 5 fs to 500 fs
+   * - ju_sync2rn_1 (extracted, as drawn)
+     - ss
+     - 91.9 ps
+     - 31.7 ps (does not hold)
+     - 106.40 ps
+     - 8, 5 fs to 1.08 ps
+   * - sg13g2_dfrbp_1 (extracted)
+     - tt
+     - 75.1 ps
+     -
+     - 108.92 ps
+     - 8, 5 fs to 1.08 ps
+   * - sg13g2_dfrbp_1 (extracted)
+     - ss
+     - 139.9 ps
+     -
+     - 186.12 ps
+     - 9, 5 fs to 2.32 ps
+
+runs/tau.md records the runs, the delays of the sweep and a trial of wider stage-1 loop devices, which brings tau at tt to 42.0 ps on the schematic; the drawn cell has those widths, and its wiring brings tau back to 48.4 ps.
+signoff runs both benches at tt and ss as the rows tau_sync2 and tau_dfrbp, and computes the goal tau_ratio from them; ju_sync2rn_1's tau is 0.64 times sg13g2_dfrbp_1's at tt and 0.66 times at ss.
+On the extracted netlist the differential of the stage-1 pair settles at -236 mV before it grows, and the second method gives a third of the sweep's tau, so it is compared with the sweep on the schematic only; why the extracted pair settles there was not found.
 
 Pin access
 ----------
@@ -912,9 +1216,9 @@ The flow reads the flow view of the committed typical Liberty (see `The models i
    * - Part
      - Contents
    * - juxtreg_block.v
-     - 16 ju_rstsync2_1 in four groups, each releasing the next, an 8-bit counter held until the first group is released, 8 ju_dedff_1 that hold the counter at both clock edges, a second rank of 8 ju_dedff_1 that takes the held count against the count, a bank of 8 ju_dedffrn_1 whose RESET_B comes from the last synchroniser of the second group (bits 0 to 3) and of the third (bits 4 to 7), and for the fixed rows 14 more ju_rstsync2_1 (fixed0 to fixed13), 14 more ju_dedff_1 (dfixed0 to dfixed13, fed by the second rank) and 14 more ju_dedffrn_1 (rfixed0 to rfixed13, fed by the bank and released by the last group)
+     - 16 ju_rstsync2_1 in four groups, each releasing the next, an 8-bit counter held until the first group is released, 8 ju_dedff_1 that hold the counter at both clock edges, a second rank of 8 ju_dedff_1 that takes the held count against the count, a bank of 8 ju_dedffrn_1 whose RESET_B comes from the last synchroniser of the second group (bits 0 to 3) and of the third (bits 4 to 7), and for the fixed rows 14 more ju_rstsync2_1 (fixed0 to fixed13), 14 more ju_dedff_1 (dfixed0 to dfixed13, fed by the second rank) 14 more ju_dedffrn_1 (rfixed0 to rfixed13, fed by the bank and released by the last group), 4 ju_sync2rn_1 that take the asynchronous status inputs, released with the first group, and 14 more ju_sync2rn_1 (sfixed0 to sfixed13) on the same inputs, released by the third group
    * - shared.mk
-     - the floorplan that the block and its kit-flop twin share, a core of 420 sites by 18 rows (201.60 by 68.04 um), so that seven ju_dedffrn_1 fit in a row, and fill cells without decaps
+     - the floorplan that the block and its kit-flop twin share, a core of 420 sites by 20 rows (201.60 by 75.60 um), so that seven ju_dedffrn_1 fit in a row and four pairs of fixed rows fit beside the logic, and fill cells without decaps
    * - fixed_rows.tcl, fixed_sites.tcl
      - after the floorplan, two rows for each cell from the lowest up: seven instances as drawn in the first and seven mirrored in x in the second (MY in an R0 row, R180 in a flipped row), each abutting the one before unless that repeats a phase of the 0.48 um sites against the 0.42 um tracks, and then one site further on
    * - dont_touch.tcl
@@ -922,7 +1226,7 @@ The flow reads the flow view of the committed typical Liberty (see `The models i
    * - config.mk
      - the project's LEF and GDS, the flow view through ADDITIONAL_LIBS and ADDITIONAL_TYP_LIBS (the platform reads its corner libraries for synthesis and timing), and the ju cells in DONT_USE_CELLS
    * - config_kit.mk, kit_cells.v
-     - the same design with each ju_rstsync2_1 as two sg13g2_dfrbp_1 in a chain and each ju_dedff_1 or ju_dedffrn_1 as one sg13g2_dfrbp_1, on the same floorplan (``make block-kit``, not run by ``make test``)
+     - the same design with each ju_rstsync2_1 as two sg13g2_dfrbp_1 in a chain each ju_sync2rn_1 as two sg13g2_dfrbp_1 from D, and each ju_dedff_1 or ju_dedffrn_1 as one sg13g2_dfrbp_1, on the same floorplan (``make block-kit``, not run by ``make test``)
    * - ju_paths.tcl
      - the worst setup and hold paths launched or captured by a ju cell, in OpenSTA with the block's extracted parasitics (``make block-timing``)
 
@@ -930,7 +1234,7 @@ The flow reads the flow view of the committed typical Liberty (see `The models i
 It names every pin whose Via1 is off the flow's Metal2 tracks, and fails unless the instances stand at all seven phases as drawn and all seven mirrored in x.
 A mirrored instance meets the tracks from its right side, so its phase is that of its right edge.
 Abutted instances step by their width in sites modulo 7 times 0.06 um, so a cell 49 or 56 sites wide would stand at one phase, and fixed_sites.tcl then leaves a one-site gap between neighbours.
-``make block-report`` prints the flow's figures and fails below the plan's 60% core utilisation.
+``make block-report`` prints the flow's figures and fails below the plan's 60% core utilisation; after a few iterations of detailed routing the flow records only some of them in its metrics, and the report lists those with their numbers.
 
 .. list-table::
    :header-rows: 1
@@ -939,28 +1243,28 @@ Abutted instances step by their width in sites modulo 7 times 0.06 um, so a cell
      - ju block
      - kit-flop block
    * - Core utilisation after the flow
-     - 79.2% (10863 of 13717 um2)
+     - 83.5% (12723 of 15241 um2)
      - 74.3% (7764 of 10451 um2), on the floorplan before the bank of ju_dedffrn_1
    * - Detailed routing
-     - 0 violations after iteration 3
+     - 0 violations at iteration 30 (one Metal3 spacing violation from iteration 3 to 27)
      - 0 violations after iteration 2
    * - Wirelength
-     - 10855 um, 1362 vias
+     - 14427 um, 1690 vias
      - 5822 um, 1428 vias
    * - Worst setup and hold slack at 5 ns
-     - 0.204 and 0.011 ns
+     - 0.230 and 0.010 ns
      - 2.916 and 0.208 ns
    * - Fixed-row pins off a Metal2 track
-     - 6 of 140 (the CLK pins of fixed6, fixed8, rfixed4 and rfixed10, Q of dfixed12, D of dfixed5)
+     - 8 of 196 (CLK of fixed6, Q of dfixed10, and Q of rfixed1 and rfixed3, CLK of rfixed4 and rfixed5, RESET_B of rfixed5, D of rfixed8); none of ju_sync2rn_1
      - no fixed rows
 
-The figures come from runs/block.md; the kit-flop block was not run again on the wider floorplan.
+The figures come from runs/block.md; the kit-flop block was not run again on the larger floorplans.
 The hold time of ju_dedff_1 (0.25 ns at a 0.16 ns D slew) sets the block's worst hold slack, and the flow puts delay cells on some of its D inputs.
 
 The flow needs three settings that a user's block with these cells also needs.
 The core's corners must lie on the row grid, because the floorplan moves a corner that does not and drops a row.
 Decap cells are left out of the fill, because sg13g2_decap_4 beside sg13g2_and2_1 in a flipped row breaks M1.b.
-A net that drives a pin of a dont_touch instance must stay within the fanout limit of 8 (default_max_fanout of the kit's Liberty), because timing-driven placement stops (RSZ-3006) where it would buffer such a net.
+A net that drives a pin of a dont_touch instance must stay within the fanout limit of 8 (default_max_fanout of the kit's Liberty), because timing-driven placement stops (RSZ-3006) where it would buffer such a net; in this block the rule set which group releases the fixed rows of ju_sync2rn_1 and what ready[2] is the parity of.
 
 Rules for parts not built yet
 -----------------------------

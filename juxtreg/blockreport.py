@@ -37,12 +37,13 @@ def figure(source, key):
 def figures(folder):
     route, finish = metrics(folder, "5_2_route"), metrics(folder, "6_report")
     iterations = sorted(int(match[1]) for key in route[1] if (match := re.fullmatch(r"detailedroute__route__drc_errors__iter:(\d+)", key)))
-    if iterations != list(range(len(iterations))):
-        raise ReportError(f"flow metrics {route[0]} give detailed routing iterations {iterations}, not a count from 0")
+    # after a few iterations the flow records only some of them, so a gap is kept as a gap
+    if not iterations or iterations[0] != 0:
+        raise ReportError(f"flow metrics {route[0]} give detailed routing iterations {iterations}, none of them the first (0)")
     return {
         "utilisation": figure(finish, "finish__design__instance__utilization"),
         "core_um2": figure(finish, "finish__design__core__area"),
-        "violations": [figure(route, f"detailedroute__route__drc_errors__iter:{k}") for k in iterations],
+        "violations": {k: figure(route, f"detailedroute__route__drc_errors__iter:{k}") for k in iterations},
         "final_violations": figure(route, "detailedroute__route__drc_errors"),
         "wirelength_um": figure(route, "detailedroute__route__wirelength"),
         "setup_slack_ns": figure(finish, "finish__timing__setup__ws"),
@@ -62,8 +63,12 @@ def main(argv=None):
         return 1
     utilisation = 100 * found["utilisation"]
     print(f"core utilisation {utilisation:.1f}% of {found['core_um2']:.0f} um2")
-    print(f"detailed routing violations by iteration {', '.join(map(str, found['violations']))}; "
-          f"{found['final_violations']} at the end")
+    by_iteration = found["violations"]
+    if list(by_iteration) == list(range(len(by_iteration))):
+        listed = ", ".join(map(str, by_iteration.values()))
+    else:
+        listed = ", ".join(f"{count} (iteration {k})" for k, count in by_iteration.items()) + ", the others not recorded"
+    print(f"detailed routing violations by iteration {listed}; {found['final_violations']} at the end")
     print(f"wirelength {found['wirelength_um']:.0f} um")
     print(f"worst setup slack {found['setup_slack_ns']:.3f} ns, worst hold slack {found['hold_slack_ns']:.3f} ns")
     if options.least_utilisation is not None and utilisation < options.least_utilisation:

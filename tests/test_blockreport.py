@@ -37,7 +37,8 @@ def test_utilisation_just_below_the_least_fails(tmp_path, capsys):
     ("[1, 2]", FINISH, "5_2_route.json hold no table"),
     (ROUTE, {key: value for key, value in FINISH.items() if "hold" not in key}, "no number for finish__timing__hold__ws"),
     (ROUTE, FINISH | {"finish__design__instance__utilization": "0.7"}, "no number for finish__design__instance__utilization"),
-    ({key: value for key, value in ROUTE.items() if "iter:1" not in key}, FINISH, "iterations [0, 2], not a count from 0"),
+    ({key: value for key, value in ROUTE.items() if "iter:0" not in key}, FINISH, "iterations [1, 2], none of them the first (0)"),
+    ({key: value for key, value in ROUTE.items() if "__iter:" not in key}, FINISH, "iterations [], none of them the first (0)"),
     ({key: value for key, value in ROUTE.items() if key != "detailedroute__route__drc_errors"}, FINISH,
      "no number for detailedroute__route__drc_errors"),
 ])
@@ -49,3 +50,11 @@ def test_garbled_metrics_fail(tmp_path, capsys, route, finish, message):
 def test_missing_metrics_fail(tmp_path, capsys):
     assert blockreport.main([str(tmp_path)]) == 1
     assert f"flow metrics {tmp_path}/5_2_route.json cannot be read" in capsys.readouterr().out
+
+
+def test_iterations_that_the_flow_left_out_stay_out(tmp_path, capsys):
+    # the flow's metrics of a long detailed route hold iterations 0 to 5, then only some of the later ones
+    route = {key: value for key, value in ROUTE.items() if "iter:1" not in key}
+    assert blockreport.main([logs(tmp_path, route)]) == 0
+    assert ("detailed routing violations by iteration 40 (iteration 0), 0 (iteration 2), the others not recorded; "
+            "0 at the end\n") in capsys.readouterr().out

@@ -437,7 +437,10 @@ def test_dedffrn_runs_of_a_corner(tmp_path):
     assert kinds.count("delay") == 7 and kinds.count("pin") == 1 and kinds.count("leakage") == 1
     items = [item for task in found if task[0] == "search" for item in task[3][4]]
     assert len(items) == 12 * 4 + 3 * 2
-    assert kinds.count("search") == -(-len(items) // char.GROUP)
+    # a session holds the searches of one kind and pin
+    sessions = [task[3][4] for task in found if task[0] == "search"]
+    assert all(len({(race.kind, race.pin) for race, _, _ in items}) == 1 for items in sessions)
+    assert [len(items) for items in sessions] == [16, 16, 8, 8, 4, 2] and max(map(len, sessions)) <= char.GROUP
 
 
 # ju_dedffrn_1: trials of RESET_B against the falling edge
@@ -538,3 +541,82 @@ def test_dedffrn_liberty_reads_back():
     clear, = libread.timings(libread.pin(cell, "Q"), "RESET_B", "clear")
     assert clear.get("timing_sense") == "positive_unate" and libread.table(library, clear, "cell_rise") is None
     assert len(cell.find("leakage_power")) == 12
+
+
+# ju_sync2rn_1: arcs, races, ff groups and the sequences against two stages that take D at rising CLK
+
+SYNC2RN = cells.SYNC2RN
+
+
+def shifted(sequence, start):
+    """(pin, level, tag, Q before, Q after, levels before) of each event, with both stages followed."""
+    levels, first, second, found = dict(start), 0, 0, []
+    for pin, level, tag in sequence:
+        assert levels[pin] != level, f"{pin} is already at {level}"
+        before = dict(levels)
+        levels[pin] = level
+        was = second
+        if not levels["RESET_B"]:
+            first = second = 0
+        elif pin == "CLK" and level == 1:
+            first, second = levels["D"], first
+        found.append((pin, level, tag, was, second, before))
+    return found
+
+
+def test_sync2rn_arcs_and_races():
+    assert {(arc.related, arc.kind, arc.sense, arc.edges) for arc in SYNC2RN.arcs} == {
+        ("CLK", "rising_edge", "non_unate", (0, 1)), ("RESET_B", "clear", "positive_unate", (0,))}
+    found = {(race.kind, race.pin, race.related, race.timing_type, race.edge) for race in SYNC2RN.races}
+    assert found == {(kind, "D", "CLK", f"{kind}_rising", edge) for kind in ("setup", "hold") for edge in (0, 1)} | {
+        ("recovery", "RESET_B", "CLK", "recovery_rising", 1), ("removal", "RESET_B", "CLK", "removal_rising", 1),
+        ("pulse", "CLK", "CLK", "min_pulse_width", 1), ("pulse", "CLK", "CLK", "min_pulse_width", 0)}
+    assert SYNC2RN.watch == ("s1",) and cells.CELLS["ju_sync2rn_1"] is SYNC2RN
+
+
+def test_sync2rn_stages_take_d_and_then_the_first():
+    assert 'next_state : "D";' in SYNC2RN.storage and 'next_state : "IQ1";' in SYNC2RN.storage
+    assert SYNC2RN.storage.count('clear : "!RESET_B";') == 2 and SYNC2RN.functions == {"Q": "IQ2"}
+
+
+def test_sync2rn_sequence_makes_every_edge_it_names():
+    made = set()
+    for pin, level, tag, before, after, levels in shifted(SYNC2RN.sequence, SYNC2RN.start):
+        if tag and tag[0] == "arc":
+            kind = {("CLK", 1): "rising_edge", ("RESET_B", 0): "clear"}[pin, level]
+            assert tag == ("arc", kind, "Q", after) and after != before
+            made.add((kind, after))
+        elif tag:
+            assert tag == ("quiet", pin) and after == before
+            made.add((pin, level))
+    assert made == {(arc.kind, level) for arc in SYNC2RN.arcs for level in arc.edges} | {
+        ("CLK", 0), ("CLK", 1), ("RESET_B", 0), ("RESET_B", 1), ("D", 0), ("D", 1)}
+
+
+def test_sync2rn_leakage_walk_names_every_state():
+    steps = [(pin, level, None) for (pin, level), _ in SYNC2RN.states]
+    events = shifted(steps, SYNC2RN.start)
+    for ((pin, level), when), (*_, after, before) in zip(SYNC2RN.states, events):
+        levels = {**before, pin: level}
+        assert when == "&".join(("" if value else "!") + name for name, value in [*levels.items(), ("Q", after)])
+    # a name comes back where only the first stage differs
+    assert len(SYNC2RN.states) == 12 and len({when for _, when in SYNC2RN.states}) == 9
+
+
+def test_sync2rn_d_races_set_the_first_stage_against_the_edge():
+    for race in SYNC2RN.races:
+        if race.pin != "D":
+            continue
+        at = races.earliest(race, 0.0186, 0.0186)
+        made = races.trial(SYNC2RN, race, races.bracket(race, 0.0186, 0.0186)[1], 0.0186, 0.0186, at)
+        stored = race.edge if race.kind == "setup" else 1 - race.edge
+        assert made.checks[0] == ("switch", "s1", stored, at)
+        # every event of the state comes before the race's own data edge
+        assert all(when < at - 0.5 * cells.NS for when, pin, *_ in made.events if pin == "RESET_B")
+
+
+def test_sync2rn_d_run_is_quiet():
+    events = shifted(SYNC2RN.own_runs["D"], SYNC2RN.start)
+    quiet = [(levels["CLK"], level) for pin, level, tag, before, after, levels in events if tag]
+    assert all(after == before for *_, before, after, _ in events)
+    assert sorted(quiet) == [(0, 0), (0, 1), (1, 0), (1, 1)]

@@ -163,24 +163,30 @@ def test_rstsync_rise_energy(library, tmp_path):
 
 # ju_rstsync2_1: minimum pulse widths, the pulse that moves the 1 into Q
 
-def rstsync_pulse(folder, width, high):
+SYNCHRONISERS = {"ju_rstsync2_1": ["CLK", "RESET_B", "Q", "VDD", "VSS"], "ju_sync2rn_1": ["CLK", "D", "RESET_B", "Q", "VDD", "VSS"]}
+
+
+def rstsync_pulse(folder, width, high, cell="ju_rstsync2_1"):
     """After the release and a first edge, a high pulse at 4 ns or a low pulse ending at 4 ns + width. The delay of Q
-    after the edge that raises it, and Q at the end."""
+    after the edge that raises it, and Q at the end; D of ju_sync2rn_1 is held at 1."""
     clock = ramp([], 2e-9, 1)
     if high:
         clock, rising = ramp(ramp(ramp(clock, 3e-9, 0), 4e-9, 1), 4e-9 + width, 0), 4e-9
     else:
         clock, rising = ramp(ramp(clock, 4e-9, 0), 4e-9 + width, 1), 4e-9 + width
     sources = {"CLK": (0, clock), "RESET_B": (0, ramp([], 1e-9, 1))}
-    time, volts, _ = simulate(folder, "ju_rstsync2_1", ["CLK", "RESET_B", "Q", "VDD", "VSS"], sources, 4e-9 + width + 1.5e-9)
+    if "D" in SYNCHRONISERS[cell]:
+        sources["D"] = (1, [])
+    time, volts, _ = simulate(folder, cell, SYNCHRONISERS[cell], sources, 4e-9 + width + 1.5e-9)
     return delay(time, volts, rising, True), volts[-1]
 
 
+@pytest.mark.parametrize("cell", list(SYNCHRONISERS))
 @pytest.mark.parametrize("high", [True, False])
-def test_rstsync_pulse_width(library, tmp_path, high):
-    width = entry(library, "ju_rstsync2_1", "CLK", "min_pulse_width", "rise_constraint" if high else "fall_constraint", at=(0,))
-    settled, _ = rstsync_pulse(tmp_path, 1e-9, high)
-    found, final = rstsync_pulse(tmp_path, width, high)
+def test_rstsync_pulse_width(library, tmp_path, high, cell):
+    width = entry(library, cell, "CLK", "min_pulse_width", "rise_constraint" if high else "fall_constraint", at=(0,))
+    settled, _ = rstsync_pulse(tmp_path, 1e-9, high, cell)
+    found, final = rstsync_pulse(tmp_path, width, high, cell)
     assert final > 0.9 * VDD and found <= 1.1 * settled
-    found, final = rstsync_pulse(tmp_path, 0.7 * width, high)
+    found, final = rstsync_pulse(tmp_path, 0.7 * width, high, cell)
     assert final < 0.9 * VDD or found is None or found > 1.01 * settled

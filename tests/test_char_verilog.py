@@ -176,6 +176,15 @@ def unknown_structure(tmp_path):
     return path
 
 
+def first_stage_takes(value):
+    def make(tmp_path):
+        text = CASE.read_text().replace('next_state : "1";', f'next_state : "{value}";')
+        path = tmp_path / "takes.lib"
+        path.write_text(text)
+        return path
+    return make
+
+
 def single_edge(tmp_path):
     text = CASE.read_text().replace("F L : - : L, F H : - : H", "F L : - : N, F H : - : N")
     path = tmp_path / "single.lib"
@@ -204,6 +213,8 @@ def setup_alone(tmp_path):
     (lambda tmp_path: CASES / "juxtreg_truncated.lib", r"juxtreg_truncated\.lib: file ends .*cell \(ju_rstsync2_1\)"),
     (lambda tmp_path: tmp_path / "none.lib", r"none\.lib cannot be read"),
     (unknown_structure, r"cell ju_rstsync2_1: ff next states '1', '!IQ1'"),
+    (first_stage_takes("CLK"), r"cell ju_rstsync2_1: ff next states 'CLK', 'IQ1' do not shift a 1 or a data pin"),
+    (first_stage_takes("DATA"), r"cell ju_rstsync2_1: ff next states 'DATA', 'IQ1' do not shift a 1 or a data pin"),
     (single_edge, r"cell ju_dedff_1: statetable is not a register that takes D at both edges of CLK"),
     (latch, r"cell ju_dedff_1: no model for storage of latch groups"),
     (setup_alone, r"cell ju_dedff_1: pin D has setup_falling against CLK but no hold_falling"),

@@ -101,7 +101,8 @@ def test_garbled_and_missing_input_keep_what_was_built(tmp_path, capsys):
     out = tmp_path / "juxtreg_flow.lib"
     out.write_text("kept\n")
     garbled = tmp_path / "garbled.lib"
-    garbled.write_text(TYPICAL.read_text()[:5000])
+    # cut between lines, so that the file ends inside a group rather than inside a string
+    garbled.write_text("\n".join(TYPICAL.read_text().splitlines()[:150]) + "\n")
     assert flowview.main([str(garbled), str(out)]) == 1
     assert "garbled.lib: file ends" in capsys.readouterr().err
     assert flowview.main([str(tmp_path / "none.lib"), str(out)]) == 1

@@ -14,8 +14,8 @@ from juxtreg.char import libwrite, measure, spice, tables
 from juxtreg.char.cells import KIT_LOADS
 from juxtreg.char.spice import CharError
 
-# searches in one ngspice session
-GROUP = 5
+# searches in one ngspice session at most; a session holds those of one kind and pin, which share their guesses
+GROUP = 16
 
 
 def area(lef, name):
@@ -34,15 +34,21 @@ def tasks(cell, corner, netlist, work):
     found = [("delay", cell.name, index, (cell, corner, netlist, folder / f"delay{index}", index)) for index in range(len(KIT_LOADS))]
     found += [("pin", cell.name, pin, (cell, corner, netlist, folder / f"pin_{pin}", pin)) for pin in cell.own_runs]
     found.append(("leakage", cell.name, None, (cell, corner, netlist, folder / "leakage")))
-    items = []
+    groups = {}
     for race in cell.races:
         related_axis, pin_axis = cell.axis(race.related), cell.axis(race.pin)
         if race.kind == "pulse":
-            items += [(race, slew, slew) for slew in (related_axis[0], related_axis[-1])]
+            points = [(slew, slew) for slew in (related_axis[0], related_axis[-1])]
         else:
-            items += [(race, related, slew) for related in (related_axis[0], related_axis[-1]) for slew in (pin_axis[0], pin_axis[-1])]
-    for number, start in enumerate(range(0, len(items), GROUP)):
-        found.append(("search", cell.name, number, (cell, corner, netlist, folder / f"search{number}", items[start:start + GROUP])))
+            points = [(related, slew) for related in (related_axis[0], related_axis[-1]) for slew in (pin_axis[0], pin_axis[-1])]
+        groups.setdefault((race.kind, race.pin), []).append([(race, *point) for point in points])
+    sessions = []
+    for races in groups.values():
+        # every race at one pair of slews before any at the next
+        items = [item for point in zip(*races) for item in point]
+        sessions += [items[start:start + GROUP] for start in range(0, len(items), GROUP)]
+    for number, items in enumerate(sessions):
+        found.append(("search", cell.name, number, (cell, corner, netlist, folder / f"search{number}", items)))
     return found
 
 
@@ -50,6 +56,16 @@ def progress(corner, done, total, key, failed=False):
     kind, cell, index = key
     run = " ".join(str(part) for part in (cell, kind, index) if part is not None)
     return f"{corner.name}: {done} of {total} runs done ({run}{' failed' if failed else ''})"
+
+
+def cell_line(corner, name, times):
+    """The ngspice CPU of one cell at the corner, in all and by kind of run."""
+    mine = [(key[0], cpu) for key, _, cpu in times if key[1] == name]
+    kinds = {}
+    for kind, cpu in mine:
+        kinds[kind] = kinds.get(kind, 0.0) + cpu
+    parts = ", ".join(f"{kind} {kinds[kind]:.1f} s" for kind in ("delay", "pin", "leakage", "search") if kind in kinds)
+    return f"{corner.name}: {name} {sum(cpu for _, cpu in mine):.1f} s of ngspice CPU ({parts})"
 
 
 def workers(text):
@@ -151,9 +167,13 @@ def main(argv=None):
                                       for key, wall, cpu in sorted(times, key=lambda row: str(row[0]))], indent=1) + "\n")
         found = [{"cell": key[1], "timing_type": entry["race"].timing_type, "pin": entry["race"].pin, "edge": entry["race"].edge,
                   "related_slew_ns": entry["related"], "pin_slew_ns": entry["slew"], "value_ns": round(entry["value"] / known.NS, 5),
-                  "resolution_ps": round(entry["resolution"] * 1e12, 2)}
+                  "resolution_ps": round(entry["resolution"] * 1e12, 2), "trials": entry["trials"], "notes": entry["notes"]}
                  for key, value in sorted(results.items(), key=lambda item: str(item[0])) if key[0] == "search" for entry in value]
         Path(options.work, corner.name, "searches.json").write_text(json.dumps(found, indent=1) + "\n")
+        for note in (note for entry in found for note in entry["notes"]):
+            print(f"{corner.name}: {note}")
+        for cell, _, _ in chosen:
+            print(cell_line(corner, cell.name, times))
         cpu = sum(row[2] for row in times)
         print(f"{out}: {len(every)} runs, {time.time() - begin:.1f} s wall, {cpu:.1f} s of ngspice CPU on {options.jobs} workers")
     except CharError as error:

@@ -234,4 +234,66 @@ DEDFFRN = Cell(
     own_runs={"D": DEDFFRN_D_RUN},
 )
 
-CELLS = {cell.name: cell for cell in (DEDFF, RSTSYNC, DEDFFRN)}
+# ju_sync2rn_1: D shifted through two stages on rising CLK, both cleared while RESET_B is low
+
+SYNC2RN_SEQUENCE = (
+    ("RESET_B", 1, ("quiet", "RESET_B")),
+    ("D", 1, ("quiet", "D")),
+    ("CLK", 1, None),
+    ("CLK", 0, None),
+    ("CLK", 1, ("arc", "rising_edge", "Q", 1)),
+    ("CLK", 0, ("quiet", "CLK")),
+    ("CLK", 1, ("quiet", "CLK")),
+    ("D", 0, ("quiet", "D")),
+    ("CLK", 0, None),
+    ("CLK", 1, None),
+    ("CLK", 0, None),
+    ("CLK", 1, ("arc", "rising_edge", "Q", 0)),
+    ("D", 1, None),
+    ("CLK", 0, None),
+    ("CLK", 1, None),
+    ("CLK", 0, None),
+    ("CLK", 1, ("arc", "rising_edge", "Q", 1)),
+    ("RESET_B", 0, ("arc", "clear", "Q", 0)),
+    ("RESET_B", 1, ("quiet", "RESET_B")),
+    ("RESET_B", 0, ("quiet", "RESET_B")),
+)
+
+SYNC2RN_D_RUN = (
+    ("RESET_B", 1, None),
+    ("D", 1, ("quiet", "D")),
+    ("D", 0, ("quiet", "D")),
+    ("CLK", 1, None),
+    ("D", 1, ("quiet", "D")),
+    ("D", 0, ("quiet", "D")),
+)
+
+SYNC2RN_STATES = (
+    (("CLK", 1), "CLK&!D&!RESET_B&!Q"), (("D", 1), "CLK&D&!RESET_B&!Q"), (("CLK", 0), "!CLK&D&!RESET_B&!Q"),
+    (("RESET_B", 1), "!CLK&D&RESET_B&!Q"), (("CLK", 1), "CLK&D&RESET_B&!Q"), (("CLK", 0), "!CLK&D&RESET_B&!Q"),
+    (("CLK", 1), "CLK&D&RESET_B&Q"), (("D", 0), "CLK&!D&RESET_B&Q"), (("CLK", 0), "!CLK&!D&RESET_B&Q"),
+    (("CLK", 1), "CLK&!D&RESET_B&Q"), (("CLK", 0), "!CLK&!D&RESET_B&Q"), (("CLK", 1), "CLK&!D&RESET_B&!Q"),
+)
+
+SYNC2RN = Cell(
+    name="ju_sync2rn_1",
+    inputs=("CLK", "D", "RESET_B"),
+    outputs=("Q",),
+    clock="CLK",
+    max_transition={},
+    storage=('ff (IQ1, IQN1) {\n      clocked_on : "CLK";\n      next_state : "D";\n      clear : "!RESET_B";\n    }\n'
+             '    ff (IQ2, IQN2) {\n      clocked_on : "CLK";\n      next_state : "IQ1";\n      clear : "!RESET_B";\n    }'),
+    functions={"Q": "IQ2"},
+    arcs=(Arc("Q", "CLK", "rising_edge", "non_unate", (0, 1)), Arc("Q", "RESET_B", "clear", "positive_unate", (0,))),
+    sequence=SYNC2RN_SEQUENCE,
+    start={"CLK": 0, "D": 0, "RESET_B": 0},
+    states=SYNC2RN_STATES,
+    own_runs={"D": SYNC2RN_D_RUN},
+    races=tuple(Race(kind, "D", "CLK", f"{kind}_rising", edge) for kind in ("setup", "hold") for edge in (1, 0))
+    + (Race("recovery", "RESET_B", "CLK", "recovery_rising", 1), Race("removal", "RESET_B", "CLK", "removal_rising", 1),
+       Race("pulse", "CLK", "CLK", "min_pulse_width", 1), Race("pulse", "CLK", "CLK", "min_pulse_width", 0)),
+    # the first stage's output: a metastable first stage shows in s1 long before Q
+    watch=("s1",),
+)
+
+CELLS = {cell.name: cell for cell in (DEDFF, RSTSYNC, DEDFFRN, SYNC2RN)}

@@ -7,11 +7,11 @@ from juxtreg.char.cells import KIT_LOADS, NS, PF, QUICK, ramp
 from juxtreg.char.deck import Copy
 from juxtreg.char.spice import CharError
 
-# steps of every constraint search after its two ends
-STEPS = 10
 # trapezoidal steps are longer through an edge and as exact in voltage; gear stays for the runs that integrate
 # supply current, where trap's current rings at the fastest edges
 SEARCH_OPTIONS = "method=trap"
+# room beside a guess for what the ramps do not foretell
+GUESS = 0.05 * NS
 SETTLED = 0.02             # an output has settled within this share of VDD before the next slot
 
 
@@ -120,17 +120,40 @@ def leakage_run(cell, corner, netlist, folder):
     return found
 
 
-def search(cell, corner, netlist, folder, items, steps=STEPS):
-    """The least passing value of each (race, related slew, pin slew), one after another in one ngspice session:
-    the two ends of the bracket, then a fixed count of bisection steps."""
+def search(cell, corner, netlist, folder, items):
+    """The least passing value of each (race, related slew, pin slew), one after another in one ngspice session. Each
+    search starts from a guess taken from the values that the session has found before it."""
     bench = deck.Bench(cell, netlist, corner, folder, "search", SEARCH_OPTIONS)
+    found = []
     try:
-        return [_search(cell, corner, bench, race, related, slew, steps) for race, related, slew in items]
+        for race, related, slew in items:
+            known = [(entry["race"], entry["related"], entry["slew"], entry["value"]) for entry in found]
+            found.append(_search(cell, corner, bench, race, related, slew, known))
+        return found
     finally:
         bench.close()
 
 
-def _search(cell, corner, bench, race, related, slew, steps):
+def guess(race, related, slew, known):
+    """(low, high) about the value that the known values foretell for the race at these slews, or None.
+
+    A value is taken to move by at most half the change of each ramp. A race of the same kind, pin and edge at the
+    other clock edge is taken to lie within half the related ramp and a twentieth of the pin's ramp of it at the same
+    slews, since the two clock edges cross their thresholds at different points of the ramp."""
+    # (half width, centre); ties go to the lower centre
+    choices = [((abs(ramp(related) - ramp(other)) + abs(ramp(slew) - ramp(pin))) / 2, value)
+               for rival, other, pin, value in known if rival == race]
+    choices += [(ramp(related) / 2 + ramp(slew) / 20, value) for rival, other, pin, value in known
+                if rival != race and (rival.kind, rival.pin, rival.edge) == (race.kind, race.pin, race.edge) and (other, pin) == (related, slew)]
+    if not choices:
+        return None
+    half, centre = min(choices)
+    low, high = races.bracket(race, related, slew)
+    inner = (max(low, centre - half - GUESS), min(high, centre + half + GUESS))
+    return inner if inner[0] < inner[1] and inner != (low, high) else None
+
+
+def _search(cell, corner, bench, race, related, slew, known=()):
     name = f"{cell.name} at {corner.name}: {race.timing_type} of {race.pin} {'rise' if race.edge else 'fall'} (slews {related:g} and {slew:g} ns)"
     low, high = races.bracket(race, related, slew)
     at = races.earliest(race, related, slew)
@@ -143,17 +166,14 @@ def _search(cell, corner, bench, race, related, slew, steps):
     passed, reference = passes(high, None)
     if not passed:
         raise CharError(f"{name} does not store the right value even at {high / NS:.4g} ns (see {bench.folder})")
-    if passes(low, reference)[0]:
-        if race.kind == "pulse":
-            # a pulse as short as its own edges still works
-            return {"race": race, "related": related, "slew": slew, "value": low, "resolution": 0.0, "reference": reference}
-        raise CharError(f"{name} still passes at {low / NS:.4g} ns, the failing end of its bracket (see {bench.folder})")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if passes(middle, reference)[0]:
-            high = middle
-        else:
-            low = middle
-    return {"race": race, "related": related, "slew": slew, "value": high, "resolution": high - low, "reference": reference}
 
+    def probe(value):
+        passed, delays = passes(value, reference)
+        return passed, races.push_out(delays, reference)
 
+    try:
+        value, width, trials, notes = races.narrow(probe, low, high, guess(race, related, slew, known), pulse=race.kind == "pulse")
+    except CharError as error:
+        raise CharError(f"{name}: {error} (see {bench.folder})") from None
+    return {"race": race, "related": related, "slew": slew, "value": value, "resolution": width, "reference": reference,
+            "trials": trials + 1, "notes": [f"{name} {note}" for note in notes]}

@@ -1,5 +1,7 @@
 """Stimulus of each constraint race, its bracket, and the judgement of a trial."""
 
+import math
+
 import numpy as np
 
 from juxtreg.char import waves
@@ -10,6 +12,11 @@ SETTLE = 1.5 * NS          # light load: every output has settled within this
 PUSH_OUT = 0.10            # CLK-to-Q may grow by this share at the constraint
 STAND = 0.25               # an output that must stand may move by this share of VDD
 END = 0.10                 # and ends within this share of its rail
+
+# every search ends this far above a fail, and at or above a pass
+RESOLUTION = 2e-12
+# trials of one search after its reference, before it gives up
+PROBES = 60
 
 
 def bracket(race, related_slew, pin_slew):
@@ -28,7 +35,8 @@ def earliest(race, related_slew, pin_slew):
 
 def trial(cell, race, value, related_slew, pin_slew, at):
     """The trial at value, with the clock edge of the race at time at. Copies that share at share their edges."""
-    build = {"ju_dedff_1": _dedff, "ju_rstsync2_1": _rstsync, "ju_dedffrn_1": _dedffrn}.get(cell.name)
+    build = {"ju_dedff_1": _dedff, "ju_rstsync2_1": _rstsync, "ju_dedffrn_1": _dedffrn,
+             "ju_sync2rn_1": _sync2rn}.get(cell.name)
     if build is None:
         raise CharError(f"no races are known for cell {cell.name}")
     return build(race, value, related_slew * NS, pin_slew * NS, at)
@@ -120,6 +128,32 @@ def _dedffrn(race, value, related, slew, at):
     raise CharError(f"ju_dedffrn_1 has no {race.kind} race of {race.pin}")
 
 
+def _sync2rn(race, value, related, slew, at):
+    # RESET_B and CLK races are those of ju_rstsync2_1 with D held at 1
+    if race.pin != "D":
+        made = _rstsync(race, value, related, slew, at)
+        made.start["D"] = 1
+        return made
+    quick, base = QUICK * NS, SETTLE
+    high = bracket(race, related / NS, slew / NS)[1]
+    data = race.edge
+    stored = data if race.kind == "setup" else 1 - data
+
+    # the first stage holds the other value before the edge of the race, so that s1 must switch at it
+    start = {"CLK": 0, "D": 1 - stored, "RESET_B": 0}
+    events = [(base, "RESET_B", 1, quick)]
+    if stored == 0:
+        events += [(2 * base, "CLK", 1, quick), (2.5 * base, "CLK", 0, quick)]
+    if race.kind == "setup":
+        events += [(at - value, "D", data, slew), (at, "CLK", 1, related)]
+    elif race.kind == "hold":
+        events += [(3 * base, "D", stored, quick), (at, "CLK", 1, related), (at + value, "D", data, slew)]
+    else:
+        raise CharError(f"ju_sync2rn_1 has no {race.kind} race of D")
+    checks = [("switch", "s1", stored, at), ("end", "s1", stored)]
+    return Trial(start, events, checks, at + high + ramp(slew / NS) + base)
+
+
 def judge(time, outputs, vdd, checks, events, reference=None):
     """(whether the trial stored the right values in time, the delay of each switch). reference holds the delays of
     the passing end of the bracket; without it only the levels are judged."""
@@ -143,3 +177,120 @@ def judge(time, outputs, vdd, checks, events, reference=None):
         else:
             raise CharError(f"unknown check {check[0]!r}")
     return bool(ok), delays
+
+
+def push_out(delays, reference):
+    """The largest share by which a switch is later than at the passing end of the bracket, or None if one never came."""
+    if reference is None or None in delays or len(delays) != len(reference):
+        return None
+    return max(delay / base - 1 for delay, base in zip(delays, reference))
+
+
+def _estimate(low, low_push, high, high_push, above, moved):
+    """Where the push-out reaches PUSH_OUT, from the ends of the bracket, or else from the two least passing values.
+    Near the limit the push-out grows about exponentially as the value falls, so its logarithm is interpolated."""
+    if high_push is None or high_push <= 0:
+        return None
+    under = math.log(high_push / PUSH_OUT)
+    if low_push is not None:
+        over = math.log(low_push / PUSH_OUT)
+        # illinois: an end that has stood still for two trials counts for half
+        if moved[-2:] == ["high", "high"]:
+            over /= 2
+        elif moved[-2:] == ["low", "low"]:
+            under /= 2
+        return high - (high - low) * -under / (over - under)
+    if above is not None and high_push >= PUSH_OUT / 2 and 0 < above[1] < high_push:
+        return high - (above[0] - high) * -under / (math.log(high_push / above[1]))
+    return None
+
+
+def narrow(probe, low, high, inner=None, resolution=RESOLUTION, pulse=False):
+    """The least passing value of a race, between low, a value that must fail, and high, which has passed and whose
+    delays are the reference. probe(value) gives (passed, push-out or None). inner, a guess (low, high) inside the
+    bracket, is taken on trust until the search runs toward one of its ends twice in a row or ends on one; that end
+    is then tried, and a wrong guess widens toward the bracket. Returns (value, its distance from the last fail,
+    trials, notes on widening)."""
+    count, notes = 0, []
+
+    def run(value):
+        nonlocal count
+        count += 1
+        if count > PROBES:
+            raise CharError(f"no answer within {resolution * 1e12:.3g} ps after {PROBES} trials")
+        return probe(value)
+
+    def failing(push):
+        return push if push is not None and push > PUSH_OUT else None
+
+    # a pulse as short as its own edges may still work, so that end is tried first
+    outer, bottom = (low, high), (False, None)
+    if pulse:
+        passed, push = run(low)
+        if passed:
+            return low, 0.0, count, notes
+        bottom = (True, failing(push))
+    checked, low_push, high_push = {"low": bottom[0], "high": True}, bottom[1], 0.0
+    if inner is not None:
+        if not outer[0] <= inner[0] < inner[1] <= outer[1]:
+            raise CharError(f"guess {inner[0]:.4g} to {inner[1]:.4g} s lies outside the bracket {low:.4g} to {high:.4g} s")
+        low, high = inner
+        checked = {"low": low == outer[0] and bottom[0], "high": high == outer[1]}
+        low_push = bottom[1] if checked["low"] else None
+        high_push = 0.0 if checked["high"] else None
+    above, moved, widths, span = None, [], [high - low], high - low
+
+    while True:
+        # rounding of the times alone must not cost a trial
+        closed = high - low <= resolution * (1 + 1e-9)
+
+        # an untried end of the guess, once the search has run toward it
+        if not checked["high"] and (closed or moved[-2:] == ["low", "low"]):
+            passed, push = run(high)
+            if passed:
+                high_push, checked["high"] = push, True
+                continue
+            span *= 2
+            low, low_push, above = high, failing(push), None
+            high = min(outer[1], high + span)
+            checked["high"] = high == outer[1]
+            high_push = 0.0 if checked["high"] else None
+            moved.append("low")
+            notes.append(f"fails at {low * 1e9:.4g} ns, the passing end of its guess, so the search widened to {high * 1e9:.4g} ns")
+            continue
+        if not checked["low"] and (closed or moved[-2:] == ["high", "high"]):
+            passed, push = run(low)
+            if not passed:
+                low_push, checked["low"] = failing(push), True
+                continue
+            if low == outer[0]:
+                raise CharError(f"still passes at {low * 1e9:.4g} ns, the failing end of its bracket")
+            span *= 2
+            above = (high, high_push) if high_push is not None else None
+            high, high_push = low, push
+            low = max(outer[0], high - span)
+            checked["low"], low_push = bottom if low == outer[0] else (False, None)
+            moved.append("high")
+            notes.append(f"passes at {high * 1e9:.4g} ns, the failing end of its guess, so the search widened to {low * 1e9:.4g} ns")
+            continue
+        # a resolution above the last fail, as a bisection would end, and not the last pass, which the interpolation
+        # can leave a small fraction of a ps above the limit, where a finer deck may already call it a fail
+        if closed:
+            return min(low + resolution, outer[1]), resolution, count, notes
+
+        # a guess close to an end is moved to nearly the resolution from it, so one trial can close the bracket; one
+        # outside the bracket, or two trials that did not halve it, give way to the middle
+        margin = 0.9 * resolution
+        guess = _estimate(low, low_push, high, high_push, above, moved)
+        if guess is None or not low < guess < high or high - low <= 2 * margin or (len(widths) >= 3 and widths[-1] > widths[-3] / 2):
+            guess = (low + high) / 2
+        value = min(max(guess, low + margin), high - margin)
+        passed, push = run(value)
+        if passed:
+            above = (high, high_push) if high_push is not None else None
+            high, high_push, checked["high"] = value, push, True
+            moved.append("high")
+        else:
+            low, low_push, checked["low"] = value, failing(push), True
+            moved.append("low")
+        widths.append(high - low)

@@ -145,15 +145,18 @@ def synchroniser(cell, inputs, outputs):
     stages = [identifier(cell, stage.name, "state") for stage in (first, second)]
     clock = first.get("clocked_on")
     clear = first.get("clear")
-    if first.get("next_state") != "1" or second.get("next_state") != stages[0]:
-        raise ModelError(f"cell {cell.name}: ff next states {first.get('next_state')!r}, {second.get('next_state')!r} "
-                         f"do not shift a 1 through {stages[0]} into {stages[1]}")
+    # the first stage takes a constant 1 (a reset synchroniser) or a data pin
+    taken = first.get("next_state")
+    if taken not in ("1", *inputs) or taken == clock or second.get("next_state") != stages[0]:
+        raise ModelError(f"cell {cell.name}: ff next states {taken!r}, {second.get('next_state')!r} "
+                         f"do not shift a 1 or a data pin through {stages[0]} into {stages[1]}")
     if second.get("clocked_on") != clock or clock not in inputs:
         raise ModelError(f"cell {cell.name}: both ff must be clocked on one input pin, not "
                          f"{clock!r} and {second.get('clocked_on')!r}")
     if second.get("clear") != clear:
         raise ModelError(f"cell {cell.name}: ff clears {clear!r} and {second.get('clear')!r} differ")
     reset = active_low(cell, clear, inputs)
+    first_value = "1'b1" if taken == "1" else taken
 
     model = Model(cell, clock, None, stages[1])
     model.output = driven_output(model, outputs, stages[1])
@@ -164,15 +167,17 @@ def synchroniser(cell, inputs, outputs):
         f"    {stages[0]} <= 1'b0;",
         f"    {stages[1]} <= 1'b0;",
         "  end else begin",
-        f"    {stages[0]} <= 1'b1;",
+        f"    {stages[0]} <= {first_value};",
         f"    {stages[1]} <= {stages[0]};",
         "  end",
     ]
     model.arcs = {
-        (clock, "rising_edge"): ("posedge", "1'b1", ("rise",)),
+        (clock, "rising_edge"): ("posedge", "1'b1", ("rise",)) if taken == "1" else ("posedge", stages[0], ("rise", "fall")),
         (reset, "clear"): ("negedge", "1'b0", ("fall",)),
     }
     model.checks[reset] = {"recovery_rising", "removal_rising"}
+    if taken != "1":
+        model.checks[taken] = {"setup_rising", "hold_rising"}
     model.release[reset] = "posedge"
     return model
 

@@ -64,7 +64,7 @@ CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signo
 
 | Path | Contents |
 |---|---|
-| juxtreg/ | rules (rule values by name), template, draw (layout generator, built of source, geometry, checks, devices and drawing), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), offtrack (where the block's router reached the fixed rows' pins, and the rows' phases), blockreport (the routed block's figures from the flow's metrics) |
+| juxtreg/ | rules (rule values by name), template, draw (layout generator, built of source, geometry, checks, devices and drawing), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), offtrack (where the block's router reached the fixed rows' pins, and the rows' phases), blockreport (the routed block's figures from the flow's metrics), tau (the resolution time constant bench) |
 | juxtreg/char/ | characteriser (ngspice runs, searches, Liberty writer), Liberty reader, Verilog model writer and flowview (the flow's view of the typical Liberty) |
 | tech/ | lclayout technology file |
 | cells/CELL/ | schematic (CELL.cdl) and layout source (layout.py) |

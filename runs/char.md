@@ -51,13 +51,13 @@ The column of ju_dedff_1 is read from lib/ as `make char` and `make views` wrote
 | D or RESET_B capacitance | 16.13 fF | 7.92 fF | 1.55 fF |
 | Mean leakage | 423 pW | 442 pW | 567 pW |
 | Setup, D rise / fall, rising edge (D and CLK 18.6 ps) | 233 / 300 ps | none | 113 / 115 ps |
-| Hold, D rise / fall, rising edge | 185 / 163 ps | none | -56 / -32 ps |
-| Setup, D rise / fall, falling edge | 202 / 260 ps | none | none |
+| Hold, D rise / fall, rising edge | 185 / 164 ps | none | -56 / -32 ps |
+| Setup, D rise / fall, falling edge | 202 / 261 ps | none | none |
 | Hold, D rise / fall, falling edge | 193 / 202 ps | none | none |
-| Recovery / removal of RESET_B | none | 107 / -30 ps | not compared |
-| Minimum CLK high / low | 291 / 401 ps | 121 / 186 ps | not compared |
+| Recovery / removal of RESET_B | none | 107 / -29 ps | not compared |
+| Minimum CLK high / low | 290 / 401 ps | 121 / 186 ps | not compared |
 
-At ss, 1.08 V, 125 C, the same entries of ju_dedff_1 are 473 / 411 ps at the rising edge and 560 / 504 ps at the falling edge (23.4 fF), setup 396 / 482 ps and hold 320 / 285 ps at the rising edge, and minimum CLK high and low 487 and 651 ps.
+At ss, 1.08 V, 125 C, the same entries of ju_dedff_1 are 473 / 411 ps at the rising edge and 560 / 504 ps at the falling edge (23.4 fF), setup 396 / 483 ps and hold 322 / 286 ps at the rising edge, and minimum CLK high and low 487 and 652 ps.
 Before the re-sizing (the Liberty of commit 1f579e9) the entries of ju_dedff_1 at tt were 248 / 222 ps at 1 fF and 315 / 285 ps at 23.4 fF at the rising edge, 373 / 344 ps at the falling edge, 4.72 fF on CLK and 15.22 fF on D.
 
 ## signoff
@@ -72,3 +72,44 @@ Before the re-sizing (the Liberty of commit 1f579e9) the entries of ju_dedff_1 a
 
 With Q pushed out by 10% as the limit, the first stage of ju_rstsync2_1 was judged by Q alone in an earlier run, and the recovery came out at 29 to 32 ps, where the first stage is all but metastable.
 tests/test_char_sim.py then failed at 29 ps with finer time steps, so the search now judges the first stage's own output s1 as well, and the recovery is 107 ps.
+
+## Guided constraint searches
+
+The searches now start from guesses and place their trials by the push-out of the delays (doc/library.rst, "Characterisation" and "Characterisation time").
+`python -m juxtreg.char --jobs 4` was run on all three cells at tt and then ss, twice on the characteriser of commit ce59872 and twice on that of this commit; the second pair ran before and after in turn at each corner.
+The first run after the change was `make char views JOBS=4`, which wrote the committed lib/ files, and the second wrote the same Liberty.
+The 8-core machine was shared with other jobs throughout (load average 4 to 16), so the figures below are CPU seconds of ngspice from times.json, not wall time.
+Runs of earlier versions of the change during its development are not in the tables.
+
+| Run | ju_rstsync2_1 tt | ju_dedff_1 tt | ju_dedffrn_1 tt | tt | ju_rstsync2_1 ss | ju_dedff_1 ss | ju_dedffrn_1 ss | ss |
+|---|---|---|---|---|---|---|---|---|
+| before, first | 121.4 s | 244.7 s | 353.0 s | 719.1 s | 136.0 s | 247.6 s | 406.0 s | 789.6 s |
+| before, second | 131.9 s | 259.0 s | 414.7 s | 805.5 s | 126.6 s | 235.2 s | 367.7 s | 729.4 s |
+| after, first | 148.1 s | 230.3 s | 344.7 s | 723.1 s | 107.5 s | 176.6 s | 255.9 s | 540.0 s |
+| after, second | 129.3 s | 188.6 s | 298.8 s | 616.7 s | 126.3 s | 187.7 s | 279.9 s | 593.9 s |
+
+The delay runs, which the change leaves alone, took 75, 84, 106 and 87 s for ju_rstsync2_1 at tt in these four runs, which is the spread to expect between runs on a shared machine.
+The searches took 1194 trials a corner before (12 a search, 2 where a pulse passes at its own edges) and 844 at tt and 841 at ss after, with no widened guess.
+No constraint moved by more than 4.5 ps, and every other table is the same.
+
+Nine cells at two corners, costed as doc/library.rst gives, project to 69.7 and 71.0 core-minutes in the two runs before and to 60.2 and 58.6 in the two after, 70.4 and 59.4 on the mean of each pair.
+The budget of 60 is met by the mean, and missed by 0.2 core-minutes in the first run after the change, so it is not met with a margin.
+
+In a first version the search took its last pass.
+The recovery of ju_rstsync2_1 at tt then came out at 106.51 ps, and test_rstsync_recovery in tests/test_char_sim.py failed: its deck, with finer tolerances and its own settled reference, pushed the first stage out by 10.03%.
+That deck crosses 10% at about 106.63 ps, so the search now takes the value 2 ps above its last fail, 106.71 ps, where the deck gives 9.96%.
+Before the change the recovery was 106.82 ps, 0.19 ps from that limit, so the test has never had more than a fraction of a picosecond to spare.
+
+A longer largest time step in the search trials (0.25 ns) was also tried on the 16 setup and hold searches of ju_dedff_1 at tt: the trials took 6% to 25% fewer time points and the values moved by at most 1.5 ps.
+It was not adopted, because it changes the integration of the searches rather than their count.
+
+`signoff run signoff/juxtreg.toml --only liberty,arcs,rebuilt,logic` on the committed views:
+
+| Check | Result |
+|---|---|
+| rebuilt | 6 of 6 pass |
+| liberty | 41 of 41 pass; no lib at sf and fs |
+| logic | 19 of 19 pass |
+| arcs | 138 of 138 pass; pulse widths not compared (models.differs), recovery, removal and the Q energy of ju_rstsync2_1 not simulated, leakage of ju_dedffrn_1 not compared in states that the operating point loses |
+
+`python -m pytest -q tests/test_char*.py` passed, 136 tests.
