@@ -193,7 +193,8 @@ DEDFFRN_SEQUENCE = (
     ("RESET_B", 0, ("quiet", "RESET_B")),
 )
 
-DEDFFRN_D_RUN = (
+# D alone at both CLK levels once RESET_B is released, for both cells with D and RESET_B
+RESET_D_RUN = (
     ("RESET_B", 1, None),
     ("D", 1, ("quiet", "D")),
     ("D", 0, ("quiet", "D")),
@@ -231,7 +232,7 @@ DEDFFRN = Cell(
     + tuple(Race(kind, "RESET_B", "CLK", f"{kind}_{clock}", 1) for clock in ("rising", "falling") for kind in ("recovery", "removal"))
     + (Race("pulse", "CLK", "CLK", "min_pulse_width", 1), Race("pulse", "CLK", "CLK", "min_pulse_width", 0),
        Race("pulse", "RESET_B", "RESET_B", "min_pulse_width", 0)),
-    own_runs={"D": DEDFFRN_D_RUN},
+    own_runs={"D": RESET_D_RUN},
 )
 
 # ju_sync2rn_1: D shifted through two stages on rising CLK, both cleared while RESET_B is low
@@ -259,15 +260,6 @@ SYNC2RN_SEQUENCE = (
     ("RESET_B", 0, ("quiet", "RESET_B")),
 )
 
-SYNC2RN_D_RUN = (
-    ("RESET_B", 1, None),
-    ("D", 1, ("quiet", "D")),
-    ("D", 0, ("quiet", "D")),
-    ("CLK", 1, None),
-    ("D", 1, ("quiet", "D")),
-    ("D", 0, ("quiet", "D")),
-)
-
 SYNC2RN_STATES = (
     (("CLK", 1), "CLK&!D&!RESET_B&!Q"), (("D", 1), "CLK&D&!RESET_B&!Q"), (("CLK", 0), "!CLK&D&!RESET_B&!Q"),
     (("RESET_B", 1), "!CLK&D&RESET_B&!Q"), (("CLK", 1), "CLK&D&RESET_B&!Q"), (("CLK", 0), "!CLK&D&RESET_B&!Q"),
@@ -288,7 +280,7 @@ SYNC2RN = Cell(
     sequence=SYNC2RN_SEQUENCE,
     start={"CLK": 0, "D": 0, "RESET_B": 0},
     states=SYNC2RN_STATES,
-    own_runs={"D": SYNC2RN_D_RUN},
+    own_runs={"D": RESET_D_RUN},
     races=tuple(Race(kind, "D", "CLK", f"{kind}_rising", edge) for kind in ("setup", "hold") for edge in (1, 0))
     + (Race("recovery", "RESET_B", "CLK", "recovery_rising", 1), Race("removal", "RESET_B", "CLK", "removal_rising", 1),
        Race("pulse", "CLK", "CLK", "min_pulse_width", 1), Race("pulse", "CLK", "CLK", "min_pulse_width", 0)),
