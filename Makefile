@@ -9,6 +9,8 @@ DRAWN := ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1 ju_sync2rn_1
 GDS := $(DRAWN:%=build/gds/%.gds)
 LEF := $(DRAWN:%=build/lef/%.lef)
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+# the kit's flop that the paper testbench's tests run beside ju_dedff_1
+KIT_EXTRACTED := build/extracted/sg13g2_dfrbp_1.spice
 
 # Liberty corners of the characteriser, and the Verilog models read from the committed typical Liberty
 LIBS := build/lib/juxtreg_tt_1p20V_25C.lib build/lib/juxtreg_ss_1p08V_125C.lib
@@ -47,10 +49,13 @@ lef: $(LEF)
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl juxtreg/lef.py | venv
 	$(PY) -m juxtreg.lef $< $* cells/$*/$*.cdl $@
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract signoff/juxtreg.toml $*
+
+$(KIT_EXTRACTED):
+	signoff extract signoff/juxtreg.toml sg13g2_dfrbp_1
 
 char: $(LIBS)
 

@@ -1182,6 +1182,55 @@ runs/tau.md records the runs, the delays of the sweep and a trial of wider stage
 signoff runs both benches at tt and ss as the rows tau_sync2 and tau_dfrbp, and computes the goal tau_ratio from them; ju_sync2rn_1's tau is 0.64 times sg13g2_dfrbp_1's at tt and 0.66 times at ss.
 On the extracted netlist the differential of the stage-1 pair settles at -236 mV before it grows, and the second method gives a third of the sweep's tau, so it is compared with the sweep on the schematic only; why the extracted pair settles there was not found.
 
+Paper testbench
+~~~~~~~~~~~~~~~
+
+``python -m juxtreg.paper CELL`` reproduces the testbench of the dual-edge paper (section 4) on ju_dedff_1 and the kit's sg13g2_dfrbp_1.
+Under signoff it is the command of the benches paper_dedff and paper_dfrbp, and outside signoff it takes the same options as the tau bench.
+The supply is 1.2 V at tt and 25 C, and the flop under test is the extracted netlist.
+
+CLK and D each come from an ideal 50 ps ramp through an sg13g2_buf_2 (the kit's schematic) on a supply of its own.
+A second buffer on a further supply sees the same input with its output open, and the driving power of CLK or D is the loaded buffer's supply power less the open one's.
+Q drives 20 fF through a 0 V source, and RESET_B of sg13g2_dfrbp_1 is tied high from a source of its own.
+ju_dedff_1 is clocked at 500 MHz and captures at both edges, and sg13g2_dfrbp_1 at 1 GHz on its rising edge, so both capture at the same instants, once every 1 ns slot.
+
+D holds one value a slot, set half a slot before the edge that captures it.
+Over 200 slots exactly 10% of them change D, drawn with seed 19, and the same stream drives both flops.
+Four edges of warm-up come first, and every slot of the window begins 0.6 ns before its capturing edge, so it holds the D change and the whole output transition.
+Q is read 0.9 ns after each capturing edge and must lie within 10% of VDD of the rail that the stream gives, or the run fails.
+The number of rising Q crossings in the window must also match the stream.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - clk_uw, data_uw
+     - the CLK or D buffer's supply power less its open twin's, over the window
+   * - latch_uw
+     - the flop's supply power less the load term, 20 fF times VDD squared for each rising Q
+   * - power_uw
+     - clk_uw + data_uw + latch_uw
+   * - load_uw, load_integrated_uw
+     - the load term, and VDD times the positive charge into the load capacitor over the window
+   * - dq_ps, setup_ps
+     - the worst of the least D-to-Q delays, and the setup at the pins at which it was found
+   * - dq_dSENSE_EDGE_ps
+     - the least D-to-Q delay for a rising or falling D at the rising or falling CLK edge
+   * - pdp_fj
+     - power_uw times dq_ps
+
+The least D-to-Q (D pin 50% to Q 50%) is searched in runs of its own, each with two warm-up edges that store the opposite value.
+The D source is placed from 500 ps down to -100 ps ahead of the CLK source edge in 50 ps steps, and a golden-section search between the neighbours of the least point narrows it to 1 ps.
+A run in which Q has not crossed, or has not settled within 10% of its rail, 0.9 ns after the edge counts as a miss.
+A least point at either end of the coarse sweep, or a sweep with no capture, stops the bench.
+Each case takes 25 runs, and the setup reported is the one at the pins (CLK 50% less D 50%).
+
+Every run uses the characteriser's tolerances with the output step at 20 ps, and a trial at 5 ps moved ju_dedff_1's total by 0.14%.
+The bench takes about 240 s of CPU for ju_dedff_1 and 170 s for sg13g2_dfrbp_1.
+signoff judges no binding row from a bench that holds only kit cells, so paper_dfrbp_dq is held by tests/test_paper.py and stays in signoff/pending.
+runs/paper.md gives the results, the activity sweep and the cross-checks.
+
 Pin access
 ----------
 

@@ -130,8 +130,8 @@ def read_figures(log, names, where):
     return figures
 
 
-def ngspice_netlist(netlist, cell, folder, target):
-    """A copy of the netlist that ngspice reads, with the nets that the bench probes checked."""
+def ngspice_netlist(netlist, cell, folder, nets):
+    """A copy of the netlist that ngspice reads, with the nets that the bench probes checked; its ports."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise TauError(f"netlist {netlist} is missing")
@@ -139,7 +139,7 @@ def ngspice_netlist(netlist, cell, folder, target):
     body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends", text)
     if not body:
         raise TauError(f"netlist {netlist} has no subcircuit {cell}")
-    for net in [target.output, *target.loop]:
+    for net in nets:
         if not re.search(rf"(?im)(?<![\w.])({re.escape(net)})(?![\w.])", body.group(1) + "\n" + body.group(2)):
             raise TauError(f"netlist {netlist}: {cell} has no net {net}")
 
@@ -159,7 +159,7 @@ class Bench:
         self.cell, self.target, self.vdd, self.jobs = cell, CELLS[cell], vdd, jobs
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.netlist, ports = ngspice_netlist(netlist, cell, self.folder, self.target)
+        self.netlist, ports = ngspice_netlist(netlist, cell, self.folder, [self.target.output, *self.target.loop])
         nodes = {"CLK": "clk", "D": "d", "RESET_B": "reset_b", "Q": "q", "Q_N": "q_n", "VDD": "vdd", "VSS": "0"}
         unknown = [port for port in ports if port.upper() not in nodes]
         if unknown:
@@ -321,39 +321,59 @@ def standalone_header(folder, name):
     return path, corner.vdd
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m juxtreg.tau", description=__doc__.split(":", 1)[1].strip())
-    parser.add_argument("cell", help=", ".join(CELLS))
+def command_parser(prog, doc, cells):
+    """Options of a command bench, which default to what signoff sets."""
+    parser = argparse.ArgumentParser(prog=prog, description=doc.split(":", 1)[1].strip())
+    parser.add_argument("cell", help=", ".join(cells))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
     parser.add_argument("--corner", help="write a header from the kit's corner (tt, ss) in place of --header")
     parser.add_argument("--vdd", type=float, default=float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="work folder, default $SIGNOFF_DIR")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once in the sweep")
-    options = parser.parse_args(argv)
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once in a sweep")
+    return parser
+
+
+def command_header(options):
+    """(header, vdd) from the options, with the work folder made; a missing one raises, naming the option."""
+    if not options.dir:
+        raise CharError("no work folder: give --dir or set SIGNOFF_DIR")
+    if not options.netlist:
+        raise CharError("no netlist: give --netlist or set SIGNOFF_NETLIST")
+    Path(options.dir).mkdir(parents=True, exist_ok=True)
+    header, vdd = options.header, options.vdd
+    if options.corner:
+        header, vdd = standalone_header(options.dir, options.corner)
+        vdd = options.vdd or vdd
+    if not header:
+        raise CharError("no header: give --header or --corner, or set SIGNOFF_HEADER")
+    if not vdd:
+        raise CharError("no supply: give --vdd or set SIGNOFF_VDD")
+    spice.find_ngspice()
+    return header, vdd
+
+
+def command_run(name, run):
+    """Exit status of run(); a failure goes to stderr, and the CPU of the ngspice runs is printed last."""
     try:
-        if not options.dir:
-            raise TauError("no work folder: give --dir or set SIGNOFF_DIR")
-        if not options.netlist:
-            raise TauError("no netlist: give --netlist or set SIGNOFF_NETLIST")
-        Path(options.dir).mkdir(parents=True, exist_ok=True)
-        header, vdd = options.header, options.vdd
-        if options.corner:
-            header, vdd = standalone_header(options.dir, options.corner)
-            vdd = options.vdd or vdd
-        if not header:
-            raise TauError("no header: give --header or --corner, or set SIGNOFF_HEADER")
-        if not vdd:
-            raise TauError("no supply: give --vdd or set SIGNOFF_VDD")
-        spice.find_ngspice()
-        bench = Bench(options.cell, options.netlist, header, vdd, options.dir, options.jobs)
-        measure(bench, lambda line: print(line, flush=True))
+        run()
     except CharError as error:
-        print(f"tau: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0
+
+
+def main(argv=None):
+    options = command_parser("python -m juxtreg.tau", __doc__, CELLS).parse_args(argv)
+
+    def run():
+        header, vdd = command_header(options)
+        bench = Bench(options.cell, options.netlist, header, vdd, options.dir, options.jobs)
+        measure(bench, lambda line: print(line, flush=True))
+
+    return command_run("tau", run)
 
 
 if __name__ == "__main__":

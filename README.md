@@ -43,7 +43,7 @@ make test     # project tests and checks, the routed block, then signoff run on 
 
 | Target | Does |
 |---|---|
-| `make gds`, `make lef`, `make extract` | GDS, LEF and extracted netlist of every drawn cell |
+| `make gds`, `make lef`, `make extract` | GDS, LEF and extracted netlist of every drawn cell, and the extracted sg13g2_dfrbp_1 for the paper testbench's tests |
 | `make char`, `make verilog` | Liberty at tt and ss, and the Verilog models from the committed typical Liberty |
 | `make views` | copies the rebuilt LEF and Liberty over lef/ and lib/, and writes verilog/juxtreg.v from the new typical Liberty |
 | `make pins` | pin access and clear Metal2 tracks of every drawn cell on the flow's tracks |
@@ -64,7 +64,7 @@ CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signo
 
 | Path | Contents |
 |---|---|
-| juxtreg/ | rules (rule values by name), template, draw (layout generator, built of source, geometry, checks, devices and drawing), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), offtrack (where the block's router reached the fixed rows' pins, and the rows' phases), blockreport (the routed block's figures from the flow's metrics), tau (the resolution time constant bench) |
+| juxtreg/ | rules (rule values by name), template, draw (layout generator, built of source, geometry, checks, devices and drawing), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), offtrack (where the block's router reached the fixed rows' pins, and the rows' phases), blockreport (the routed block's figures from the flow's metrics), tau (the resolution time constant bench), paper (the testbench of the dual-edge paper) |
 | juxtreg/char/ | characteriser (ngspice runs, searches, Liberty writer), Liberty reader, Verilog model writer and flowview (the flow's view of the typical Liberty) |
 | tech/ | lclayout technology file |
 | cells/CELL/ | schematic (CELL.cdl) and layout source (layout.py) |
