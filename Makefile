@@ -16,6 +16,7 @@ KIT_EXTRACTED := build/extracted/sg13g2_dfrbp_1.spice
 LIBS := build/lib/juxtreg_tt_1p20V_25C.lib build/lib/juxtreg_ss_1p08V_125C.lib
 VERILOG := build/verilog/juxtreg.v
 CHAR := $(wildcard juxtreg/char/*.py)
+CORES := $(shell nproc)
 # ngspice workers of the characteriser, one thread each; make JOBS=2 keeps it to two cores
 JOBS ?= $(shell nproc)
 
@@ -24,7 +25,7 @@ TRACKS = $(or $(FLOW_HOME),$(error FLOW_HOME is not set, so the pin check cannot
 
 .SECONDEXPANSION:
 
-.PHONY: all venv gds lef extract char verilog views test check pins signoff test-tech block block-kit block-pins block-report block-timing clean
+.PHONY: all venv gds lef extract char verilog views test test-project test-signoff check pins signoff test-tech block block-kit block-pins block-report block-timing clean
 
 all: gds lef extract char verilog
 
@@ -78,24 +79,31 @@ views: lef char
 	cp $(LIBS) lib/
 	$(PY) -m juxtreg.char.verilog lib/juxtreg_tt_1p20V_25C.lib verilog/juxtreg.v
 
-# project tests and checks, then sign-off of every configuration; each step prints its time
-test: check block-pins block-report signoff
+# project tests and checks beside sign-off of every configuration, each printed whole with its time when it ends
+test: all block
+	$(MAKE) --no-print-directory -j2 --output-sync=recurse test-project test-signoff
 
+test-project:
+	$(MAKE) --no-print-directory check block-pins block-report
+
+test-signoff:
+	@echo "== signoff run signoff/juxtreg.toml"
+	time signoff run signoff/juxtreg.toml
+
+# pytest on every core, each file's tests in one worker so that a module's fixtures run once
 check: all
 	@echo "== project tests"
-	time $(PY) -m pytest -q
+	time $(PY) -m pytest -q -n $(CORES) --dist loadfile
 	time $(PY) -m juxtreg.pins --tracks $(TRACKS) $(foreach cell,$(DRAWN),build/gds/$(cell).gds $(cell))
 
 pins: gds
 	$(PY) -m juxtreg.pins --tracks $(TRACKS) $(foreach cell,$(DRAWN),build/gds/$(cell).gds $(cell))
 
 signoff: all block
-	@echo "== signoff run signoff/juxtreg.toml"
-	time signoff run signoff/juxtreg.toml
+	$(MAKE) --no-print-directory test-signoff
 
 # routed test block: one flow at a time, on every core, stopped after the final GDS
 FLOW = $(or $(FLOW_HOME),$(error FLOW_HOME is not set, so the routed block has no flow))/Makefile
-CORES := $(shell nproc)
 FLOWVIEW := build/block/juxtreg_flow.lib
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/juxtreg_block/base
 BLOCK_LOGS := build/block/logs/ihp-sg13g2/juxtreg_block/base

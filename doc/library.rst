@@ -1105,7 +1105,7 @@ Eight workers on eight cores take more CPU a run than four (ju_dedffrn_1 350 s a
 Resolution time constant
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m juxtreg.tau CELL`` measures the resolution time constant (tau) of the first stage of ju_sync2rn_1 and of the kit's sg13g2_dfrbp_1.
+``python -m juxtreg.bench.tau CELL`` measures the resolution time constant (tau) of the first stage of ju_sync2rn_1 and of the kit's sg13g2_dfrbp_1.
 Under signoff it is the command of the benches tau_sync2 and tau_dfrbp, runs once for each corner in $SIGNOFF_DIR, and reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 Outside signoff it takes ``--netlist``, ``--dir`` and either ``--header`` and ``--vdd`` or ``--corner``, which writes a header from the kit's corner.
 A schematic (CDL) is accepted, and its M cards become instances of the kit's device subcircuits.
@@ -1185,7 +1185,7 @@ On the extracted netlist the differential of the stage-1 pair settles at -236 mV
 Paper testbench
 ~~~~~~~~~~~~~~~
 
-``python -m juxtreg.paper CELL`` reproduces the testbench of the dual-edge paper (section 4) on ju_dedff_1 and the kit's sg13g2_dfrbp_1.
+``python -m juxtreg.bench.paper CELL`` reproduces the testbench of the dual-edge paper (section 4) on ju_dedff_1 and the kit's sg13g2_dfrbp_1.
 Under signoff it is the command of the benches paper_dedff and paper_dfrbp, and outside signoff it takes the same options as the tau bench.
 The supply is 1.2 V at tt and 25 C, and the flop under test is the extracted netlist.
 

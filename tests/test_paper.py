@@ -8,11 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from juxtreg import paper
+from juxtreg.bench import paper
 from juxtreg.char import libread, spice
 from juxtreg.char.spice import CharError
-from juxtreg.paper import PaperError
-from juxtreg.tau import standalone_header
+from juxtreg.bench.command import standalone_header
+from juxtreg.bench.paper import PaperError
 
 ROOT = Path(__file__).parent.parent
 NETLIST = ROOT / "build" / "extracted" / "ju_dedff_1.spice"

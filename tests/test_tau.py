@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from juxtreg import tau
-from juxtreg.tau import BAND, LEAST_STEADY, TauError
+from juxtreg.bench import command, tau
+from juxtreg.bench.command import BenchError
+from juxtreg.bench.tau import BAND, LEAST_STEADY, TauError
 
 ROOT = Path(__file__).parent.parent
 SCHEMATIC = ROOT / "cells" / "ju_sync2rn_1" / "ju_sync2rn_1.cdl"
@@ -81,18 +82,18 @@ def test_growth_of_a_made_up_differential():
 # failures
 
 def test_garbled_figure_is_named():
-    with pytest.raises(TauError, match="final = 1.2.3, not a number"):
-        tau.read_figures("final = 1.2.3\n", ["final"], "run1.log")
+    with pytest.raises(BenchError, match="final = 1.2.3, not a number"):
+        command.read_figures("final = 1.2.3\n", ["final"], "run1.log")
 
 
 def test_missing_figure_is_named():
-    with pytest.raises(TauError, match="run2.log: ngspice printed no delay"):
-        tau.read_figures("final               =  1.199997e+00\n", ["final", "delay"], "run2.log")
+    with pytest.raises(BenchError, match="run2.log: ngspice printed no delay"):
+        command.read_figures("final               =  1.199997e+00\n", ["final", "delay"], "run2.log")
 
 
 def test_missing_netlist_is_named(tmp_path):
     missing = tmp_path / "nothing.spice"
-    with pytest.raises(TauError, match=f"netlist {missing} is missing"):
+    with pytest.raises(BenchError, match=f"netlist {missing} is missing"):
         tau.Bench("ju_sync2rn_1", missing, SCHEMATIC, 1.2, tmp_path)
     assert tau.main(["ju_sync2rn_1", "--netlist", str(missing), "--corner", "tt", "--dir", str(tmp_path)]) == 1
 
@@ -100,11 +101,11 @@ def test_missing_netlist_is_named(tmp_path):
 def test_netlist_without_the_cell_or_net(tmp_path):
     other = tmp_path / "other.cdl"
     other.write_text(".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n")
-    with pytest.raises(TauError, match="no subcircuit ju_sync2rn_1"):
+    with pytest.raises(BenchError, match="no subcircuit ju_sync2rn_1"):
         tau.Bench("ju_sync2rn_1", other, SCHEMATIC, 1.2, tmp_path)
     renamed = tmp_path / "renamed.cdl"
     renamed.write_text(SCHEMATIC.read_text().replace(" b1 ", " bb1 "))
-    with pytest.raises(TauError, match="ju_sync2rn_1 has no net b1"):
+    with pytest.raises(BenchError, match="ju_sync2rn_1 has no net b1"):
         tau.Bench("ju_sync2rn_1", renamed, SCHEMATIC, 1.2, tmp_path)
 
 
@@ -127,7 +128,7 @@ def test_bisection_with_ends_alike_fails():
 # the bench on the schematic
 
 def test_schematic_at_tt(tmp_path):
-    header, vdd = tau.standalone_header(tmp_path, "tt")
+    header, vdd = command.standalone_header(tmp_path, "tt")
     bench = tau.Bench("ju_sync2rn_1", SCHEMATIC, header, vdd, tmp_path, jobs=3)
     said = []
     result = tau.measure(bench, said.append)

@@ -1,10 +1,5 @@
-"""python -m juxtreg.tau CELL : the resolution time constant of a flop's first stage, from a sweep of the data-to-clock offset."""
+"""python -m juxtreg.bench.tau CELL : the resolution time constant of a flop's first stage, from a sweep of the data-to-clock offset."""
 
-import argparse
-import math
-import os
-import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -12,11 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
+from juxtreg.bench.command import (BenchError, command_header, command_parser, command_run, ngspice_netlist,
+                                   read_figures)
 from juxtreg.char import spice
 from juxtreg.char.spice import CharError
 
 
-class TauError(CharError):
+class TauError(BenchError):
     pass
 
 
@@ -61,9 +58,6 @@ OPTIONS = "klu method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18 trto
 # a resolved output ends within this share of a rail
 RAIL = 0.2
 
-FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*(\S+)")
-
-
 @dataclass
 class Fit:
     tau: float
@@ -107,46 +101,6 @@ def fit(offsets, delays, band=BAND, least=LEAST_STEADY):
     first, last = best[0], best[1] + 1
     slope = np.polyfit(logs[first:last + 1], delays[first:last + 1], 1)[0]
     return Fit(-slope, first, last, offsets, delays)
-
-
-def read_figures(log, names, where):
-    """{name: value} of the measures that ngspice printed; a missing, repeated or garbled one raises, naming it."""
-    found = {}
-    for name, value in FIGURE.findall(log):
-        found.setdefault(name.lower(), []).append(value)
-    figures = {}
-    for name in names:
-        values = found.get(name)
-        if not values:
-            raise TauError(f"{where}: ngspice printed no {name}")
-        if len(values) > 1:
-            raise TauError(f"{where}: ngspice printed {name} {len(values)} times")
-        try:
-            figures[name] = float(values[0])
-        except ValueError:
-            raise TauError(f"{where}: ngspice printed {name} = {values[0]}, not a number") from None
-        if not math.isfinite(figures[name]):
-            raise TauError(f"{where}: ngspice printed {name} = {values[0]}")
-    return figures
-
-
-def ngspice_netlist(netlist, cell, folder, nets):
-    """A copy of the netlist that ngspice reads, with the nets that the bench probes checked; its ports."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise TauError(f"netlist {netlist} is missing")
-    text = netlist.read_text()
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends", text)
-    if not body:
-        raise TauError(f"netlist {netlist} has no subcircuit {cell}")
-    for net in nets:
-        if not re.search(rf"(?im)(?<![\w.])({re.escape(net)})(?![\w.])", body.group(1) + "\n" + body.group(2)):
-            raise TauError(f"netlist {netlist}: {cell} has no net {net}")
-
-    # the kit's devices are subcircuits, so a schematic's M cards become instances
-    copy = Path(folder, f"{cell}.spice")
-    copy.write_text(re.sub(r"(?im)^m(\S+)\s", r"XM\1 ", text))
-    return copy, body.group(1).split()
 
 
 class Bench:
@@ -313,60 +267,8 @@ def measure(bench, say=print):
     return result
 
 
-def standalone_header(folder, name):
-    corner = spice.corner(name)
-    path = Path(folder, "header.spice")
-    path.write_text("\n".join([f"* {name}", f".lib {spice.kit_file('models', 'cornerMOSlv.lib')} {corner.process}",
-                               f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]) + "\n")
-    return path, corner.vdd
-
-
-def command_parser(prog, doc, cells):
-    """Options of a command bench, which default to what signoff sets."""
-    parser = argparse.ArgumentParser(prog=prog, description=doc.split(":", 1)[1].strip())
-    parser.add_argument("cell", help=", ".join(cells))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default $SIGNOFF_NETLIST")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default $SIGNOFF_HEADER")
-    parser.add_argument("--corner", help="write a header from the kit's corner (tt, ss) in place of --header")
-    parser.add_argument("--vdd", type=float, default=float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="work folder, default $SIGNOFF_DIR")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once in a sweep")
-    return parser
-
-
-def command_header(options):
-    """(header, vdd) from the options, with the work folder made; a missing one raises, naming the option."""
-    if not options.dir:
-        raise CharError("no work folder: give --dir or set SIGNOFF_DIR")
-    if not options.netlist:
-        raise CharError("no netlist: give --netlist or set SIGNOFF_NETLIST")
-    Path(options.dir).mkdir(parents=True, exist_ok=True)
-    header, vdd = options.header, options.vdd
-    if options.corner:
-        header, vdd = standalone_header(options.dir, options.corner)
-        vdd = options.vdd or vdd
-    if not header:
-        raise CharError("no header: give --header or --corner, or set SIGNOFF_HEADER")
-    if not vdd:
-        raise CharError("no supply: give --vdd or set SIGNOFF_VDD")
-    spice.find_ngspice()
-    return header, vdd
-
-
-def command_run(name, run):
-    """Exit status of run(); a failure goes to stderr, and the CPU of the ngspice runs is printed last."""
-    try:
-        run()
-    except CharError as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
-    return 0
-
-
 def main(argv=None):
-    options = command_parser("python -m juxtreg.tau", __doc__, CELLS).parse_args(argv)
+    options = command_parser("python -m juxtreg.bench.tau", __doc__, CELLS).parse_args(argv)
 
     def run():
         header, vdd = command_header(options)

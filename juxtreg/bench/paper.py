@@ -1,4 +1,4 @@
-"""python -m juxtreg.paper CELL : the testbench of the dual-edge paper (section 4), power at a data activity and the least D-to-Q delay."""
+"""python -m juxtreg.bench.paper CELL : the testbench of the dual-edge paper (section 4), power at a data activity and the least D-to-Q delay."""
 
 import math
 import os
@@ -11,12 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
+from juxtreg.bench.command import BenchError, command_header, command_parser, command_run, ngspice_netlist, read_figures
 from juxtreg.char import spice
 from juxtreg.char.spice import CharError
-from juxtreg.tau import command_header, command_parser, command_run, ngspice_netlist, read_figures
 
 
-class PaperError(CharError):
+class PaperError(BenchError):
     pass
 
 
@@ -355,7 +355,7 @@ def measure(bench, activity=ACTIVITY, held=None, delay=True, say=print):
 
 
 def main(argv=None):
-    parser = command_parser("python -m juxtreg.paper", __doc__, CELLS)
+    parser = command_parser("python -m juxtreg.bench.paper", __doc__, CELLS)
     parser.add_argument("--activity", type=float, default=ACTIVITY, help="data activity in %% of the slots")
     parser.add_argument("--held", type=int, choices=[0, 1], help="hold D at this value (0%% activity)")
     parser.add_argument("--no-delay", action="store_true", help="power only, without the D-to-Q search")

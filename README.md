@@ -30,7 +30,7 @@ The Python packages are pinned in pyproject.toml (klayout 0.29.12 and lclayout 0
 On a fresh machine that has the kit, the flow, ngspice and `signoff`, two commands set everything up:
 
 ```
-apt-get install -y --no-install-recommends make patch git iverilog
+apt-get update && apt-get install -y --no-install-recommends make patch git iverilog
 make venv     # .venv with the pinned Python packages
 ```
 
@@ -38,7 +38,7 @@ make venv     # .venv with the pinned Python packages
 
 ```
 make          # virtual environment, GDS and LEF of every drawn cell, extracted netlists, Liberty at tt and ss, Verilog models
-make test     # project tests and checks, the routed block, then signoff run on every configuration
+make test     # project tests and checks beside signoff run on every configuration, after the build and the routed block
 ```
 
 | Target | Does |
@@ -58,13 +58,16 @@ make test     # project tests and checks, the routed block, then signoff run on 
 signoff compares the committed views with the rebuilt ones, so the copy made by `make views` is committed together with the change that made it.
 
 The characteriser runs one ngspice thread for each of `JOBS` workers, every core by default; `make JOBS=2` keeps it to two cores.
-CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signoff/pending and each stage's time, builds the layouts, the characterisation and the routed block as stages of their own and runs `make test`.
+CI runs `.ci/run` on a fresh clone, which installs what is missing, prints signoff/pending, builds the layouts, runs the characterisation beside the routed block (which reads the committed Liberty) and then `make test`, whose project tests run beside `signoff run`.
+Each stage prints its wall and CPU time, and the run ends with its total CPU in core-minutes (runs/ci.md).
+The project tests run on every core with pytest-xdist, each test file in one worker.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| juxtreg/ | rules (rule values by name), template, draw (layout generator, built of source, geometry, checks, devices and drawing), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), offtrack (where the block's router reached the fixed rows' pins, and the rows' phases), blockreport (the routed block's figures from the flow's metrics), tau (the resolution time constant bench), paper (the testbench of the dual-edge paper) |
+| juxtreg/ | rules (rule values by name), template, draw (layout generator, built of source, geometry, checks, devices and drawing), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), offtrack (where the block's router reached the fixed rows' pins, and the rows' phases), blockreport (the routed block's figures from the flow's metrics) |
+| juxtreg/bench/ | the benches that signoff runs as commands: tau (resolution time constant), paper (the testbench of the dual-edge paper) and command (their shared options, header and ngspice reads) |
 | juxtreg/char/ | characteriser (ngspice runs, searches, Liberty writer), Liberty reader, Verilog model writer and flowview (the flow's view of the typical Liberty) |
 | tech/ | lclayout technology file |
 | cells/CELL/ | schematic (CELL.cdl) and layout source (layout.py) |
