@@ -36,15 +36,15 @@ def ramp(points, at, level):
     return points
 
 
-def simulate(folder, cell, ports, sources, stop, load=LOAD, inner=()):
+def simulate(folder, cell, ports, sources, stop, load=LOAD, inner=(), step=20e-12):
     lines = [f"* second simulation of {cell}", f".lib {spice.kit_file('models', 'cornerMOSlv.lib')} mos_tt",
              f".include {netlist(cell)}", ".temp 25", ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15",
              f"vvdd vdd 0 {VDD}", f"x0 {' '.join('0' if port == 'VSS' else port.lower() for port in ports)} {cell}", f"cq q 0 {load}"]
     for pin, (start, points) in sources.items():
-        text = " ".join(f"{time:.6g} {volts:.4g}" for time, volts in [(0, start * VDD), *points])
+        text = " ".join(f"{time:.9g} {volts:.4g}" for time, volts in [(0, start * VDD), *points])
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({text})")
     probes = ["v(q)", "i(vvdd)", *(f"v(x0.{node})" for node in inner)]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6g} 0 20p", f"wrdata out.txt {' '.join(probes)}",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.9g} 0 {step:.6g}", f"wrdata out.txt {' '.join(probes)}",
               "quit", ".endc"]
     spice.simulate(folder, "second", lines)
     time, columns = spice.read_table(folder / "out.txt", probes, stop)
@@ -190,3 +190,260 @@ def test_rstsync_pulse_width(library, tmp_path, high, cell):
     assert final > 0.9 * VDD and found <= 1.1 * settled
     found, final = rstsync_pulse(tmp_path, 0.7 * width, high, cell)
     assert final < 0.9 * VDD or found is None or found > 1.01 * settled
+
+
+# ju_sync2rn_1: setup and hold of D, recovery and removal of RESET_B, judged by the first stage's output s1 as the search does
+
+SYNC2RN = SYNCHRONISERS["ju_sync2rn_1"]
+EDGES = (2e-9, 4e-9, 6e-9)
+PERIOD = EDGES[1] - EDGES[0]
+# every search ends 2 ps above a trial that failed; a trial 3 ps short leaves a picosecond for this deck's tolerances
+SHORT = 3e-12
+
+
+def sync_run(folder, data, release, count):
+    """CLK rises at the first count of EDGES and stays high for half of PERIOD; D starts at data[0] and moves at each
+    (time, level) after it; RESET_B rises at release. The time, s1 and Q until 1 ns after the last edge."""
+    clock, moves = [], []
+    for at in EDGES[:count]:
+        clock = ramp(ramp(clock, at, 1), at + PERIOD / 2, 0)
+    for at, level in data[1:]:
+        moves = ramp(moves, at, level)
+    sources = {"CLK": (0, clock), "D": (data[0], moves), "RESET_B": (0, ramp([], release, 1))}
+    time, volts, _, (first,) = simulate(folder, "ju_sync2rn_1", SYNC2RN, sources, EDGES[count - 1] + 1e-9, inner=("s1",))
+    return time, first, volts
+
+
+def captured(time, first, output, at, level, reference):
+    """Whether s1 takes level at the edge at at and Q at the next edge, each within 10% of its delay in reference (s1, Q),
+    and Q ends within 10% of that rail."""
+    stage = delay(time, first, at, level == 1)
+    final = delay(time, output, at + PERIOD, level == 1)
+    if stage is None or final is None:
+        return False
+    return bool(stage <= 1.1 * reference[0] and final <= 1.1 * reference[1] and abs(output[-1] - level * VDD) <= 0.1 * VDD)
+
+
+def stays(time, volts, start, stop, level):
+    """Whether the wave keeps within a quarter of VDD of level from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise spice.CharError(f"no sample between {start:.4g} s and {stop:.4g} s")
+    return float(np.max(np.abs(volts[inside] - level * VDD))) < 0.25 * VDD
+
+
+@pytest.fixture(scope="module")
+def settled(tmp_path_factory):
+    """The delays of s1 and Q with D steady at every edge: s1 rises at the first edge and Q at the second, s1 falls at the
+    second and Q at the third."""
+    time, first, volts = sync_run(tmp_path_factory.mktemp("settled"), [1, (EDGES[0] + PERIOD / 4, 0)], 1e-9, 3)
+    found = {1: (delay(time, first, EDGES[0], True), delay(time, volts, EDGES[1], True)),
+             0: (delay(time, first, EDGES[1], False), delay(time, volts, EDGES[2], False))}
+    assert None not in found[0] + found[1], f"s1 or Q missed an edge with D steady: {found}"
+    return found
+
+
+def sync_data(kind, level, value):
+    """The D moves of a setup or hold trial whose edge takes level, and the number of that edge. A trial that takes 0
+    takes a 1 at the first edge, so that s1 must fall at the second."""
+    if level == 1:
+        number, before = 1, []
+    else:
+        number, before = 2, [(EDGES[0] + PERIOD / 4, 0)] if kind == "hold" else []
+    at = EDGES[number - 1]
+    if kind == "setup":
+        return [1 - level, *before, (at - value, level)], number
+    return [1, *before, (at + value, 1 - level)], number
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_sync2rn_setup_and_hold(library, settled, tmp_path, kind, edge):
+    value = entry(library, "ju_sync2rn_1", "D", f"{kind}_rising", f"{edge}_constraint")
+    # a hold keeps the level that D leaves
+    level = int((edge == "rise") == (kind == "setup"))
+    data, number = sync_data(kind, level, value)
+    assert captured(*sync_run(tmp_path, data, 1e-9, number + 1), EDGES[number - 1], level, settled[level])
+    data, number = sync_data(kind, level, value - SHORT)
+    assert not captured(*sync_run(tmp_path, data, 1e-9, number + 1), EDGES[number - 1], level, settled[level])
+
+
+def test_sync2rn_recovery(library, settled, tmp_path):
+    recovery = entry(library, "ju_sync2rn_1", "RESET_B", "recovery_rising", "rise_constraint")
+    assert captured(*sync_run(tmp_path, [1], EDGES[0] - recovery, 2), EDGES[0], 1, settled[1])
+    assert not captured(*sync_run(tmp_path, [1], EDGES[0] - recovery + SHORT, 2), EDGES[0], 1, settled[1])
+
+
+def test_sync2rn_removal(library, settled, tmp_path):
+    removal = entry(library, "ju_sync2rn_1", "RESET_B", "removal_rising", "rise_constraint")
+    half = EDGE / 0.6 / 2
+    time, first, volts = sync_run(tmp_path, [1], EDGES[0] + removal, 3)
+    assert stays(time, first, EDGES[0] - half, EDGES[1] - half, 0)
+    assert captured(time, first, volts, EDGES[1], 1, settled[1])
+    # released 3 ps earlier, the first edge is taken
+    time, first, volts = sync_run(tmp_path, [1], EDGES[0] + removal - SHORT, 3)
+    assert not stays(time, first, EDGES[0] - half, EDGES[1] - half, 0)
+
+
+# ju_dedffrn_1: leakage in the states that an operating point loses, each held by a transient
+
+# an operating point with no node set settles with Q low in every state with Q high, and signoff's, seeded from its own
+# walk, settled with Q high in CLK&D&RESET_B&!Q at ss
+LOST = ("CLK&D&RESET_B&!Q", "!CLK&D&RESET_B&Q", "!CLK&!D&RESET_B&Q", "CLK&D&RESET_B&Q", "CLK&!D&RESET_B&Q")
+WALK = (("RESET_B", 1, False), ("CLK", 1, False), ("D", 1, True), ("CLK", 0, True), ("D", 0, True), ("D", 1, False),
+        ("CLK", 1, True), ("D", 0, True))
+# the stack nodes below the latch settle over microseconds, and the mean over the last tenth of a 10 us hold is within
+# 5% of that of a 40 us hold
+HOLD = 10e-6
+
+
+def held(folder, steps, hold):
+    """Walk ju_dedffrn_1 from all inputs low through steps (pin, level, held), 1 ns a step, or hold for a held one.
+    For each held step, the when of the state it reached and the mean supply power over the last tenth of its hold."""
+    levels = {"CLK": 0, "D": 0, "RESET_B": 0}
+    sources, at, windows = {pin: (0, []) for pin in levels}, 1e-9, []
+    for pin, level, wait in steps:
+        ramp(sources[pin][1], at, level)
+        levels[pin] = level
+        if wait:
+            windows.append((dict(levels), at + 0.9 * hold, at + hold - 1e-9))
+        at += hold if wait else 1e-9
+    time, volts, supply = simulate(folder, "ju_dedffrn_1", PORTS["ju_dedffrn_1"], sources, at, step=0.2e-6)
+    found = {}
+    for state, start, stop in windows:
+        level = float(np.interp(stop, time, volts))
+        if 0.1 * VDD < level < 0.9 * VDD:
+            raise spice.CharError(f"Q is at {level:.3g} V at {stop:.4g} s, the end of the hold of {state}")
+        when = "&".join(("" if high else "!") + pin for pin, high in [*state.items(), ("Q", level > VDD / 2)])
+        found[when] = VDD * waves.integral(time, supply, start, stop) / (stop - start)
+    return found
+
+
+@pytest.fixture(scope="module")
+def lost(tmp_path_factory):
+    return held(tmp_path_factory.mktemp("lost"), WALK, HOLD)
+
+
+@pytest.mark.parametrize("when", LOST)
+def test_dedffrn_leakage_of_a_lost_state(library, lost, when):
+    stated = {group.get("when"): float(group.get("value")) * 1e-12
+              for group in libread.cell(library, "ju_dedffrn_1").find("leakage_power")}
+    assert when in stated and when in lost
+    assert 1 / 1.1 <= lost[when] / stated[when] <= 1.1
+
+
+# the helpers on made-up waves
+
+def edge_wave(crossings, stop=8e-9):
+    """A wave on a 1 ps grid that starts low and crosses VDD/2 at each of crossings in turn, by 10 ps ramps."""
+    time = np.arange(int(round(stop / 1e-12)) + 1) * 1e-12
+    volts, level = np.zeros_like(time), 0
+    for at in crossings:
+        share = np.clip((time - at) / 10e-12 + 0.5, 0, 1)
+        volts = np.where(time >= at - 5e-12, (level + (1 - 2 * level) * share) * VDD, volts)
+        level = 1 - level
+    return time, volts
+
+
+@pytest.mark.parametrize("part, excess, passed", [(0, 0.999, True), (0, 1.001, False), (1, 0.999, True), (1, 1.001, False)])
+def test_captured_at_ten_percent_of_each_reference(part, excess, passed):
+    reference = [100e-12, 150e-12]
+    delays = [1.1 * reference[k] * (excess if k == part else 0.9) for k in (0, 1)]
+    time, first = edge_wave([EDGES[0] + delays[0]])
+    _, output = edge_wave([EDGES[1] + delays[1]])
+    assert captured(time, first, output, EDGES[0], 1, reference) is passed
+
+
+@pytest.mark.parametrize("end, passed", [(0.099, True), (0.101, False)])
+def test_captured_needs_q_within_ten_percent_of_its_rail(end, passed):
+    time, first = edge_wave([EDGES[0] + 90e-12])
+    _, output = edge_wave([EDGES[1] + 90e-12])
+    output[-1] = (1 - end) * VDD
+    assert captured(time, first, output, EDGES[0], 1, (100e-12, 100e-12)) is passed
+
+
+def test_captured_by_a_fall_and_never_by_a_missed_edge():
+    time, first = edge_wave([1e-9, EDGES[1] + 90e-12])
+    _, output = edge_wave([3e-9, EDGES[2] + 90e-12])
+    output = np.where(time > EDGES[2] + 0.5e-9, 0.0, output)
+    assert captured(time, first, output, EDGES[1], 0, (100e-12, 100e-12))
+    assert not captured(time, first, output, EDGES[1], 1, (100e-12, 100e-12))
+    assert not captured(time, np.zeros_like(time), output, EDGES[1], 0, (100e-12, 100e-12))
+
+
+@pytest.mark.parametrize("bump, passed", [(0.249, True), (0.251, False)])
+def test_stays_within_a_quarter_of_vdd(bump, passed):
+    time = np.arange(0, 5e-9, 1e-12)
+    volts = np.where(np.abs(time - 2.5e-9) < 20e-12, bump * VDD, 0.0)
+    assert stays(time, volts, 2e-9, 3e-9, 0) is passed
+    assert stays(time, VDD - volts, 2e-9, 3e-9, 1) is passed
+
+
+def test_stays_names_a_window_without_samples():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(spice.CharError, match="no sample between 6e-09 s and 7e-09 s"):
+        stays(time, np.zeros_like(time), 6e-9, 7e-9, 0)
+
+
+def test_sync_data_moves_d_on_the_right_side_of_the_edge():
+    assert sync_data("setup", 1, 50e-12) == ([0, (EDGES[0] - 50e-12, 1)], 1)
+    assert sync_data("setup", 0, 50e-12) == ([1, (EDGES[1] - 50e-12, 0)], 2)
+    assert sync_data("hold", 1, -40e-12) == ([1, (EDGES[0] - 40e-12, 0)], 1)
+    assert sync_data("hold", 0, 2e-12) == ([1, (EDGES[0] + PERIOD / 4, 0), (EDGES[1] + 2e-12, 1)], 2)
+
+
+def made_up(level, bumps=()):
+    """A stand-in for simulate: Q steady at level, and 1 nA from the supply with 1 uA for 10 ns at each time of bumps."""
+    def run(folder, cell, ports, sources, stop, **options):
+        time = np.linspace(0, stop, int(round(stop / 0.1e-9)) + 1)
+        supply = np.full_like(time, 1e-9)
+        for at in bumps:
+            supply = np.where((time >= at) & (time <= at + 10e-9), 1e-6, supply)
+        return time, np.full_like(time, level * VDD), supply
+    return run
+
+
+@pytest.mark.parametrize("offset, counted", [(-10.2e-9, False), (0.2e-9, True)])
+def test_held_averages_the_last_tenth_of_each_hold(monkeypatch, tmp_path, offset, counted):
+    # D rises at 2 ns and is held for 1 us, so the window runs from 902 ns to 1001 ns
+    monkeypatch.setitem(globals(), "simulate", made_up(0, [902e-9 + offset]))
+    found = held(tmp_path, [("RESET_B", 1, False), ("D", 1, True)], 1e-6)
+    assert list(found) == ["!CLK&D&RESET_B&!Q"]
+    assert (found["!CLK&D&RESET_B&!Q"] > 2 * VDD * 1e-9) is counted
+
+
+@pytest.mark.parametrize("offset, counted", [(-10.2e-9, True), (0.2e-9, False)])
+def test_held_window_ends_a_nanosecond_before_the_next_step(monkeypatch, tmp_path, offset, counted):
+    monkeypatch.setitem(globals(), "simulate", made_up(0, [1001e-9 + offset]))
+    found = held(tmp_path, [("RESET_B", 1, False), ("D", 1, True)], 1e-6)
+    assert (found["!CLK&D&RESET_B&!Q"] > 2 * VDD * 1e-9) is counted
+
+
+@pytest.mark.parametrize("level, when", [(0.099, "CLK&!D&!RESET_B&!Q"), (0.901, "CLK&!D&!RESET_B&Q"), (0.101, None), (0.899, None)])
+def test_held_names_q_only_near_a_rail(monkeypatch, tmp_path, level, when):
+    monkeypatch.setitem(globals(), "simulate", made_up(level))
+    if when is None:
+        with pytest.raises(spice.CharError, match=r"Q is at .* V at .* s, the end of the hold of \{'CLK': 1, 'D': 0, 'RESET_B': 0\}"):
+            held(tmp_path, [("CLK", 1, True)], 1e-6)
+    else:
+        assert list(held(tmp_path, [("CLK", 1, True)], 1e-6)) == [when]
+
+
+RUNS = {"sync_run": lambda folder: sync_run(folder, [1], 1e-9, 1),
+        "held": lambda folder: held(folder, [("CLK", 1, True)], 1e-6)}
+
+
+@pytest.mark.parametrize("run", list(RUNS))
+def test_missing_netlist_is_named(monkeypatch, tmp_path, run):
+    monkeypatch.setitem(globals(), "ROOT", tmp_path)
+    with pytest.raises(AssertionError, match=f"{tmp_path}/build/extracted/ju_.*.spice is missing; make extract writes it"):
+        RUNS[run](tmp_path)
+
+
+@pytest.mark.parametrize("run", list(RUNS))
+def test_garbled_ngspice_output_is_named(monkeypatch, tmp_path, run):
+    def garbled(folder, name, lines):
+        Path(folder, "out.txt").write_text("time v(q) i(vvdd)\n0 1.2\n")
+    monkeypatch.setattr(spice, "simulate", garbled)
+    with pytest.raises(spice.CharError, match=f"{tmp_path}/out.txt: "):
+        RUNS[run](tmp_path)

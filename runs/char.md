@@ -113,3 +113,65 @@ It was not adopted, because it changes the integration of the searches rather th
 | arcs | 138 of 138 pass; pulse widths not compared (models.differs), recovery, removal and the Q energy of ju_rstsync2_1 not simulated, leakage of ju_dedffrn_1 not compared in states that the operating point loses |
 
 `python -m pytest -q tests/test_char*.py` passed, 136 tests.
+
+## Second simulations of signoff's notes
+
+`signoff run signoff/juxtreg.toml --only arcs -v` (signoff 1.6c) was run on the tree of the commit that last changed this section, after `make gds lef extract`, with the committed lib/ files.
+Its arcs check passed 171 of 171 items and printed three notes:
+
+```
+note: pulse was not compared: minimum CLK high and low widths are the least at which a 1 and then a 0 at the next edge are both stored with CLK-to-Q within 10% of its long-pulse delay, so X recovers between edges; with D held a shorter pulse works, and tests/test_char_sim.py checks the CLK widths of all four cells at one point
+note: not simulated, since no allowed input sequence shows them: ju_rstsync2_1 energy/Q, ju_rstsync2_1 recovery/CLK-RESET_B/rise, ju_rstsync2_1 removal/CLK-RESET_B/rise, ju_sync2rn_1 setup/CLK-D/fall, ju_sync2rn_1 setup/CLK-D/rise, ju_sync2rn_1 hold/CLK-D/fall, ju_sync2rn_1 hold/CLK-D/rise, ju_sync2rn_1 recovery/CLK-RESET_B/rise and 1 more
+note: leakage was not compared in states that the DC operating point loses: ju_dedffrn_1
+```
+
+The second note leaves its ninth item off.
+No arcs item of the run compares the removal of ju_sync2rn_1, so that is taken as the ninth.
+The third note names no state.
+signoff compares three leakage states of each cell at each corner (the least, the greatest and one drawn at random), and at ss its operating point of CLK&D&RESET_B&!Q, seeded from its own walk, settled with Q high (build/signoff/juxtreg/models/ju_dedffrn_1/ss/leakage.log).
+An operating point with no node set settles with Q low at tt in all four states with Q high, so those five states are the ones tested.
+
+The tests in tests/test_char_sim.py run the extracted cells at tt in decks of their own, with 18.6 ps edges and 1 fF on Q.
+A constraint of ju_sync2rn_1 is judged by s1, as the search judges it.
+At the Liberty value, s1 must take D within 10% of its delay with D steady, and Q must take it at the next edge within 10% of its own delay and end at that rail.
+3 ps short of the value, s1 must come more than 10% late or not at all, and for the removal, released 3 ps earlier, s1 must leave its rail by more than a quarter of VDD at the first edge.
+Every search ends 2 ps above a trial that failed, so the 3 ps leave 1 ps for the difference between the two decks.
+The delays with D steady are 113.9 ps (s1 rising), 125.0 ps (s1 falling), 107.1 ps (Q rising) and 148.8 ps (Q falling).
+The leakage deck walks ju_dedffrn_1 through the five states, holds each for 10 us and takes the mean supply power over the last microsecond of the hold, which must lie within a factor of 1.1 of the state's leakage_power.
+Holds of 40 us give 484.2, 430.3, 439.8, 406.6 and 495.0 pW for the five states in the order of the table, so the 10 us figures are up to 4.6% high.
+
+| Note | Item | Test | Liberty | Second simulation |
+|---|---|---|---|---|
+| pulse | CLK high / low of ju_dedff_1 | test_dedff_pulse_width_stores_a_one_and_then_a_zero | 290.4 / 400.7 ps | Q rises 230.7 / 291.1 ps after the first edge (table 222.6 / 279.8 ps) and falls 20.2 / 96.5 ps after the second; at 70% of the width Q never rises |
+| pulse | CLK high / low of ju_dedffrn_1 | test_dedff_pulse_width_stores_a_one_and_then_a_zero | 295.5 / 404.6 ps | Q rises 250.6 / 291.5 ps after the first edge (table 240.3 / 294.3 ps) and falls 15.2 / -8.9 ps after the second; at 70% Q never rises |
+| pulse | CLK high / low of ju_rstsync2_1 | test_rstsync_pulse_width | 121.5 / 185.9 ps | Q rises 111.1 / 121.8 ps after its edge, 111.1 ps after a 1 ns pulse; at 70%, Q stays low / rises after 175.9 ps |
+| pulse | CLK high / low of ju_sync2rn_1 | test_rstsync_pulse_width | 117.6 / 185.2 ps | Q rises 107.4 / 117.6 ps after its edge, 107.4 ps after a 1 ns pulse; at 70%, Q stays low / rises after 166.2 ps |
+| not simulated | ju_rstsync2_1 energy/Q | test_rstsync_rise_energy | 11.77 fJ (18.6 ps, 64.8 fF) | 12.42 fJ |
+| not simulated | ju_rstsync2_1 recovery | test_rstsync_recovery | 106.7 ps | s1 9.96% late (116.7 against 106.1 ps); at 74.7 ps, 137.1 ps |
+| not simulated | ju_rstsync2_1 removal | test_rstsync_removal | -28.8 ps | Q rises at the third edge only, 111.1 ps after it; at -38.8 ps it rises at the second |
+| not simulated | ju_sync2rn_1 setup, D rise | test_sync2rn_setup_and_hold[rise-setup] | 108.8 ps | s1 9.52% late, Q 0.27%; 3 ps short, s1 11.03% late |
+| not simulated | ju_sync2rn_1 setup, D fall | test_sync2rn_setup_and_hold[fall-setup] | 57.3 ps | s1 9.84% late, Q on time; 3 ps short, s1 12.05% late |
+| not simulated | ju_sync2rn_1 hold, D rise | test_sync2rn_setup_and_hold[rise-hold] | -40.2 ps | s1 9.03% late, Q 1.31%; 3 ps short, s1 15.07% late |
+| not simulated | ju_sync2rn_1 hold, D fall | test_sync2rn_setup_and_hold[fall-hold] | 2.0 ps | s1 8.79% late, Q on time; 3 ps short, s1 13.94% late |
+| not simulated | ju_sync2rn_1 recovery | test_sync2rn_recovery | 78.9 ps | s1 9.36% late, Q 0.27%; 3 ps short, s1 10.81% late |
+| not simulated (the ninth) | ju_sync2rn_1 removal | test_sync2rn_removal | -31.2 ps | s1 stays within 5.7% of VDD of its rail through the first edge and rises on time at the second, Q 0.27% late at the third; 3 ps earlier, s1 rises at the first edge |
+| leakage | CLK&D&RESET_B&!Q | test_dedffrn_leakage_of_a_lost_state[CLK&D&RESET_B&!Q] | 484.2 pW | 494.8 pW (1.022) |
+| leakage | !CLK&D&RESET_B&Q | test_dedffrn_leakage_of_a_lost_state[!CLK&D&RESET_B&Q] | 432.3 pW | 439.3 pW (1.016) |
+| leakage | !CLK&!D&RESET_B&Q | test_dedffrn_leakage_of_a_lost_state[!CLK&!D&RESET_B&Q] | 439.0 pW | 452.0 pW (1.030) |
+| leakage | CLK&D&RESET_B&Q | test_dedffrn_leakage_of_a_lost_state[CLK&D&RESET_B&Q] | 406.0 pW | 425.4 pW (1.048) |
+| leakage | CLK&!D&RESET_B&Q | test_dedffrn_leakage_of_a_lost_state[CLK&!D&RESET_B&Q] | 494.9 pW | 502.0 pW (1.014) |
+
+Every test of the table passes, and none is a listed miss.
+The same tests were run once more with each constraint of ju_sync2rn_1 doubled, halved, swapped with its other D edge and swapped with the other constraint (recovery with removal), and every one failed but the doubled hold of a falling D.
+That hold is 2.0 ps, so its double lies within the search's resolution, and its test catches an error of 3 ps or more.
+At ss the same walk with 40 us holds gives 2997.8 pW for CLK&D&RESET_B&!Q, the Liberty's figure, so the state that signoff lost holds in a transient.
+
+The pulse rows of ju_dedff_1 and ju_dedffrn_1 pass, though their second delays are far shorter than a clock-to-Q delay: a 1 ns pulse gives 241.0 / 181.0 ps for ju_dedff_1 and 251.2 / 201.9 ps for ju_dedffrn_1.
+D falls halfway through the pulse, within the hold window of the first edge, so at these widths the 0 reaches Q through that edge's window, before the second edge has acted.
+The test and the search bound the second delay from above only, so both take it.
+The committed minimum CLK widths of the two dual-edge cells are therefore not yet the widths at which X recovers between edges.
+
+`.venv/bin/python -m pytest -q tests/test_char_sim.py` passed 46 tests in 81.9 s wall and 79.1 s of user CPU, ngspice included.
+The 34 tests added here make 14 ngspice runs: one with D steady, two for each of the six constraints and the 50 us leakage walk.
+In two runs of their own they took 32.1 and 29.0 s of user CPU (33.9 and 30.5 s wall).
+The machine was shared with other jobs (load average 10 to 17 on 8 cores), so these times may be high.
