@@ -9,6 +9,10 @@ import klayout.db as db
 from juxtreg import template as tpl
 
 
+# gate areas of the GDS and the schematic may differ by half the last place that the LEF prints
+GATE_AREA_TOLERANCE = 0.00005
+
+
 class LefError(Exception):
     pass
 
@@ -94,7 +98,7 @@ def abstract(gds, name, schematic):
         layout, cell = tpl.read_cell(gds, name)
     except tpl.TemplateError as error:
         raise LefError(str(error)) from None
-    ports, directions, areas = pin_directions(schematic, name)
+    ports, directions, schematic_areas = pin_directions(schematic, name)
 
     def region(layer_name):
         return tpl.region_of(layout, cell, layer_name)
@@ -105,63 +109,94 @@ def abstract(gds, name, schematic):
     if boundary.left != 0 or boundary.bottom != 0:
         raise LefError(f"{name} in {gds} has its prBoundary away from the origin")
 
+    pins, probes = pin_shapes(cell, ports, labels_of(layout, cell), region("Metal1.pin"))
+    signals = {port: probes[port] for port in ports if port not in ("VDD", "VSS")}
+    antenna = antenna_areas(layout, cell, signals)
+    for port, (gate, diffusion) in antenna.items():
+        if directions[port] == "OUTPUT" and diffusion <= 0:
+            raise LefError(f"{name}: output pin {port} reaches no source or drain diffusion")
+        if directions[port] == "INPUT" and gate <= 0 and diffusion <= 0:
+            raise LefError(f"{name}: input pin {port} reaches no gate and no source or drain diffusion")
+
+        # a gate that the extraction misses would only lower the figure, so the schematic's gate area is held against it
+        drawn = schematic_areas.get(port, 0.0)
+        if directions[port] == "INPUT" and abs(gate - drawn) > GATE_AREA_TOLERANCE:
+            raise LefError(f"{name}: gate area on {port} is {gate:.5f} um2 in {gds} but {drawn:.5f} um2 in {schematic}")
+
+    obstruction = {"Metal1": region("Metal1") - pins_union(pins), "Metal2": region("Metal2")}
+    return boundary, ports, directions, antenna, pins, obstruction
+
+
+def labels_of(layout, cell):
+    """Positions of each Metal1.text label."""
     text_index = layout.find_layer(*tpl.LAYERS["Metal1.text"])
     labels = {}
     if text_index is not None:
         for shape in cell.shapes(text_index).each():
             if shape.is_text():
                 labels.setdefault(shape.text_string, []).append(shape.text_pos)
-    pin_shapes = region("Metal1.pin")
-    metal1 = region("Metal1")
+    return labels
 
+
+def pin_shapes(cell, ports, labels, pin_layer):
+    """Metal1.pin shapes of each port, and a point of them, found by the port's label."""
     pins = {}
     probes = {}
     for port in ports:
         if port not in labels:
-            raise LefError(f"{name}: port {port} has no label on Metal1.text")
+            raise LefError(f"{cell.name}: port {port} has no label on Metal1.text")
         pieces = db.Region()
-        for polygon in pin_shapes.each():
+        for polygon in pin_layer.each():
             for position in labels[port]:
                 if polygon.inside(position):
                     pieces.insert(polygon)
                     probes.setdefault(port, position)
                     break
         if pieces.is_empty():
-            raise LefError(f"{name}: the label of {port} lies on no Metal1.pin shape")
+            raise LefError(f"{cell.name}: the label of {port} lies on no Metal1.pin shape")
         pins[port] = pieces.merged()
-
-    # diffusion on each output
-    outputs = {port: probes[port] for port in ports if directions[port] == "OUTPUT"}
-    diffusion = diffusion_areas(layout, cell, outputs)
-    for port, area in diffusion.items():
-        if area <= 0:
-            raise LefError(f"{name}: output pin {port} reaches no source or drain diffusion")
-
-    obstruction = {"Metal1": metal1 - pins_union(pins), "Metal2": region("Metal2")}
-    return boundary, ports, directions, areas, diffusion, pins, obstruction
+    return pins, probes
 
 
-def diffusion_areas(layout, cell, probes):
-    """Source and drain area in um2 on the net of each pin, probed at a point of its Metal1.pin shape."""
+def pin_areas(gds, name, ports):
+    """Gate area and source and drain area in um2 on the net of each named pin of a cell in a GDS file."""
+    try:
+        layout, cell = tpl.read_cell(gds, name)
+    except tpl.TemplateError as error:
+        raise LefError(str(error)) from None
+    labels = labels_of(layout, cell)
+    unknown = [port for port in ports if port not in labels]
+    if unknown:
+        raise LefError(f"{name} in {gds} has no pin {' '.join(unknown)} (labels: {' '.join(sorted(labels)) or 'none'})")
+    _, probes = pin_shapes(cell, ports, labels, tpl.region_of(layout, cell, "Metal1.pin"))
+    return antenna_areas(layout, cell, probes)
+
+
+def antenna_areas(layout, cell, probes):
+    """Gate area and source and drain area in um2 on the net of each pin, probed at a point of its Metal1.pin shape."""
     if not probes:
         return {}
 
     def region(layer_name):
         return tpl.region_of(layout, cell, layer_name)
 
+    active = region("Activ")
     gate_poly = region("GatPoly")
     layers = {
-        "source_drain": region("Activ") - gate_poly,
+        "source_drain": active - gate_poly,
         "GatPoly": gate_poly,
         "Cont": region("Cont"),
         "Metal1": region("Metal1"),
         "Metal1.pin": region("Metal1.pin"),
+        "Via1": region("Via1"),
+        "Metal2": region("Metal2"),
     }
     extractor = db.LayoutToNetlist(cell.name, layout.dbu)
     for layer_name, shapes in layers.items():
         extractor.register(shapes, layer_name)
         extractor.connect(shapes)
-    for upper, lower in (("Metal1.pin", "Metal1"), ("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "source_drain")):
+    for upper, lower in (("Metal1.pin", "Metal1"), ("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "source_drain"),
+                         ("Metal2", "Via1"), ("Via1", "Metal1")):
         extractor.connect(layers[upper], layers[lower])
     extractor.extract_netlist()
 
@@ -169,8 +204,13 @@ def diffusion_areas(layout, cell, probes):
     areas = {}
     for port, point in probes.items():
         net = extractor.probe_net(layers["Metal1.pin"], point)
-        reached = db.Region() if net is None else extractor.shapes_of_net(net, layers["source_drain"], True)
-        areas[port] = reached.merged().area() * layout.dbu ** 2
+        if net is None:
+            areas[port] = (0.0, 0.0)
+            continue
+        poly = extractor.shapes_of_net(net, layers["GatPoly"], True)
+        diffusion = extractor.shapes_of_net(net, layers["source_drain"], True)
+        gate = (poly & active).merged().area() * layout.dbu ** 2
+        areas[port] = (gate, diffusion.merged().area() * layout.dbu ** 2)
     return areas
 
 
@@ -181,8 +221,23 @@ def pins_union(pins):
     return union.merged()
 
 
+def area(value):
+    # four places with trailing zeros dropped, as the kit writes it
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def antenna_lines(direction, gate, diffusion):
+    """The pin's antenna statements in the kit's order: diffusion, then the oxide model and its gate area."""
+    lines = []
+    if diffusion > 0:
+        lines.append(f"    ANTENNADIFFAREA {area(diffusion)} LAYER Metal1 ;")
+    if direction != "OUTPUT" and gate > 0:
+        lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {area(gate)} LAYER Metal1 ;"]
+    return lines
+
+
 def write(gds, name, schematic, out, command):
-    boundary, ports, directions, areas, diffusion, pins, obstruction = abstract(gds, name, schematic)
+    boundary, ports, directions, antenna, pins, obstruction = abstract(gds, name, schematic)
     shape = tpl.template()
     lines = [
         f"# generated by {command}; do not edit",
@@ -205,12 +260,8 @@ def write(gds, name, schematic, out, command):
         lines += [f"  PIN {port}", f"    DIRECTION {directions[port]} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
-        elif directions[port] == "INPUT" and areas.get(port):
-            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {areas[port]:.4f} LAYER Metal1 ;"]
-        elif port in diffusion:
-            # four places with trailing zeros dropped, as the kit writes it
-            value = f"{diffusion[port]:.4f}".rstrip("0").rstrip(".")
-            lines.append(f"    ANTENNADIFFAREA {value} LAYER Metal1 ;")
+        else:
+            lines += antenna_lines(directions[port], *antenna[port])
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        {rect(box)}" for box in rectangles(pins[port])]
         lines += ["    END", f"  END {port}"]

@@ -45,22 +45,25 @@ def test_output_diffusion_of_the_case(gds, tmp_path):
     assert float(found.group(1)) == pytest.approx(0.678, abs=0.001)
 
 
-def test_output_without_diffusion(gds, tmp_path):
+def without_contacts(gds, pin, path):
+    """A copy of the case with the contacts under the Metal1 of one pin taken out, and how many there were."""
     layout, cell = tpl.read_cell(gds, "ju_case_inv")
     label = next(shape.text_pos for shape in cell.shapes(tpl.layer(layout, "Metal1.text")).each()
-                 if shape.text_string == "Y")
+                 if shape.text_string == pin)
     metal1 = tpl.region_of(layout, cell, "Metal1")
     wire = db.Region([polygon for polygon in metal1.each() if polygon.inside(label)])
-
-    # Y's drain contacts taken out, so its Metal1 reaches no Activ
     contacts = cell.shapes(tpl.layer(layout, "Cont"))
     cut = [shape for shape in contacts.each() if not wire.interacting(db.Region(shape.polygon)).is_empty()]
-    assert len(cut) == 2
     for shape in cut:
         contacts.erase(shape)
-    bad = tmp_path / "ju_case_inv.gds"
-    layout.write(str(bad))
+    layout.write(str(path))
+    return path, len(cut)
 
+
+def test_output_without_diffusion(gds, tmp_path):
+    # Y's drain contacts taken out, so its Metal1 reaches no Activ
+    bad, count = without_contacts(gds, "Y", tmp_path / "ju_case_inv.gds")
+    assert count == 2
     with pytest.raises(LefError, match="output pin Y reaches no source or drain diffusion"):
         lef.write(bad, "ju_case_inv", CASE / "ju_case_inv.cdl", tmp_path / "out.lef", "a test")
 
@@ -106,3 +109,118 @@ def test_spice_numbers():
     assert lef.spice_number("2meg") == pytest.approx(2e6)
     with pytest.raises(ValueError):
         lef.spice_number("wide")
+
+
+CELLS = Path(__file__).parent.parent / "cells"
+
+
+@pytest.fixture(scope="module")
+def dedff(tmp_path_factory):
+    cell = draw.load(CELLS / "ju_dedff_1" / "layout.py")
+    return cell, cell.write(tmp_path_factory.mktemp("dedff") / "ju_dedff_1.gds")
+
+
+def source_areas(cell, net):
+    """Gate and source and drain area in um2 on a net, from the devices of a layout source and the columns it draws."""
+    rule, shape = cell.rule, cell.shape
+    reach = rule.cont // 2 + rule.cont_in_activ
+
+    # from a contacted column's Activ to the gate's edge, as wide as the device
+    stretch = rule.column_pitch - reach - rule.gate_length // 2
+
+    # a contacted column reaches toward the rail past the widest gate beside it
+    rail = {"n": shape.nmos_bottom - shape.ndiff_bottom, "p": shape.pdiff_top - shape.pmos_top}
+
+    gate = diffusion = 0
+    columns = {}
+    for device in cell.devices():
+        if device.gate == net:
+            gate += device.width * device.length
+        for side, sign in ((device.left, -1), (device.right, 1)):
+            if side == net:
+                diffusion += stretch * device.width
+                key = (device.row, device.x + sign * rule.column_pitch)
+                columns[key] = max(columns.get(key, 0), device.width)
+    for (row, _), width in columns.items():
+        diffusion += 2 * reach * (width + rail[row])
+    return gate / 1e6, diffusion / 1e6
+
+
+def test_input_areas_of_dedff_d(dedff):
+    cell, gds = dedff
+    gate, diffusion = source_areas(cell, "D")
+
+    # gates MNDI 0.42, MPDI 0.63, MN3A and MN3B 0.66 um, 0.13 um long: 2.37 x 0.13 = 0.3081
+    # diffusion of MNTA and MPTA, 0.42 um wide, each 0.2886 as the NMOS of the case: 0.5772
+    assert gate == pytest.approx(0.3081, abs=1e-6)
+    assert diffusion == pytest.approx(0.5772, abs=1e-6)
+
+    measured = lef.pin_areas(gds, "ju_dedff_1", ["D"])["D"]
+    assert measured == pytest.approx((gate, diffusion), abs=1e-4)
+
+
+def test_input_statements_of_dedff_d(dedff, tmp_path):
+    _, gds = dedff
+    out = tmp_path / "ju_dedff_1.lef"
+    lef.write(gds, "ju_dedff_1", CELLS / "ju_dedff_1" / "ju_dedff_1.cdl", out, "a test")
+    block = re.search(r"  PIN D\n(.*?)    PORT\n", out.read_text(), re.S).group(1)
+    assert block.splitlines() == [
+        "    DIRECTION INPUT ;",
+        "    USE SIGNAL ;",
+        "    ANTENNADIFFAREA 0.5772 LAYER Metal1 ;",
+        "    ANTENNAMODEL OXIDE1 ;",
+        "      ANTENNAGATEAREA 0.3081 LAYER Metal1 ;",
+    ]
+
+
+def test_input_with_diffusion_alone(gds, tmp_path):
+    # Y taken as an input reaches diffusion and no gate, as D of ju_sync2rn_1 does
+    schematic = tmp_path / "ju_case_inv.cdl"
+    schematic.write_text((CASE / "ju_case_inv.cdl").read_text().replace("Y:O", "Y:I"))
+    out = tmp_path / "ju_case_inv.lef"
+    lef.write(gds, "ju_case_inv", schematic, out, "a test")
+    block = re.search(r"  PIN Y\n(.*?)    PORT\n", out.read_text(), re.S).group(1)
+    assert block.splitlines() == [
+        "    DIRECTION INPUT ;",
+        "    USE SIGNAL ;",
+        "    ANTENNADIFFAREA 0.678 LAYER Metal1 ;",
+    ]
+
+
+def test_input_reaching_nothing(gds, tmp_path):
+    # A's gate contact taken out, so its Metal1 reaches no poly
+    bad, count = without_contacts(gds, "A", tmp_path / "ju_case_inv.gds")
+    assert count == 1
+    assert lef.pin_areas(bad, "ju_case_inv", ["A"]) == {"A": (0.0, 0.0)}
+    with pytest.raises(LefError, match="input pin A reaches no gate and no source or drain diffusion"):
+        lef.write(bad, "ju_case_inv", CASE / "ju_case_inv.cdl", tmp_path / "out.lef", "a test")
+
+
+@pytest.mark.parametrize("width, refused", [("420.30n", False), ("420.40n", True)])
+def test_gate_area_against_the_schematic(gds, tmp_path, width, refused):
+    # MN0 0.3 nm wider adds 39 nm2, inside the 50 nm2 allowed; 0.4 nm adds 52 nm2, just past it
+    schematic = tmp_path / "ju_case_inv.cdl"
+    schematic.write_text((CASE / "ju_case_inv.cdl").read_text().replace("w=420.00n", f"w={width}"))
+    out = tmp_path / "ju_case_inv.lef"
+    if refused:
+        with pytest.raises(LefError, match=r"gate area on A is 0\.13650 um2 in .* but 0\.13655 um2 in"):
+            lef.write(gds, "ju_case_inv", schematic, out, "a test")
+    else:
+        lef.write(gds, "ju_case_inv", schematic, out, "a test")
+        assert "ANTENNAGATEAREA 0.1365 LAYER Metal1" in out.read_text()
+
+
+def test_areas_of_an_unknown_pin(gds):
+    with pytest.raises(LefError, match=r"ju_case_inv in .* has no pin Z \(labels: A VDD VSS Y\)"):
+        lef.pin_areas(gds, "ju_case_inv", ["A", "Z"])
+
+
+def test_areas_of_an_unknown_cell(gds):
+    with pytest.raises(LefError, match="no cell ju_case_nor"):
+        lef.pin_areas(gds, "ju_case_nor", ["A"])
+
+
+def test_areas_from_a_missing_gds(tmp_path):
+    missing = tmp_path / "ju_case_inv.gds"
+    with pytest.raises(LefError, match=f"GDS {re.escape(str(missing))} does not exist"):
+        lef.pin_areas(missing, "ju_case_inv", ["A"])
