@@ -1231,6 +1231,45 @@ The bench takes about 240 s of CPU for ju_dedff_1 and 170 s for sg13g2_dfrbp_1.
 signoff judges no binding row from a bench that holds only kit cells, so paper_dfrbp_dq is held by tests/test_paper.py and stays in signoff/pending.
 runs/paper.md gives the results, the activity sweep and the cross-checks.
 
+LEF abstract
+------------
+
+juxtreg/lef.py writes each cell's LEF from its finished GDS, with the size on CoreSite, the pins' Metal1 shapes and the obstructions.
+Each signal pin carries the antenna areas of its net in the GDS, as the kit writes them: ANTENNADIFFAREA (Activ outside GatPoly) where the net reaches source or drain diffusion, and ANTENNAMODEL OXIDE1 with ANTENNAGATEAREA (GatPoly over Activ) where it reaches a gate.
+The gate area must agree with the schematic's device sizes within half the last printed place, and an input that reaches neither a gate nor diffusion stops the writer.
+tests/test_lef.py computes both areas of D of ju_dedff_1 from the layout source's device sizes and drawn lengths and compares them with the GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - ANTENNAGATEAREA, um2
+     - ANTENNADIFFAREA, um2
+   * - ju_rstsync2_1
+     - CLK, RESET_B
+     - 0.819, 0.546
+     -
+   * - ju_dedff_1
+     - CLK, D
+     - 0.2574, 0.3081
+     - D 0.5772
+   * - ju_dedffrn_1
+     - CLK, D, RESET_B
+     - 0.2964, 0.3081, 0.4264
+     - D 0.5772
+   * - ju_sync2rn_1
+     - CLK, D, RESET_B
+     - 0.8502, none, 0.6123
+     - D 0.678
+   * - every cell
+     - Q
+     -
+     - 0.7878
+
+D of ju_sync2rn_1 drives no gate, only the input switch of the first stage (MN1A and MP1A), so it carries a diffusion area alone.
+signoff's lef check does not judge antenna figures.
+
 Pin access
 ----------
 
