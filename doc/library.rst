@@ -378,12 +378,20 @@ At tt, with input slews of 18.6 ps (lib/juxtreg_tt_1p20V_25C.lib):
    * - Minimum CLK high and low
      - 118 and 185 ps
      - 121 and 186 ps
+   * - Minimum RESET_B low
+     - 141 ps
+     - 139 ps
    * - Capacitance of CLK, D and RESET_B
      - 12.66, 4.98 and 8.04 fF
      - 10.96 fF on CLK, 7.92 fF on RESET_B
    * - Mean leakage
      - 454 pW
      - 442 pW
+
+At ss the minimum RESET_B low width is 219 ps for ju_sync2rn_1 and 214 ps for ju_rstsync2_1, and at a RESET_B slew of 2.5 ns a pulse as short as its own ramps works.
+The kit's Liberty gives sg13g2_dfrbp_1 a RESET_B width of 112 ps at tt and 170 ps at ss, and the widths of the two cells are 24% to 29% longer.
+How the kit judged its width is not given in its Liberty.
+The widths are defined in `Characterisation`_.
 
 Layout route of ju_dedff_1
 --------------------------
@@ -803,9 +811,12 @@ A clock's slew axis ends at the pin's max_transition: the kit's seven slews are 
    * - setup, hold, recovery, removal
      - a search at each corner of a 2 by 2 table on the first and last slews of both pins
      - the least value at which the cell stores the right value and CLK to Q, and to the first stage's output s1 in ju_rstsync2_1, stays within 110% of its delay at the passing end of the bracket
-   * - min_pulse_width
+   * - min_pulse_width of CLK
      - a search at the first and last CLK slew
      - the least high or low width at which ju_dedff_1 stores a 1 at the first edge and a 0 at the second, D changing halfway between them, both within 110% of their delays; ju_rstsync2_1 moves a 1 into Q at the pulse's rising edge
+   * - min_pulse_width of RESET_B
+     - a search at the first and last RESET_B slew
+     - the least low width at which a 1 in Q is cleared within 110% of its delay and stays cleared; in ju_rstsync2_1 and ju_sync2rn_1 this must hold with CLK low and again with CLK high, and s1 must stay 0 up to the next rising edge of CLK and Q beyond it
 
 A search first runs the passing end of its bracket, which gives the delays of reference.
 The bracket is 0.5 ns beyond half of both ramps on either side (a pulse: from its own edges to 2 ns beyond them).
@@ -815,6 +826,7 @@ The pass itself is not taken, because the interpolation can leave it a fraction 
 It gives up with an error after 60 trials.
 
 The searches of one kind and pin run in one ngspice session in pipe mode (the 16 setup searches of D, for example), which alters the sources of one copy for each transient and loads the models once.
+The pulse widths of a cell share one session whatever their pin.
 The session runs every race at one pair of slews before any at the next, and each search starts from a guess taken from the values already found.
 
 .. list-table::
@@ -845,7 +857,16 @@ ju_dedffrn_1's statetable adds a row that holds IQ low while RESET_B is low, wha
 ju_rstsync2_1 is two ff groups, the second taking the first, both cleared while RESET_B is low, so its Q rises at the second rising edge after the release.
 
 The minimum CLK widths of ju_dedff_1 and ju_dedffrn_1 follow the rule of the second review, case 5, and store a 1 and then a 0, so that X has recovered before the second edge.
-With D held, as in signoff's trial, a shorter pulse works, so signoff's configuration names pulse widths in models.differs and its arcs check does not compare them; tests/test_char_sim.py checks the CLK widths of all four cells at one point instead.
+With D held, as in signoff's trial, a shorter pulse works, so signoff's configuration names pulse widths in models.differs and its arcs check does not compare them; tests/test_char_sim.py checks the CLK widths of all four cells and the RESET_B widths of both synchronisers at one point instead.
+
+The minimum RESET_B width of a synchroniser is the width after which the cell behaves as if the reset had been held, whatever CLK was doing.
+A low RESET_B drives each stage toward 0 through the NANDs of its master and slave, but after the release the stage keeps the 0 only if the loop that holds it has flipped.
+With CLK low that is the slave's loop through its clocked NAND, and with CLK high the master's loop through its clocked inverter, while the slave passes what the master holds.
+The trial therefore shifts a 1 into Q, clears it with CLK low, shifts a 1 in again and clears it with CLK high.
+After each pulse s1 must stay 0 until the next rising edge, which would otherwise carry a 1 into Q, and Q must stay 0 past that edge.
+Q's fall alone is not enough.
+With CLK low at tt, a pulse of 130 to 137 ps pulls Q of ju_rstsync2_1 down within its delay, and Q rises again after the release (runs/char.md).
+The width with CLK low is the longer of the two in both cells at tt and ss, by 10 to 16 ps.
 
 Figures
 ~~~~~~~
@@ -1101,6 +1122,9 @@ With ju_sync2rn_1 built, the projection costs it as itself and ju_sync3rn_1 as 1
 
 The nine cells at two corners then project to 4521 s, 75.3 core-minutes, over the budget of 60.
 Eight workers on eight cores take more CPU a run than four (ju_dedffrn_1 350 s at tt against 322 s), and ju_sync2rn_1 costs 1.5 times ju_rstsync2_1, whose place it took in the projection above, so the budget is not met, and signoff/pending keeps the row budget:characterisation with this projection.
+
+The minimum RESET_B widths of ju_rstsync2_1 and ju_sync2rn_1 add one search at each end of the RESET_B slew axis, 14 trials a cell at a corner in the session of the cell's CLK widths.
+On a shared machine the two searches took 19 to 22 s of CPU a cell at a corner, which brings the projection to at most 79.2 core-minutes (runs/char.md).
 
 Resolution time constant
 ~~~~~~~~~~~~~~~~~~~~~~~~

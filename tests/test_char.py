@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -437,10 +438,11 @@ def test_dedffrn_runs_of_a_corner(tmp_path):
     assert kinds.count("delay") == 7 and kinds.count("pin") == 1 and kinds.count("leakage") == 1
     items = [item for task in found if task[0] == "search" for item in task[3][4]]
     assert len(items) == 12 * 4 + 3 * 2
-    # a session holds the searches of one kind and pin
+    # a session holds the searches of one kind and pin, and every pulse width shares one
     sessions = [task[3][4] for task in found if task[0] == "search"]
-    assert all(len({(race.kind, race.pin) for race, _, _ in items}) == 1 for items in sessions)
-    assert [len(items) for items in sessions] == [16, 16, 8, 8, 4, 2] and max(map(len, sessions)) <= char.GROUP
+    assert all(len({(race.kind, race.pin) for race, _, _ in items}) == 1 for items in sessions[:-1])
+    assert {(race.kind, race.pin) for race, _, _ in sessions[-1]} == {("pulse", "CLK"), ("pulse", "RESET_B")}
+    assert [len(items) for items in sessions] == [16, 16, 8, 8, 6] and max(map(len, sessions)) <= char.GROUP
 
 
 # ju_dedffrn_1: trials of RESET_B against the falling edge
@@ -570,7 +572,8 @@ def test_sync2rn_arcs_and_races():
     found = {(race.kind, race.pin, race.related, race.timing_type, race.edge) for race in SYNC2RN.races}
     assert found == {(kind, "D", "CLK", f"{kind}_rising", edge) for kind in ("setup", "hold") for edge in (0, 1)} | {
         ("recovery", "RESET_B", "CLK", "recovery_rising", 1), ("removal", "RESET_B", "CLK", "removal_rising", 1),
-        ("pulse", "CLK", "CLK", "min_pulse_width", 1), ("pulse", "CLK", "CLK", "min_pulse_width", 0)}
+        ("pulse", "CLK", "CLK", "min_pulse_width", 1), ("pulse", "CLK", "CLK", "min_pulse_width", 0),
+        ("pulse", "RESET_B", "RESET_B", "min_pulse_width", 0)}
     assert SYNC2RN.watch == ("s1",) and cells.CELLS["ju_sync2rn_1"] is SYNC2RN
 
 
@@ -620,3 +623,142 @@ def test_sync2rn_d_run_is_quiet():
     quiet = [(levels["CLK"], level) for pin, level, tag, before, after, levels in events if tag]
     assert all(after == before for *_, before, after, _ in events)
     assert sorted(quiet) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+# ju_rstsync2_1 and ju_sync2rn_1: the minimum low width of RESET_B
+
+RESET_PULSES = {name: next(race for race in cells.CELLS[name].races if race.pin == "RESET_B" and race.kind == "pulse")
+                for name in ("ju_rstsync2_1", "ju_sync2rn_1")}
+
+
+def level(made, pin, time):
+    """The level of pin at time, from the trial's start and its events."""
+    found = made.start[pin]
+    for at, moved, value, _ in sorted(made.events):
+        if moved == pin and at <= time:
+            found = value
+    return found
+
+
+def test_reset_pulse_races():
+    for name, race in RESET_PULSES.items():
+        assert (race.related, race.timing_type, race.edge) == ("RESET_B", "min_pulse_width", 0)
+        assert [other for other in cells.CELLS[name].races if other.pin == "RESET_B" and other.kind == "pulse"] == [race]
+
+
+@pytest.mark.parametrize("name", list(RESET_PULSES))
+def test_reset_pulse_trial_is_a_stimulus(name):
+    cell, race = cells.CELLS[name], RESET_PULSES[name]
+    for slew in (cells.KIT_SLEWS[0], cells.KIT_SLEWS[-1]):
+        at = races.earliest(race, slew, slew)
+        for value in races.bracket(race, slew, slew):
+            made = races.trial(cell, race, value, slew, slew, at)
+            assert set(made.start) == set(cell.inputs)
+            for pin in cell.inputs:
+                deck.pwl(made.start[pin], made.events, VDD, pin)
+            assert all(0 < event[0] and event[0] + cells.ramp(event[3] / cells.NS) / 2 < made.stop for event in made.events)
+            assert all(check[-1] < made.stop for check in made.checks if check[0] != "end")
+
+            # two pulses of the race's width, the first with CLK low and the second with CLK high, and D held at 1
+            falls = sorted(event for event in made.events if event[1:3] == ("RESET_B", 0))
+            rises = sorted(event for event in made.events if event[1:3] == ("RESET_B", 1))[1:]
+            assert falls[0][0] == at and [rise[0] - fall[0] for fall, rise in zip(falls, rises)] == pytest.approx([value, value])
+            for fall, rise, clock in zip(falls, rises, (0, 1)):
+                begin, end = fall[0] - cells.ramp(slew) / 2, rise[0] + cells.ramp(slew) / 2
+                assert level(made, "CLK", begin) == clock
+                assert not [event for event in made.events if event[1] == "CLK" and begin - races.SETTLE / 2 < event[0] < end + races.SETTLE]
+            assert made.start.get("D", 1) == 1 and not [event for event in made.events if event[1] == "D"]
+            assert [check[0] for check in made.checks] == ["stay", "switch", "stay", "stay"] * 2 + ["end"]
+
+
+def synchroniser(made, keeps, delay=150e-12):
+    """Q and s1 of a cell that clears as it should, each edge a 50 ps ramp delay after its cause, except where keeps
+    names ("Q" or "s1", pulse) a stage that comes back to 1 as RESET_B is released."""
+    clock = sorted(at for at, pin, value, _ in made.events if pin == "CLK" and value == 1)
+    falls = sorted(at for at, pin, value, _ in made.events if pin == "RESET_B" and value == 0)
+    rises = sorted(at for at, pin, value, _ in made.events if pin == "RESET_B" and value == 1)[1:]
+    moves = {"s1": [(clock[0], 1), (falls[0], 0), (clock[2], 1), (falls[1], 0), (clock[4], 1)],
+             "Q": [(clock[1], 1), (falls[0], 0), (clock[3], 1), (falls[1], 0)]}
+    for node, pulse in keeps:
+        moves[node].append((rises[pulse], 1))
+    time = np.linspace(0, made.stop, 40001)
+    found = {}
+    for node, steps in moves.items():
+        volts, now = np.zeros_like(time), 0
+        for at, value in sorted(steps):
+            begin = at + delay - 25e-12
+            share = np.clip((time - begin) / 50e-12, 0, 1)
+            volts = np.where(time >= begin, (now + (value - now) * share) * VDD, volts)
+            now = value
+        found[node] = volts
+    return time, found
+
+
+def reset_judged(name, value, keeps=()):
+    race, slew = RESET_PULSES[name], cells.QUICK
+    made = races.trial(cells.CELLS[name], race, value, slew, slew, races.earliest(race, slew, slew))
+    time, outputs = synchroniser(made, keeps)
+    return races.judge(time, outputs, VDD, made.checks, made.events, [150e-12, 150e-12])
+
+
+@pytest.mark.parametrize("name", list(RESET_PULSES))
+def test_reset_pulse_judges_every_stage(name):
+    passed, delays = reset_judged(name, 0.3e-9)
+    assert passed and delays == pytest.approx([150e-12, 150e-12], abs=1e-12)
+    # Q or s1 back at 1 after either pulse
+    for keeps in (("Q", 0), ("Q", 1), ("s1", 0), ("s1", 1)):
+        assert not reset_judged(name, 0.3e-9, [keeps])[0]
+
+
+@pytest.mark.parametrize("low, high", [(0.12e-9, 0.16e-9), (0.16e-9, 0.12e-9)])
+def test_reset_pulse_width_is_the_greater_of_both_clock_levels(low, high):
+    # a cell whose slave keeps the 1 below low with CLK low and below high with CLK high
+    name, race = "ju_rstsync2_1", RESET_PULSES["ju_rstsync2_1"]
+
+    def probe(value):
+        keeps = [("Q", pulse) for pulse, needed in enumerate((low, high)) if value < needed]
+        passed, delays = reset_judged(name, value, keeps)
+        return passed, races.push_out(delays, [150e-12, 150e-12])
+
+    value, width, _, _ = races.narrow(probe, *races.bracket(race, cells.QUICK, cells.QUICK), pulse=True)
+    assert max(low, high) <= value <= max(low, high) + races.RESOLUTION and width <= races.RESOLUTION
+
+
+def test_synchroniser_pulses_share_one_session(tmp_path):
+    for name in RESET_PULSES:
+        found = char.tasks(cells.CELLS[name], spice.corner("tt"), tmp_path / f"{name}.spice", tmp_path)
+        sessions = [task[3][4] for task in found if task[0] == "search"]
+        pulses = [items for items in sessions if any(item[0].kind == "pulse" for item in items)]
+        assert len(pulses) == 1 and all(item[0].kind == "pulse" for item in pulses[0])
+        # each pulse at the first slew before any at the last
+        assert [(item[0].pin, item[1]) for item in pulses[0]] == [("CLK", 0.0186)] * 2 + [("RESET_B", 0.0186)] + \
+            [("CLK", 2.5074)] * 2 + [("RESET_B", 2.5074)]
+
+
+def reset_searches(*values):
+    race = RESET_PULSES["ju_rstsync2_1"]
+    return [{"race": race, "related": slew, "slew": slew, "value": value} for slew, value in values]
+
+
+# the reset synchroniser with its RESET_B pulse alone
+RESET_ALONE = dataclasses.replace(cells.RSTSYNC, races=(RESET_PULSES["ju_rstsync2_1"],))
+
+
+def test_reset_pulse_table_in_either_order():
+    ends = ((0.0186, 0.139e-9), (2.5074, 4.26e-9))
+    for order in (ends, ends[::-1]):
+        found = tables.constraints(RESET_ALONE, reset_searches(*order))
+        assert list(found) == [("min_pulse_width", "RESET_B", 0)]
+        assert found["min_pulse_width", "RESET_B", 0] == pytest.approx(np.array([[0.139, 4.26]]))
+
+
+@pytest.mark.parametrize("values, shown", [
+    ((), "none"),
+    (((0.0186, 0.139e-9),), "0.0186"),
+    (((0.0186, 0.139e-9), (0.0186, 0.14e-9)), "0.0186, 0.0186"),
+    (((0.0186, 0.139e-9), (0.6408, 1.1e-9)), "0.0186, 0.6408"),
+])
+def test_reset_pulse_table_without_both_ends_fails(values, shown):
+    with pytest.raises(CharError, match=rf"ju_rstsync2_1: the searches of min_pulse_width of RESET_B fall are at slews {shown}, "
+                                         r"not at 0.0186 and 2.5074 ns"):
+        tables.constraints(RESET_ALONE, reset_searches(*values))

@@ -190,3 +190,34 @@ def test_rstsync_pulse_width(library, tmp_path, high, cell):
     assert final > 0.9 * VDD and found <= 1.1 * settled
     found, final = rstsync_pulse(tmp_path, 0.7 * width, high, cell)
     assert final < 0.9 * VDD or found is None or found > 1.01 * settled
+
+
+# ju_rstsync2_1 and ju_sync2rn_1: minimum low width of RESET_B, with CLK low and with CLK high through the pulse
+
+def reset_pulse(folder, width, high, cell):
+    """A 1 shifted into Q, then a RESET_B pulse at 6 ns and the next rising edge of CLK 2 ns later. The delay of Q's
+    fall after the pulse, and the highest Q from 0.75 ns after the release to 1.5 ns after that edge."""
+    clock = ramp(ramp(ramp([], 2e-9, 1), 3e-9, 0), 4e-9, 1)
+    if high:
+        clock, edge = ramp(ramp(clock, 8e-9, 0), 9e-9, 1), 9e-9
+    else:
+        clock, edge = ramp(ramp(clock, 5e-9, 0), 8e-9, 1), 8e-9
+    sources = {"CLK": (0, clock), "RESET_B": (0, ramp(ramp(ramp([], 1e-9, 1), 6e-9, 0), 6e-9 + width, 1))}
+    if "D" in SYNCHRONISERS[cell]:
+        sources["D"] = (1, [])
+    time, volts, _ = simulate(folder, cell, SYNCHRONISERS[cell], sources, edge + 1.5e-9)
+    assert waves.window(time, volts, 5.5e-9, 5.9e-9).min() > 0.9 * VDD, "Q did not hold a 1 before the pulse"
+    after = waves.window(time, volts, 6e-9 + width + 0.75e-9, edge + 1.5e-9, 200)
+    return delay(time, volts, 6e-9, False), float(after.max())
+
+
+@pytest.mark.parametrize("cell", list(SYNCHRONISERS))
+def test_reset_pulse_width(library, tmp_path, cell):
+    width = entry(library, cell, "RESET_B", "min_pulse_width", "fall_constraint", related="RESET_B", at=(0,))
+    for high in (False, True):
+        settled, _ = reset_pulse(tmp_path, 1e-9, high, cell)
+        found, peak = reset_pulse(tmp_path, width, high, cell)
+        assert found <= 1.1 * settled and peak < 0.1 * VDD
+    # 30% shorter, Q is not cleared, or a stage keeps the 1, at one level of CLK at least
+    short = [reset_pulse(tmp_path, 0.7 * width, high, cell) for high in (False, True)]
+    assert any(found is None or peak > 0.5 * VDD for found, peak in short)

@@ -167,6 +167,36 @@ def test_each_path_and_check_on_one_line(models):
     assert [line for line in lines if not plain.match(line)] == []
 
 
+# the reset synchroniser with a low width of RESET_B
+
+RECOVERY = '      timing () {\n        related_pin : "CLK";\n        timing_type : recovery_rising;'
+
+
+def reset_width(tmp_path, constraint):
+    pulse = f'      timing () {{\n        related_pin : "RESET_B";\n        timing_type : min_pulse_width;\n{constraint}      }}\n'
+    text = CASE.read_text()
+    assert text.count(RECOVERY) == 1
+    path = tmp_path / "reset_width.lib"
+    path.write_text(text.replace(RECOVERY, pulse + RECOVERY))
+    return path
+
+
+@pytest.mark.parametrize("values", ["0.1390, 4.2626", "4.2626, 0.1390"])
+def test_synchroniser_reset_width_is_the_largest_entry(values, tmp_path):
+    out = tmp_path / "juxtreg.v"
+    source = reset_width(tmp_path, f'        fall_constraint (PULSE_2) {{\n          values ("{values}");\n        }}\n')
+    assert verilog.main([str(source), str(out)]) == 0
+    sync = module(out.read_text(), "ju_rstsync2_1")
+    assert re.findall(r"\$width\(\w+ RESET_B, [\d.]+\);", sync) == ["$width(negedge RESET_B, 4.2626);"]
+
+
+def test_synchroniser_reset_width_without_a_table_fails(tmp_path, capsys):
+    out = tmp_path / "juxtreg.v"
+    assert verilog.main([str(reset_width(tmp_path, "")), str(out)]) == 1
+    assert "cell ju_rstsync2_1: min_pulse_width of RESET_B has neither rise_constraint nor fall_constraint" in capsys.readouterr().err
+    assert not out.exists()
+
+
 # failures
 
 def unknown_structure(tmp_path):

@@ -28,6 +28,7 @@ module ju_rstsync2_1 (CLK, RESET_B, Q);
     $width(negedge CLK, 4.2626);
     $recovery(posedge RESET_B, posedge CLK, 0.8589);
     $removal(posedge RESET_B, posedge CLK, 0.0792);
+    $width(negedge RESET_B, 4.2626);
   endspecify
 endmodule
 `endcelldefine
@@ -122,6 +123,7 @@ module ju_sync2rn_1 (CLK, D, RESET_B, Q);
     $setuphold(posedge CLK, D, 1.7481, 1.0463, notifier);
     $recovery(posedge RESET_B, posedge CLK, 1.0196);
     $removal(posedge RESET_B, posedge CLK, 0.0063);
+    $width(negedge RESET_B, 4.2626);
   endspecify
 endmodule
 `endcelldefine

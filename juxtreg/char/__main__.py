@@ -1,6 +1,7 @@
 """python -m juxtreg.char CORNER OUT.lib CELL... : characterise the extracted cells at one corner and write their Liberty."""
 
 import argparse
+import itertools
 import json
 import multiprocessing
 import os
@@ -14,7 +15,8 @@ from juxtreg.char import libwrite, measure, spice, tables
 from juxtreg.char.cells import KIT_LOADS
 from juxtreg.char.spice import CharError
 
-# searches in one ngspice session at most; a session holds those of one kind and pin, which share their guesses
+# searches in one ngspice session at most; a session holds those of one kind and pin, which share their guesses, or
+# every pulse width of the cell
 GROUP = 16
 
 
@@ -41,11 +43,12 @@ def tasks(cell, corner, netlist, work):
             points = [(slew, slew) for slew in (related_axis[0], related_axis[-1])]
         else:
             points = [(related, slew) for related in (related_axis[0], related_axis[-1]) for slew in (pin_axis[0], pin_axis[-1])]
-        groups.setdefault((race.kind, race.pin), []).append([(race, *point) for point in points])
+        key = (race.kind,) if race.kind == "pulse" else (race.kind, race.pin)
+        groups.setdefault(key, []).append([(race, *point) for point in points])
     sessions = []
     for races in groups.values():
         # every race at one pair of slews before any at the next
-        items = [item for point in zip(*races) for item in point]
+        items = [item for point in itertools.zip_longest(*races) for item in point if item is not None]
         sessions += [items[start:start + GROUP] for start in range(0, len(items), GROUP)]
     for number, items in enumerate(sessions):
         found.append(("search", cell.name, number, (cell, corner, netlist, folder / f"search{number}", items)))

@@ -167,8 +167,10 @@ RSTSYNC = Cell(
     start={"CLK": 0, "RESET_B": 0},
     states=RSTSYNC_STATES,
     races=(Race("recovery", "RESET_B", "CLK", "recovery_rising", 1), Race("removal", "RESET_B", "CLK", "removal_rising", 1),
-           Race("pulse", "CLK", "CLK", "min_pulse_width", 1), Race("pulse", "CLK", "CLK", "min_pulse_width", 0)),
-    # the first stage's output: its own clock-to-output must hold at the recovery and removal limits too
+           Race("pulse", "CLK", "CLK", "min_pulse_width", 1), Race("pulse", "CLK", "CLK", "min_pulse_width", 0),
+           Race("pulse", "RESET_B", "RESET_B", "min_pulse_width", 0)),
+    # the first stage's output: its own clock-to-output must hold at the recovery and removal limits, and it must be
+    # cleared by a RESET_B pulse
     watch=("s1",),
 )
 
@@ -283,7 +285,8 @@ SYNC2RN = Cell(
     own_runs={"D": RESET_D_RUN},
     races=tuple(Race(kind, "D", "CLK", f"{kind}_rising", edge) for kind in ("setup", "hold") for edge in (1, 0))
     + (Race("recovery", "RESET_B", "CLK", "recovery_rising", 1), Race("removal", "RESET_B", "CLK", "removal_rising", 1),
-       Race("pulse", "CLK", "CLK", "min_pulse_width", 1), Race("pulse", "CLK", "CLK", "min_pulse_width", 0)),
+       Race("pulse", "CLK", "CLK", "min_pulse_width", 1), Race("pulse", "CLK", "CLK", "min_pulse_width", 0),
+       Race("pulse", "RESET_B", "RESET_B", "min_pulse_width", 0)),
     # the first stage's output: a metastable first stage shows in s1 long before Q
     watch=("s1",),
 )

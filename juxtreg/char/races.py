@@ -74,6 +74,8 @@ def _rstsync(race, value, related, slew, at):
     quick, base = QUICK * NS, SETTLE
     high = bracket(race, related / NS, slew / NS)[1]
     start = {"CLK": 0, "RESET_B": 0}
+    if race.kind == "pulse" and race.pin == "RESET_B":
+        return _reset_pulse(value, related, at)
     if race.kind == "pulse" and race.edge == 1:
         events = [(base, "RESET_B", 1, quick), (2 * base, "CLK", 1, quick), (3 * base, "CLK", 0, quick),
                   (at, "CLK", 1, related), (at + value, "CLK", 0, related)]
@@ -96,6 +98,31 @@ def _rstsync(race, value, related, slew, at):
                   ("stay", "Q", 0, at, at + 4 * gap), ("switch", "Q", 1, at + 4 * gap), ("end", "Q", 1)]
         return Trial(start, events, checks, at + 4 * gap + base)
     raise CharError(f"ju_rstsync2_1 has no {race.kind} race")
+
+
+def _reset_pulse(value, related, at):
+    """Low pulses of RESET_B after a 1 has reached Q, the first with CLK low and the second with CLK high. Each must
+    clear Q, and s1 and Q must stay 0 up to and past the next rising edge, so that neither stage keeps the 1."""
+    quick, base, edge = QUICK * NS, SETTLE, ramp(related / NS)
+
+    def cleared(at, stored, clock):
+        released = at + value + edge / 2
+        after = released + (2 if clock else 1) * base
+        events = [(at, "RESET_B", 0, related), (at + value, "RESET_B", 1, related), (after, "CLK", 1, quick)]
+        events += [(released + base, "CLK", 0, quick)] * clock
+        checks = [("stay", "Q", 1, stored, at - edge / 2), ("switch", "Q", 0, at),
+                  ("stay", "s1", 0, released + base / 2, after - ramp(QUICK) / 2), ("stay", "Q", 0, released + base / 2, after + base / 2)]
+        return events, checks, after
+
+    # a 1 shifted into Q, then the pulse with CLK low
+    events = [(base, "RESET_B", 1, quick), (2 * base, "CLK", 1, quick), (2.5 * base, "CLK", 0, quick),
+              (3 * base, "CLK", 1, quick), (3.5 * base, "CLK", 0, quick)]
+    low, checks, after = cleared(at, 3.5 * base, 0)
+
+    # a 1 back in Q, then the pulse with CLK high
+    events += low + [(after + base, "CLK", 0, quick), (after + 1.5 * base, "CLK", 1, quick)]
+    high, more, after = cleared(after + 2.5 * base + edge / 2, after + 2 * base, 1)
+    return Trial({"CLK": 0, "RESET_B": 0}, events + high, checks + more + [("end", "Q", 0)], after + base)
 
 
 def _dedffrn(race, value, related, slew, at):

@@ -99,7 +99,11 @@ def constraints(cell, searches):
     for race in cell.races:
         own = [entry for entry in searches if entry["race"] == race]
         if race.kind == "pulse":
-            slews = sorted({entry["related"] for entry in own})
+            axis = cell.axis(race.related)
+            slews = sorted(entry["related"] for entry in own)
+            if slews != [axis[0], axis[-1]]:
+                raise CharError(f"{cell.name}: the searches of {race.timing_type} of {race.pin} {'rise' if race.edge else 'fall'} "
+                                f"are at slews {', '.join(f'{slew:g}' for slew in slews) or 'none'}, not at {axis[0]:g} and {axis[-1]:g} ns")
             found[race.timing_type, race.pin, race.edge] = np.array([[next(entry["value"] for entry in own if entry["related"] == slew) / NS
                                                                       for slew in slews]])
             continue

@@ -175,7 +175,7 @@ def synchroniser(cell, inputs, outputs):
         (clock, "rising_edge"): ("posedge", "1'b1", ("rise",)) if taken == "1" else ("posedge", stages[0], ("rise", "fall")),
         (reset, "clear"): ("negedge", "1'b0", ("fall",)),
     }
-    model.checks[reset] = {"recovery_rising", "removal_rising"}
+    model.checks[reset] = {"recovery_rising", "removal_rising", "min_pulse_width"}
     if taken != "1":
         model.checks[taken] = {"setup_rising", "hold_rising"}
     model.release[reset] = "posedge"

@@ -113,3 +113,96 @@ It was not adopted, because it changes the integration of the searches rather th
 | arcs | 138 of 138 pass; pulse widths not compared (models.differs), recovery, removal and the Q energy of ju_rstsync2_1 not simulated, leakage of ju_dedffrn_1 not compared in states that the operating point loses |
 
 `python -m pytest -q tests/test_char*.py` passed, 136 tests.
+
+## Minimum RESET_B width of the synchronisers
+
+ju_rstsync2_1 and ju_sync2rn_1 now have a min_pulse_width of RESET_B, searched as doc/library.rst gives under "Characterisation".
+`make char JOBS=4` and then `make views` were run on the tree of the commit that last changed this report, with one ngspice thread a run.
+The 8-core machine was shared with other jobs throughout (load average 10 to 21), so every CPU figure below is higher than on a quiet machine.
+The new Liberty files differ from the ones before only by the two new timing groups in each file; every other line, the RESET_B width of ju_dedffrn_1 among them, is the same, though that width now runs in the session of the cell's CLK widths.
+
+| Minimum RESET_B low width | ju_rstsync2_1 | ju_sync2rn_1 | sg13g2_dfrbp_1 (kit's Liberty) |
+|---|---|---|---|
+| tt, RESET_B slew 18.6 ps | 138.8 ps | 141.2 ps | 111.8 ps |
+| ss, RESET_B slew 18.6 ps | 213.8 ps | 219.0 ps | 169.5 ps |
+| tt and ss, RESET_B slew 2.507 ns | 4262.6 ps | 4262.6 ps | 4138.2 ps |
+
+At 2.507 ns the pulse as short as its own ramps passed, as the CLK widths do.
+A script outside the repository ran the same trials and judged each pulse alone, on the checks of the pulse with CLK low or on those with CLK high.
+With CLK low the width is the longer in every case, so it sets the Liberty entry.
+
+| Cell and corner | CLK low | CLK high |
+|---|---|---|
+| ju_rstsync2_1, tt | 139.1 ps | 129.2 ps |
+| ju_sync2rn_1, tt | 141.0 ps | 130.2 ps |
+| ju_rstsync2_1, ss | 213.3 ps | 202.4 ps |
+| ju_sync2rn_1, ss | 219.1 ps | 203.3 ps |
+
+The deck of test_reset_pulse_width in tests/test_char_sim.py was also run on ju_rstsync2_1 at tt for a range of widths.
+It gives the delay from the fall of RESET_B to the fall of Q, and the highest Q from 0.75 ns after the release to 1.5 ns after the next rising edge of CLK.
+
+| Width | Q fall, CLK low | Highest Q after, CLK low | Q fall, CLK high | Highest Q after, CLK high |
+|---|---|---|---|---|
+| 1000 ps | 151.4 ps | 0.003 V | 165.9 ps | 0.003 V |
+| 125 ps | none | 1.216 V | 189.6 ps | 0.003 V |
+| 130 ps | 156.1 ps | 1.216 V | 177.6 ps | 0.003 V |
+| 135 ps | 152.5 ps | 1.216 V | 171.7 ps | 0.003 V |
+| 137 ps | 151.9 ps | 1.216 V | 170.2 ps | 0.003 V |
+| 140 ps | 151.3 ps | 0.003 V | 168.5 ps | 0.003 V |
+
+From 130 to 137 ps with CLK low, Q falls within its delay and comes back to 1 after the release, so a width judged on Q's fall alone would be about 10 ps short.
+With CLK high the limit is the 10% push-out of Q's fall, which 125 ps exceeds (14%).
+
+test_reset_pulse_width passes on the committed typical Liberty.
+
+| Cell | Width | Q fall at the width, CLK low and high | Q fall after a 1 ns pulse | At 70% of the width |
+|---|---|---|---|---|
+| ju_rstsync2_1 | 138.8 ps | 151.5 and 169.1 ps, highest Q after 0.003 V | 151.4 and 165.9 ps | Q does not fall at either level |
+| ju_sync2rn_1 | 141.2 ps | 151.2 and 169.2 ps, highest Q after 0.003 V | 151.5 and 166.7 ps | Q does not fall at either level |
+
+### Time
+
+The new search takes 14 trials a cell at a corner (11 and 2 for ju_rstsync2_1 at ss), 12 at the slew of 18.6 ps and 2 at 2.507 ns.
+The same two searches, run by the script above in a session of their own, took this ngspice CPU; a session's own start took 0.4 s.
+
+| Cell | tt | ss | Both corners |
+|---|---|---|---|
+| ju_rstsync2_1 | 21.7 s | 18.8 s | 40.5 s |
+| ju_sync2rn_1 | 22.3 s | 21.7 s | 44.0 s |
+
+The characteriser printed these lines for the whole run (`time make char` gave 17 min 7 s wall and 2705 s of user time).
+
+```
+tt: ju_rstsync2_1 231.1 s of ngspice CPU (delay 149.7 s, leakage 2.4 s, search 79.0 s)
+tt: ju_dedff_1 344.0 s of ngspice CPU (delay 150.8 s, pin 18.6 s, leakage 4.2 s, search 170.4 s)
+tt: ju_dedffrn_1 485.1 s of ngspice CPU (delay 196.7 s, pin 20.0 s, leakage 5.5 s, search 262.9 s)
+tt: ju_sync2rn_1 348.5 s of ngspice CPU (delay 184.9 s, pin 11.8 s, leakage 3.9 s, search 148.0 s)
+build/lib/juxtreg_tt_1p20V_25C.lib: 51 runs, 579.4 s wall, 1408.6 s of ngspice CPU on 4 workers
+ss: ju_rstsync2_1 227.0 s of ngspice CPU (delay 145.3 s, leakage 2.7 s, search 79.0 s)
+ss: ju_dedff_1 287.4 s of ngspice CPU (delay 117.5 s, pin 15.2 s, leakage 3.4 s, search 151.2 s)
+ss: ju_dedffrn_1 458.8 s of ngspice CPU (delay 170.4 s, pin 14.8 s, leakage 5.4 s, search 268.1 s)
+ss: ju_sync2rn_1 328.3 s of ngspice CPU (delay 152.5 s, pin 11.2 s, leakage 3.7 s, search 161.0 s)
+build/lib/juxtreg_ss_1p08V_125C.lib: 51 runs, 446.2 s wall, 1301.5 s of ngspice CPU on 4 workers
+```
+
+These are well above the figures of runs/sync2rn-signoff.md (8 workers, nothing else running), also for ju_dedff_1, which the change leaves alone (344.0 against 231.5 s at tt), so they show the load rather than the change.
+The searches took 1137 trials at tt and 1128 at ss, 28 and 27 of them the new ones.
+Costed as doc/library.rst does, with 40.5 s more for each of the three cells costed as ju_rstsync2_1 and 44.0 s more for the 2.5 costed as ju_sync2rn_1, the projection of nine cells at two corners grows by 232 s, from 75.3 to 79.2 core-minutes.
+The 232 s were measured on the shared machine and the 75.3 core-minutes on a quiet one, so the growth is an upper figure.
+
+### signoff
+
+`signoff run signoff/juxtreg.toml --only logic,liberty,arcs,rebuilt` on the committed views:
+
+| Check | Result |
+|---|---|
+| rebuilt | 7 of 7 pass |
+| liberty | 52 of 52 pass; no lib at sf and fs |
+| logic | 25 of 25 pass |
+| arcs | 171 of 171 pass; pulse widths not compared (models.differs), the new RESET_B widths among them; recovery, removal and the Q energy of ju_rstsync2_1 and the setup, hold, recovery and removal of ju_sync2rn_1 not simulated; leakage of ju_dedffrn_1 not compared in states that the operating point loses |
+
+models.differs names pulse widths as a whole, so it also keeps the RESET_B widths from signoff's trial.
+The arcs check was run once more from a copy of the configuration without models.differs, which was not kept.
+Every RESET_B width of all three cells with a reset passed at tt and ss (ju_rstsync2_1 at tt: "the cell works at 145.8 ps and is disturbed at 97.17 ps"), as did the CLK widths of both synchronisers, and the eight CLK widths of ju_dedff_1 and ju_dedffrn_1 failed as before ("the table gives 290.4 ps ... the cell works at 203.3 ps").
+
+`.venv/bin/python -m pytest -q tests/test_char*.py` passed, 164 tests.
