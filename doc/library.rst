@@ -856,7 +856,8 @@ A dual-edge flop in Liberty is a statetable whose rows take D at R and at F of C
 ju_dedffrn_1's statetable adds a row that holds IQ low while RESET_B is low, whatever CLK and D do, and Q has a clear arc from RESET_B; its RESET_B has recovery and removal against both clock edges, with D at 1, so that the edge after the release takes a 1.
 ju_rstsync2_1 is two ff groups, the second taking the first, both cleared while RESET_B is low, so its Q rises at the second rising edge after the release.
 
-The minimum CLK widths of ju_dedff_1 and ju_dedffrn_1 follow the rule of the second review, case 5, and store a 1 and then a 0, so that X has recovered before the second edge.
+The minimum CLK widths of ju_dedff_1 and ju_dedffrn_1 follow the rule of the second review, case 5, and store a 1 and then a 0 at the next edge.
+D falls halfway through the pulse, within the first edge's hold time, so at these widths the 0 reaches Q through the first edge's window, and the widths do not yet show that X recovers before the second edge (tests/misses.md).
 With D held, as in signoff's trial, a shorter pulse works, so signoff's configuration names pulse widths in models.differs and its arcs check does not compare them; tests/test_char_sim.py checks the CLK widths of all four cells and the RESET_B widths of both synchronisers at one point instead.
 
 The minimum RESET_B width of a synchroniser is the width after which the cell behaves as if the reset had been held, whatever CLK was doing.

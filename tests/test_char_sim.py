@@ -107,6 +107,19 @@ def test_dedff_pulse_width_stores_a_one_and_then_a_zero(library, tmp_path, high,
     assert final > 0.1 * VDD or up is None or down is None or up > 1.1 * rise or down > 1.1 * fall
 
 
+
+# listed miss (tests/misses.md): D falls halfway through the pulse, within the first edge's hold time, so the 0 reaches
+# Q through that edge's window and the width does not show that X recovers before the second edge
+@pytest.mark.xfail(strict=True, reason="the CLK widths of the dual-edge flops do not take the 0 at the second edge")
+@pytest.mark.parametrize("cell", list(PORTS))
+@pytest.mark.parametrize("high", [True, False])
+def test_dedff_pulse_width_takes_the_zero_at_the_second_edge(library, tmp_path, high, cell):
+    width = entry(library, cell, "CLK", "min_pulse_width", "rise_constraint" if high else "fall_constraint", at=(0,))
+    second = "falling_edge" if high else "rising_edge"
+    fall = entry(library, cell, "Q", second, "cell_fall")
+    _, down, _ = dedff_pulse(tmp_path, width, high, cell)
+    assert down is not None and down >= 0.9 * fall
+
 # ju_rstsync2_1: recovery and removal of RESET_B against the rising edge
 
 def rstsync_release(folder, release, edges):

@@ -79,4 +79,4 @@ The project tests run on every core with pytest-xdist, each test file in one wor
 | runs/ | short reports of named runs, which the documents cite |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | library.rst, design_review.rst |
-| tests/ | unit tests, cases the project writes (tests/cases) and fault patches (tests/faults) |
+| tests/ | unit tests, cases the project writes (tests/cases), fault patches (tests/faults) and the list of failing cases kept as misses (tests/misses.md) |
