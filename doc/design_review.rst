@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These tables follow the findings of the review of the architecture, of the review of the wiring change, of the review of the third turn's changes, and the cases of a second review of the plan.
+These tables follow the findings of the review of the architecture, of the review of the wiring change, of the review of the third turn's changes, the cases of a second review of the plan, and the findings of the review of the fourth turn's changes that are built so far.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Where that test or run does not exist yet, the row says so, and the part stands in signoff/pending.
 
@@ -209,3 +209,34 @@ Each rule of a part not built is written into the description of its part in doc
      - built in juxtreg/char
      - Minimum CLK high and low widths are characterised at each Liberty corner with a 1 followed by a 0, and written into Liberty and the Verilog checks.
      - min_pulse_width of CLK in both Liberty files and $width in verilog/juxtreg.v; tests/test_char_sim.py stores a 1 and then a 0 at the table's widths and fails 30% short; signoff arcs does not compare them, since its trial holds D (models.differs)
+
+Review of the fourth turn's changes
+-----------------------------------
+
+This review read the plan's CI budget, its Monte Carlo corners and the views beside the kit's own.
+The rows below are the findings that the CI, LEF and characterisation work covers; the findings on the latch across the kit's statistics and on the Monte Carlo runner are added with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3
+     - The case for a 2-core machine used the 120 min stop of a CI run, not the specification's 60 min, and the library's sign-off stage alone took 1085 s against its 900.
+     - serious
+     - The 60 min is judged on the project's 8 cores; at most 200 core-min keeps a 2-core run within the 120 min stop, and a 2-core machine misses the 60 min.
+     - .ci/run prints each stage's wall and CPU time and the run's total in core-minutes; runs/ci.md gives the stage table of a clean-clone run, and budget:ci stays in signoff/pending with the measured figures until they and the projection fit
+   * - R4
+     - The core-minute total did not add up for nine cells and the bank, and at three busy cores on average the projection took about 71 min on 8 cores.
+     - serious
+     - Stages that do not depend on each other run side by side (characterisation beside the routed block, the project tests beside signoff run), pytest runs on every core, and the heaviest stages are cut before cells are added.
+     - .ci/run and the Makefile's test target; runs/ci.md, with the cost of each cell and the projection by the plan's method; runs/bench-cost.md and runs/char-cost.md for the cuts
+   * - R11
+     - The antenna reference was wrong, and nothing checked the antenna figures, which signoff does not judge.
+     - minor
+     - ANTENNADIFFAREA beside ANTENNAGATEAREA on every input that reaches diffusion, both measured from the GDS by juxtreg/lef.py.
+     - tests/test_lef.py, test_input_areas_of_dedff_d, which computes both areas of D of ju_dedff_1 from the layout source's device sizes and drawn lengths and compares them with the GDS; doc/library.rst, LEF abstract
