@@ -11,7 +11,8 @@ xhigh clk1 d1 q1 vdd1 0 ju_dedff_1
 cload0 q0 0 5f
 cload1 q1 0 5f
 
-.tran 1p 13n
+* steps of at most 5 ps; against 1 ps the idle power and the CLK charge move by under 0.1%
+.tran 1p 13n 0 5p
 
 * four whole periods after the first edges have settled the latch
 .meas tran supply0 avg i(vdd0) from=5n to=13n

@@ -23,8 +23,8 @@ xstillhigh vddstill dhigh 0 qhigh vddstill 0 ju_dedffrn_1
 cloadlow qlow 0 5f
 cloadhigh qhigh 0 5f
 
-* steps of at most 5 ps, as in margins.sp; at 1 ps the power figures move by less than 0.1% and the D current by 0.01 nA
-.tran 1p 109n 0 5p
+* steps of at most 10 ps, as in margins.sp; against 5 ps the power figures move by 0.11% and the D current by 0.007 nA
+.tran 1p 109n 0 10p
 
 * four whole periods from 101 ns; node a of a flop whose branches are shut floats behind MN3 and takes some 50 ns
 * to settle at tt, 25 C, and until it has, the D current and both supplies are off their settled values

@@ -5,7 +5,8 @@ vreset reset_b 0 pwl(0 0 6.5n 0 6.55n {vdd} 16.4n {vdd} 16.45n 0 18.5n 0 18.55n 
 xdut clk reset_b q vdd 0 ju_rstsync2_1
 cload q 0 5f
 
-.tran 2p 26n
+* steps of at most 10 ps; against 2 ps the levels move by under 0.1% of VDD and the assert delay by under 1 ps
+.tran 2p 26n 0 10p
 
 * rising edges at 7 ns and 9 ns follow the first release; the first assert falls while CLK is low,
 * the second, at 25.4 ns, while CLK is high

@@ -1111,13 +1111,16 @@ Outside signoff it takes ``--netlist``, ``--dir`` and either ``--header`` and ``
 A schematic (CDL) is accepted, and its M cards become instances of the kit's device subcircuits.
 
 The cell is cleared by RESET_B, which rises at 0.2 ns.
-D then rises ahead of the rising CLK edge at 1 ns, both as 40 ps ramps, and CLK stays high to the end of the run, 3 ns after the edge.
+D then rises ahead of the rising CLK edge at 1 ns, both as 40 ps ramps, and CLK stays high to the end of the run, at most 3 ns after the edge.
 A rising D is used because the reset leaves every stage at 0, so D changes the stored value without an earlier clock edge, and the timed edge is the rise that the capture sets off.
 A falling D would meet the same loop at its balance point but needs a 1 stored first.
 The timed output is the first stage's output s1 in ju_sync2rn_1, probed by its schematic name, which the extracted netlist keeps, and Q with 5 fF in sg13g2_dfrbp_1.
 
 The offset of D ahead of CLK, 50% to 50%, is bisected between 200 ps, where D must be captured, and -100 ps, where it must be missed.
 Two end runs and 19 halvings leave a bracket of 0.57 fs, and the balance offset is its middle.
+A run stops once the output is within 5% of VDD, because the capture is then decided.
+A run of the bisection also stops once the cell's supply current is under 1 uA after the grid ends, 60 ps after the edge, because a loop between its levels draws far more (over 10 uA at ss, against 60 nA of leakage).
+The late end of the final bracket is then run again to the end, and a capture there stops the bench, since no offset judged a miss lies above it.
 A run whose output ends between 20% and 80% of VDD, ends that resolve alike, a missing or garbled measure and a failed ngspice run all stop the bench with a message and a non-zero exit.
 CLK-to-output delay is then measured at 13 offsets past the balance offset, spaced evenly in log from 5 fs to 50 ps, on the capturing side.
 The local slope of delay against the natural log of the offset is taken between neighbouring points, and the steady region is the longest run of points whose local slopes all lie within 5% of the run's median.
@@ -1130,7 +1133,8 @@ tests/test_tau.py checks the two methods within 20% of each other at tt.
 
 Every run is integrated by gear with reltol 1e-5, vntol 0.1 uV, abstol 1 fA, chgtol 1e-18 C and trtol 1, because a femtosecond of offset moves the sampled node by tens of microvolts.
 A grid of PWL breakpoints holds the time step to 0.25 ps from 80 ps before to 60 ps after the CLK edge, and the step is at most 1 ps elsewhere.
-A cell at a corner takes 35 ngspice runs and about 200 s of CPU.
+The runs of a bench share one ngspice session, which loads the models once and moves D by alter.
+A cell at a corner takes 36 runs (35 for sg13g2_dfrbp_1, which has no differential run) and 180 s to 270 s of CPU on a shared machine (runs/bench-cost.md).
 
 .. list-table::
    :header-rows: 1
@@ -1221,13 +1225,16 @@ The number of rising Q crossings in the window must also match the stream.
      - power_uw times dq_ps
 
 The least D-to-Q (D pin 50% to Q 50%) is searched in runs of its own, each with two warm-up edges that store the opposite value.
-The D source is placed from 500 ps down to -100 ps ahead of the CLK source edge in 50 ps steps, and a golden-section search between the neighbours of the least point narrows it to 1 ps.
-A run in which Q has not crossed, or has not settled within 10% of its rail, 0.9 ns after the edge counts as a miss.
-A least point at either end of the coarse sweep, or a sweep with no capture, stops the bench.
-Each case takes 25 runs, and the setup reported is the one at the pins (CLK 50% less D 50%).
+The D source is placed on a grid from 500 ps down to -100 ps ahead of the CLK source edge in 50 ps steps.
+The search starts at 250 ps and moves to a lower neighbour on the grid until neither neighbour is lower, and a golden-section search between the neighbours of that point narrows it to 1 ps.
+A run in which Q has not crossed, or has not settled within 10% of its rail, 0.9 ns after the edge counts as a miss, and a miss at 250 ps moves the search up to the first capture.
+Like the golden section, the walk relies on the D-to-Q delay having a single minimum on the grid, and then it stops at the point that a sweep of the whole grid finds least.
+A least point at either end of the grid, or no capture from 250 ps up to 500 ps, stops the bench.
+A case takes 15 runs on ju_dedff_1 and 16 on sg13g2_dfrbp_1, and the setup reported is the one at the pins (CLK 50% less D 50%).
 
 Every run uses the characteriser's tolerances with the output step at 20 ps, and a trial at 5 ps moved ju_dedff_1's total by 0.14%.
-The bench takes about 240 s of CPU for ju_dedff_1 and 170 s for sg13g2_dfrbp_1.
+The runs of a bench share one ngspice session, which loads the models once and sets the D source of each run by alter.
+The bench takes about 150 s of CPU for ju_dedff_1 and 146 s for sg13g2_dfrbp_1 on a shared machine (runs/bench-cost.md).
 signoff judges no binding row from a bench that holds only kit cells, so paper_dfrbp_dq is held by tests/test_paper.py and stays in signoff/pending.
 runs/paper.md gives the results, the activity sweep and the cross-checks.
 

@@ -86,13 +86,28 @@ def brute_least(measure, low, high):
     return best[1], best[0]
 
 
-@pytest.mark.parametrize("cliff, optimum", [(40e-12, 70e-12), (190e-12, 220e-12), (0, 110e-12)])
-def test_least_finds_the_minimum_on_either_side_of_the_best_coarse_step(cliff, optimum):
+@pytest.mark.parametrize("jobs", [1, 3])
+@pytest.mark.parametrize("cliff, optimum", [(40e-12, 70e-12), (190e-12, 220e-12), (0, 110e-12), (280e-12, 310e-12)])
+def test_least_finds_the_minimum_on_either_side_of_the_best_coarse_step(cliff, optimum, jobs):
+    # the last curve misses at the walk's first point, so the walk climbs to a capture first
     measure = dq_curve(optimum, cliff)
-    setup, value = paper.least(measure)
+    setup, value = paper.least(measure, jobs=jobs)
     expected_setup, expected = brute_least(measure, -100e-12, 500e-12)
     assert value == pytest.approx(expected, abs=0.05e-12)
     assert setup == pytest.approx(expected_setup, abs=2e-12)
+
+
+def test_least_walks_only_near_the_minimum():
+    measure = dq_curve(220e-12, 190e-12)
+    grid = []
+
+    def counted(setup):
+        if round(setup * 1e15) % 50000 == 0:
+            grid.append(setup)
+        return measure(setup)
+
+    paper.least(counted)
+    assert sorted(round(setup * 1e12) for setup in grid) == [200, 250, 300]
 
 
 def test_least_refuses_a_minimum_at_the_end_of_its_sweep():
@@ -170,12 +185,20 @@ def fake_bench(tmp_path):
 def test_garbled_or_missing_ngspice_output_fails(tmp_path, monkeypatch, log, table, says):
     bench = fake_bench(tmp_path)
 
-    def simulate(folder, name, lines):
-        if table is not None:
-            Path(folder, f"{name}.txt").write_text(table)
-        return log
+    class Session:
+        def __init__(self, folder, name, lines):
+            self.folder, self.log = Path(folder), Path(folder, f"{name}.log")
 
-    monkeypatch.setattr(spice, "simulate", simulate)
+        def command(self, lines):
+            written = next(line.split()[1] for line in lines if line.startswith("wrdata"))
+            if table is not None:
+                Path(self.folder, written).write_text(table)
+            return [log]
+
+        def close(self):
+            pass
+
+    monkeypatch.setattr(spice, "Session", Session)
     with pytest.raises(CharError, match=says):
         bench.power([0, 1, 1, 0], 0)
 
@@ -204,7 +227,9 @@ def bench(tmp_path_factory):
     assert NETLIST.exists(), f"{NETLIST} is missing; make extract writes it"
     folder = tmp_path_factory.mktemp("paper")
     header, vdd = standalone_header(folder, "tt")
-    return paper.Bench("ju_dedff_1", NETLIST, header, vdd, folder)
+    bench = paper.Bench("ju_dedff_1", NETLIST, header, vdd, folder)
+    yield bench
+    bench.close()
 
 
 @pytest.fixture(scope="module")
@@ -260,7 +285,10 @@ def test_dfrbp_least_dq_within_its_row(tmp_path):
     assert KIT_NETLIST.exists(), f"{KIT_NETLIST} is missing; make extract writes it"
     header, vdd = standalone_header(tmp_path, "tt")
     bench = paper.Bench("sg13g2_dfrbp_1", KIT_NETLIST, header, vdd, tmp_path)
-    cases = {f"{sense}_rise": bench.least_dq(sense, "rise") for sense in ("rise", "fall")}
+    try:
+        cases = {f"{sense}_rise": bench.least_dq(sense, "rise") for sense in ("rise", "fall")}
+    finally:
+        bench.close()
     _, (setup, value) = paper.worst(cases)
     row = next(row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "paper_dfrbp_dq")
     assert 0 < setup < value <= row["max"] * 1e-12

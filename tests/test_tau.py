@@ -125,6 +125,26 @@ def test_bisection_with_ends_alike_fails():
     assert bench.runs == 2
 
 
+class Hasty(tau.Bench):
+    """Captures above a balance offset, and in a full run a little below it too, as if a run had stopped too early."""
+
+    def __init__(self, balance, slack):
+        self.output, self.balance, self.slack, self.full = "xdut.s1", balance, slack, 0
+
+    def resolves(self, offset, full=False):
+        self.full += full
+        return offset > self.balance - (self.slack if full else 0)
+
+
+def test_bisection_checks_its_late_end_in_a_full_run():
+    early, late = Hasty(60e-12, 0).bisect()
+    assert late < 60e-12 < early and early - late < 1e-15
+    bench = Hasty(60e-12, 1e-15)
+    with pytest.raises(TauError, match="in a full run"):
+        bench.bisect()
+    assert bench.full == 1
+
+
 # the bench on the schematic
 
 def test_schematic_at_tt(tmp_path):

@@ -2,11 +2,13 @@
 the netlist copy that ngspice reads, and the figures that ngspice prints."""
 
 import argparse
+import itertools
 import math
 import os
 import re
 import resource
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from juxtreg.char import spice
@@ -58,6 +60,43 @@ def ngspice_netlist(netlist, cell, folder, nets):
     copy = Path(folder, f"{cell}.spice")
     copy.write_text(re.sub(r"(?im)^m(\S+)\s", r"XM\1 ", text))
     return copy, body.group(1).split()
+
+
+class Sessions:
+    """ngspice sessions of one circuit, each of which loads the models once and then runs many transients; a sweep
+    gets one for each of its threads."""
+
+    def __init__(self, folder, name, lines):
+        self.folder, self.name, self.lines = Path(folder), name, lines
+        self.opened, self.idle = [], []
+        self.numbers = itertools.count(1)
+
+    @contextmanager
+    def session(self):
+        try:
+            session = self.idle.pop()
+        except IndexError:
+            session = spice.Session(self.folder, f"{self.name}{len(self.opened) + 1}", self.lines)
+            self.opened.append(session)
+        try:
+            yield session
+        finally:
+            self.idle.append(session)
+
+    def run(self, lines, name=None):
+        """What ngspice said to the lines of one run, the run's name and where its log is."""
+        name = name or f"run{next(self.numbers)}"
+        with self.session() as session:
+            try:
+                said = session.command([f"echo {name}", *lines])
+            except CharError as error:
+                raise BenchError(f"{name}: {error}") from None
+            return "".join(said), name, f"{name} in {session.log}"
+
+    def close(self):
+        for session in self.opened:
+            session.close()
+        self.opened, self.idle = [], []
 
 
 def standalone_header(folder, name):

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from juxtreg.bench.command import BenchError, command_header, command_parser, command_run, ngspice_netlist, read_figures
+from juxtreg.bench.command import (BenchError, Sessions, command_header, command_parser, command_run, ngspice_netlist,
+                                   read_figures)
 from juxtreg.char import spice
 from juxtreg.char.spice import CharError
 
@@ -45,8 +46,9 @@ SAMPLE_AT = 0.9             # of a slot after the capturing edge, where Q is rea
 RAIL = 0.1                  # a read Q is within this share of VDD of a rail
 STEP = 20e-12
 
-# least D-to-Q: a coarse sweep of the setup (D source edge ahead of the CLK source edge), then a golden section
+# least D-to-Q: a coarse walk on a grid of the setup (D source edge ahead of the CLK source edge), then a golden section
 SETUP_HIGH, SETUP_LOW, SETUP_STEP, SETUP_TOLERANCE = 500e-12, -100e-12, 50e-12, 1e-12
+SETUP_START = 250e-12
 DQ_WARM = 2
 
 FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*(\S+)")
@@ -123,23 +125,49 @@ def golden_least(measure, low, high, tolerance=SETUP_TOLERANCE):
     return (c, fc) if fc <= fd else (d, fd)
 
 
-def least(measure, high=SETUP_HIGH, low=SETUP_LOW, step=SETUP_STEP, tolerance=SETUP_TOLERANCE, jobs=1):
-    """(setup, value) of the least measure(setup): a coarse sweep from high down to low, then a golden section
-    between the neighbours of the coarse least. A least at either end of the sweep is not a minimum and raises."""
+def least(measure, high=SETUP_HIGH, low=SETUP_LOW, step=SETUP_STEP, tolerance=SETUP_TOLERANCE, jobs=1, start=SETUP_START):
+    """(setup, value) of the least measure(setup): a walk on the grid from high down to low in steps, from the point
+    nearest start to a lower neighbour until neither is lower, then a golden section between those neighbours. A walk
+    that starts on a miss climbs to a capture first. A least at either end of the grid, or no capture above start,
+    raises."""
     count = int(round((high - low) / step)) + 1
     setups = [high - index * step for index in range(count)]
-    with ThreadPoolExecutor(jobs) as pool:
-        values = list(pool.map(measure, setups))
-    found = [(value, index) for index, value in enumerate(values) if value is not None]
-    if not found:
-        raise PaperError(f"no setup from {high * 1e12:g} ps down to {low * 1e12:g} ps is captured")
-    best = min(found)[1]
-    if best == 0 or best == count - 1:
-        raise PaperError(f"the least D-to-Q of the sweep is at its end, {setups[best] * 1e12:g} ps of setup, "
+    values = {}
+
+    def fill(indices):
+        wanted = [index for index in dict.fromkeys(indices) if 0 <= index < count and index not in values]
+        with ThreadPoolExecutor(jobs) as pool:
+            values.update(zip(wanted, pool.map(measure, [setups[index] for index in wanted])))
+
+    def key(index):
+        return math.inf if values[index] is None else values[index]
+
+    # up from a miss to the first capture
+    first = index = min(max(int(round((high - start) / step)), 0), count - 1)
+    fill(range(index, index - jobs, -1))
+    while values[index] is None:
+        if index == 0:
+            raise PaperError(f"no setup from {high * 1e12:g} ps down to {setups[first] * 1e12:g} ps is captured")
+        index -= 1
+        fill(range(index, index - jobs, -1))
+
+    # down the slope to the least point of the grid
+    while True:
+        fill([index + 1, index - 1] if jobs > 1 else [index + 1])
+        if index + 1 < count and key(index + 1) < key(index):
+            index += 1
+            continue
+        fill([index - 1])
+        if index > 0 and key(index - 1) < key(index):
+            index -= 1
+            continue
+        break
+    if index == 0 or index == count - 1:
+        raise PaperError(f"the least D-to-Q of the sweep is at its end, {setups[index] * 1e12:g} ps of setup, "
                          f"so the sweep does not hold the minimum")
-    setup, value = golden_least(measure, setups[best + 1], setups[best - 1], tolerance)
-    if value > values[best]:
-        setup, value = setups[best], values[best]
+    setup, value = golden_least(measure, setups[index + 1], setups[index - 1], tolerance)
+    if value > values[index]:
+        setup, value = setups[index], values[index]
     return setup, value
 
 
@@ -197,27 +225,34 @@ class Bench:
         self.ports = [nodes[port.upper()] for port in ports]
         self.buffer = buffer_netlist(self.folder)
         self.header = header.resolve()
+        self.sessions = Sessions(self.folder, "paper", self.deck())
         self.count = 0
 
     def clock_source(self):
         vdd, period = self.vdd, self.flop.period
         return f"vclk_in clk_in 0 pulse(0 {vdd:g} {FIRST_EDGE - RAMP / 2:.15g} {RAMP:g} {RAMP:g} {period / 2 - RAMP:.15g} {period:.15g})"
 
-    def deck(self, title, changes, start):
-        """Flop, buffers and sources; D starts at start and toggles at the given source times (s)."""
+    def data(self, changes, start):
+        """PWL points of the D source, which starts at start and toggles at the given source times (s)."""
         vdd, half = self.vdd, RAMP / 2
         points, level = ["0", f"{start * vdd:g}"], start
         for time in changes:
             points += [f"{time - half:.15g}", f"{level * vdd:g}"]
             level = 1 - level
             points += [f"{time + half:.15g}", f"{level * vdd:g}"]
-        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}", f".include {self.buffer.resolve()}",
+        return " ".join(points)
+
+    def deck(self):
+        """Flop, buffers and sources; each run of a session sets the D source with alter."""
+        vdd = self.vdd
+        lines = [f"* paper bench of {self.cell}", f".include {self.header}", f".include {self.netlist}",
+                 f".include {self.buffer.resolve()}",
                  f".option {spice.OPTIONS}",
                  f"xdut {' '.join(self.ports)} {self.cell}",
                  f"vflop vdd_flop 0 {vdd:g}",
                  *([f"vreset reset_b 0 {vdd:g}"] if "reset_b" in self.ports else []),
                  self.clock_source(),
-                 f"vd_in d_in 0 pwl({' '.join(points)})",
+                 f"vd_in d_in 0 pwl({self.data([], 0)})",
 
                  # each buffer's unloaded twin sees the same waveform on a supply of its own
                  f"vclk_buffer vdd_clk 0 {vdd:g}", f"vclk_free vdd_clk_free 0 {vdd:g}",
@@ -229,16 +264,20 @@ class Bench:
                  "bcharge charge 0 v=max(i(vload), 0)"]
         return lines
 
-    def simulate(self, name, lines, stop, vectors, measures=()):
+    def close(self):
+        self.sessions.close()
+
+    def simulate(self, name, title, changes, start, stop, vectors, measures=()):
+        """What ngspice said in one run of D from start with changes (s) to stop (s), and the waves of vectors."""
         table = f"{name}.txt"
-        lines = lines + [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP:g} {stop:.15g}",
-                         *measures, f"wrdata {table} {' '.join(vectors)}", "quit", ".endc"]
+        lines = [f"echo {title}", f"alter @vd_in[pwl] = [ {self.data(changes, start)} ]", f"tran {STEP:g} {stop:.15g}",
+                 *measures, f"wrdata {table} {' '.join(vectors)}", "destroy all"]
         try:
-            log = spice.simulate(self.folder, name, lines)
+            said, _, where = self.sessions.run(lines, name)
             time, columns = spice.read_table(self.folder / table, vectors, stop)
         except CharError as error:
             raise PaperError(str(error)) from None
-        return log, time, columns
+        return said, where, time, columns
 
     def power(self, data, start):
         """Power figures (W) over the window of len(data) slots, and the slots whose capture was wrong."""
@@ -256,9 +295,9 @@ class Bench:
         measures.append(f"meas tran load_charge integ v(charge) from={begin:.15g} to={end:.15g}")
         name = f"power{self.count}"
         self.count += 1
-        lines = self.deck(f"paper bench of {self.cell}, power over {slots} slots", changes, start)
-        log, time, columns = self.simulate(name, lines, stop, ["v(clk)", "v(d)", "v(q)"], measures)
-        charges = read_figures(log, [f"{source}_charge" for source in supplies] + ["load_charge"], f"{self.folder / name}.log")
+        said, where, time, columns = self.simulate(name, f"power over {slots} slots", changes, start, stop,
+                                                   ["v(clk)", "v(d)", "v(q)"], measures)
+        charges = read_figures(said, [f"{source}_charge" for source in supplies] + ["load_charge"], where)
 
         samples = [edge_time(WARM + slot) + SAMPLE_AT * SLOT for slot in range(slots)]
         captured = read_values(time, columns["v(q)"], samples, self.vdd)
@@ -289,15 +328,14 @@ class Bench:
         start = 0 if d_sense == "rise" else 1
         at = edge_time(edge)
         stop = at + SAMPLE_AT * SLOT
-        lines = self.deck(f"paper bench of {self.cell}, D {d_sense} {setup * 1e12:.3f} ps before CLK {clock_sense}",
-                          [at - setup], start)
-        _, time, columns = self.simulate(name, lines, stop, ["v(clk)", "v(d)", "v(q)"])
+        title = f"D {d_sense} {setup * 1e12:.3f} ps before CLK {clock_sense}"
+        _, where, time, columns = self.simulate(name, title, [at - setup], start, stop, ["v(clk)", "v(d)", "v(q)"])
         half = self.vdd / 2
         d_edges = crossings(time, columns["v(d)"], half, d_sense)
         clock_edges = crossings(time, columns["v(clk)"], half, clock_sense)
         near = clock_edges[np.abs(clock_edges - at) < SLOT / 2]
         if len(d_edges) != 1 or len(near) != 1:
-            raise PaperError(f"{self.folder / name}: D crosses {len(d_edges)} times, CLK near its edge {len(near)} times")
+            raise PaperError(f"{where}: D crosses {len(d_edges)} times, CLK near its edge {len(near)} times")
         final = columns["v(q)"][-1]
         settled = final >= (1 - RAIL) * self.vdd if d_sense == "rise" else final <= RAIL * self.vdd
         q_edges = crossings(time, columns["v(q)"], half, d_sense)
@@ -325,6 +363,13 @@ class Bench:
 
 
 def measure(bench, activity=ACTIVITY, held=None, delay=True, say=print):
+    try:
+        return _measure(bench, activity, held, delay, say)
+    finally:
+        bench.close()
+
+
+def _measure(bench, activity, held, delay, say):
     start = held if held is not None else 0
     data = [held] * SLOTS if held is not None else stream(SLOTS, activity, SEED, start)
     figures, wrong, rises, expected = bench.power(data, start)

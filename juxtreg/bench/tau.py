@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from juxtreg.bench.command import (BenchError, command_header, command_parser, command_run, ngspice_netlist,
-                                   read_figures)
+from juxtreg.bench.command import (BenchError, Sessions, command_header, command_parser, command_run,
+                                   ngspice_netlist, read_figures)
 from juxtreg.char import spice
 from juxtreg.char.spice import CharError
 
@@ -57,6 +57,12 @@ OPTIONS = "klu method=gear reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-18 trto
 
 # a resolved output ends within this share of a rail
 RAIL = 0.2
+
+# a run stops once its output is within DECIDED of VDD, because the capture is then decided. A bisection run also
+# stops once the supply current is under QUIET after the grid, because a loop between its levels draws far more
+# (over 10 uA at ss, against 60 nA of leakage); a full run at the late end checks the misses judged so.
+DECIDED = 0.05
+QUIET = 1e-6
 
 @dataclass
 class Fit:
@@ -121,40 +127,53 @@ class Bench:
         self.ports = [nodes[port.upper()] for port in ports]
         self.output = self.target.output.lower() if self.target.output.upper() in nodes else f"xdut.{self.target.output.lower()}"
         self.header = header.resolve()
-        self.count = 0
+        self.sessions = Sessions(self.folder, "tau", self.deck(EARLY))
 
-    def deck(self, offset, cards):
+    def data(self, offset):
+        """PWL points of D, which rises offset (s) ahead of CLK."""
+        at, half = CLOCK_EDGE - offset, RAMP / 2
+        return f"0 0 {at - half:.15g} 0 {at + half:.15g} {self.vdd:g}"
+
+    def deck(self, offset):
+        """The circuit, with D placed at offset (s); each run of a session moves D with alter."""
         vdd, edge, half = self.vdd, CLOCK_EDGE, RAMP / 2
-        data = edge - offset
-        stop = edge + AFTER_EDGE
         grid = np.arange(edge - GRID_BEFORE, edge + GRID_AFTER, GRID)
-        lines = [f"* tau bench of {self.cell}, D {offset * 1e12:.9f} ps before CLK", f".include {self.header}",
-                 f".include {self.netlist}", f".option {OPTIONS}",
-                 f"xdut {' '.join(self.ports)} {self.cell}",
-                 f"vdd vdd 0 {vdd:g}",
-                 f"vclk clk 0 pwl(0 0 {edge - half:.15g} 0 {edge + half:.15g} {vdd:g})",
-                 f"vd d 0 pwl(0 0 {data - half:.15g} 0 {data + half:.15g} {vdd:g})",
-                 f"vreset reset_b 0 pwl(0 0 {RESET_END:.15g} 0 {RESET_END + RAMP:.15g} {vdd:g})",
-                 f"vgrid grid 0 pwl(0 0 {' '.join(f'{time:.15g} 0' for time in grid)})",
-                 "rgrid grid 0 1k",
-                 *(f"c{port} {port} 0 {LOAD:g}" for port in ("q", "q_n") if port in self.ports),
-                 f".meas tran final find v({self.output}) at={stop:.15g}"]
-        return lines + cards, stop
+        return [f"* tau bench of {self.cell}", f".include {self.header}", f".include {self.netlist}",
+                f".option {OPTIONS}",
+                f"xdut {' '.join(self.ports)} {self.cell}",
+                f"vdd vdd 0 {vdd:g}",
+                f"vclk clk 0 pwl(0 0 {edge - half:.15g} 0 {edge + half:.15g} {vdd:g})",
+                f"vd d 0 pwl({self.data(offset)})",
+                f"vreset reset_b 0 pwl(0 0 {RESET_END:.15g} 0 {RESET_END + RAMP:.15g} {vdd:g})",
+                f"vgrid grid 0 pwl(0 0 {' '.join(f'{time:.15g} 0' for time in grid)})",
+                "rgrid grid 0 1k",
+                *(f"c{port} {port} 0 {LOAD:g}" for port in ("q", "q_n") if port in self.ports)]
 
-    def run(self, offset, cards=(), name=None):
-        self.count += 1
-        name = name or f"run{self.count}"
-        lines, stop = self.deck(offset, list(cards))
-        lines.append(f".tran 0.1p {stop:.15g} 0 {MAX_STEP:g}")
+    def close(self):
+        self.sessions.close()
+
+    def run(self, offset, commands=(), name=None, rise=True, quiet=False):
+        """What ngspice said in one run with D offset (s) ahead of CLK, and where its log is. The run stops once the
+        output is within DECIDED of VDD (rise) or the supply current is under QUIET (quiet)."""
+        lines = [f"echo D {offset * 1e12:.9f} ps before CLK", f"alter @vd[pwl] = [ {self.data(offset)} ]"]
+        if rise:
+            lines.append(f"stop when v({self.output}) > {(1 - DECIDED) * self.vdd:.6g}")
+        if quiet:
+            lines.append(f"stop when time > {CLOCK_EDGE + GRID_AFTER:.15g} when i(vdd) > {-QUIET:g} when i(vdd) < {QUIET:g}")
+        lines += [f"tran 0.1p {CLOCK_EDGE + AFTER_EDGE:.15g} 0 {MAX_STEP:g}",
+                  f"let final = v({self.output})[length(v({self.output})) - 1]", "print final",
+                  *commands, "destroy all", "delete all"]
         try:
-            return spice.simulate(self.folder, name, lines), name
+            said, _, where = self.sessions.run(lines, name)
         except CharError as error:
             raise TauError(str(error)) from None
+        return said, where
 
-    def resolves(self, offset):
-        """Whether D is captured at this offset (s); an output left between the rails raises."""
-        log, name = self.run(offset)
-        final = read_figures(log, ["final"], f"{self.folder / name}.log")["final"]
+    def resolves(self, offset, full=False):
+        """Whether D is captured at this offset (s), from a run that stops once decided or from a full run; an output
+        left between the rails raises."""
+        said, where = self.run(offset, rise=not full, quiet=not full)
+        final = read_figures(said, ["final"], where)["final"]
         if final > (1 - RAIL) * self.vdd:
             return True
         if final < RAIL * self.vdd:
@@ -175,14 +194,19 @@ class Bench:
                 early = middle
             else:
                 late = middle
+
+        # no offset judged a miss is above the late end, so a miss there in a full run confirms them all
+        if self.resolves(late, full=True):
+            raise TauError(f"{self.output} captures D {late * 1e12:.6f} ps before CLK in a full run, where the bisection "
+                           f"judged a miss once the supply was quiet")
         return early, late
 
     def delay(self, offset, name):
         """CLK to the output's rise, 50% to 50% (s)."""
         half = self.vdd / 2
-        card = f".meas tran delay trig v(clk) val={half:g} rise=1 targ v({self.output}) val={half:g} rise=1"
-        log, name = self.run(offset, [card], name)
-        figures = read_figures(log, ["final", "delay"], f"{self.folder / name}.log")
+        card = f"meas tran delay trig v(clk) val={half:g} rise=1 targ v({self.output}) val={half:g} rise=1"
+        said, where = self.run(offset, [card], name)
+        figures = read_figures(said, ["final", "delay"], where)
         if figures["final"] < (1 - RAIL) * self.vdd:
             raise TauError(f"{self.output} does not rise with D {offset * 1e12:.6f} ps before CLK, on the capturing side")
         return figures["delay"]
@@ -193,15 +217,12 @@ class Bench:
             return list(pool.map(self.delay, offsets, [f"sweep{index}" for index in range(len(offsets))]))
 
     def differential(self, offset):
-        """tau (s) from the growth of v(b) - v(m) in one run, and the plateau value that is taken off."""
+        """tau (s) from the growth of v(b) - v(m) in one run to the end, and the plateau value that is taken off."""
         m, b = (f"xdut.{net.lower()}" for net in self.target.loop)
-        lines, stop = self.deck(offset, [])
         table = "differential.txt"
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.1p {stop:.15g} 0 {MAX_STEP:g}",
-                  f"wrdata {table} v({m}) v({b})", "quit", ".endc"]
+        self.run(offset, [f"wrdata {table} v({m}) v({b})"], "differential", rise=False)
         try:
-            spice.simulate(self.folder, "differential", lines)
-            time, columns = spice.read_table(self.folder / table, [f"v({m})", f"v({b})"], stop)
+            time, columns = spice.read_table(self.folder / table, [f"v({m})", f"v({b})"], CLOCK_EDGE + AFTER_EDGE)
         except CharError as error:
             raise TauError(str(error)) from None
         return growth(time, columns[f"v({b})"] - columns[f"v({m})"])
@@ -244,6 +265,13 @@ def growth(time, difference, low=WINDOW_LOW, high=WINDOW_HIGH, start=CLOCK_EDGE)
 
 
 def measure(bench, say=print):
+    try:
+        return _measure(bench, say)
+    finally:
+        bench.close()
+
+
+def _measure(bench, say):
     early, late = bench.bisect()
     balance = (early + late) / 2
     say(f"balance_ps = {balance * 1e12:.6f}")
