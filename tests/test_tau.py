@@ -156,3 +156,14 @@ def test_schematic_at_tt(tmp_path):
     assert result.last - result.first + 1 >= LEAST_STEADY
     assert float(figures["tau_ps"]) == pytest.approx(result.tau * 1e12, rel=1e-4)
     assert float(figures["tau_diff_ps"]) == pytest.approx(float(figures["tau_ps"]), rel=0.2)
+
+
+def test_growth_with_a_repeated_time_point():
+    # a breakpoint written twice before the plateau, as ngspice writes one just after the clock edge, must not be taken for it
+    time = np.linspace(0, 3e-9, 3001)
+    plateau, start = -0.02, 1.2e-9
+    difference = np.clip(plateau + 0.3 * np.exp(-time / 30e-12) - 1e-4 * np.exp((time - start) / TAU), -1.2, 1.2)
+    repeated, again = np.insert(time, 50, time[50]), np.insert(difference, 50, difference[50])
+    found, level, _, _ = tau.growth(repeated, again, start=0)
+    assert found == pytest.approx(TAU, rel=0.01)
+    assert level == pytest.approx(plateau, abs=1e-3)

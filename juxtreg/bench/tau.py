@@ -235,6 +235,10 @@ def growth(time, difference, low=WINDOW_LOW, high=WINDOW_HIGH, start=CLOCK_EDGE)
     levels, so the plateau value (where the difference changes most slowly) is taken off before the logarithm."""
     after = time > start
     time, difference = time[after], difference[after]
+
+    # ngspice writes a point twice at a breakpoint, and a zero time step would make the rate not a number there
+    kept = np.concatenate([[True], np.diff(time) > 0])
+    time, difference = time[kept], difference[kept]
     if len(time) < 3:
         raise TauError("the differential run ends before the clock edge")
 
