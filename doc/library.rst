@@ -1185,13 +1185,13 @@ A cell at a corner takes 36 runs (35 for sg13g2_dfrbp_1, which has no differenti
    * - ju_sync2rn_1 (extracted, as drawn)
      - tt
      - 48.4 ps
-     - 17.0 ps (does not hold, see below)
+     - 50.0 ps
      - 67.46 ps
      - 7, 5 fs to 500 fs
    * - ju_sync2rn_1 (extracted, as drawn)
      - ss
      - 91.9 ps
-     - 31.7 ps (does not hold)
+     - 94.1 ps
      - 106.40 ps
      - 8, 5 fs to 1.08 ps
    * - sg13g2_dfrbp_1 (extracted)
@@ -1209,7 +1209,8 @@ A cell at a corner takes 36 runs (35 for sg13g2_dfrbp_1, which has no differenti
 
 runs/tau.md records the runs, the delays of the sweep and a trial of wider stage-1 loop devices, which brings tau at tt to 42.0 ps on the schematic; the drawn cell has those widths, and its wiring brings tau back to 48.4 ps.
 signoff runs both benches at tt and ss as the rows tau_sync2 and tau_dfrbp, and computes the goal tau_ratio from them; ju_sync2rn_1's tau is 0.64 times sg13g2_dfrbp_1's at tt and 0.66 times at ss.
-On the extracted netlist the differential of the stage-1 pair settles at -236 mV before it grows, and the second method gives a third of the sweep's tau, so it is compared with the sweep on the schematic only; why the extracted pair settles there was not found.
+On the extracted netlist the second method gave a third of the sweep's tau until a time point that ngspice writes twice just after the clock edge was dropped before the plateau is looked for; the repeated point made the rate of change undefined there, and the plateau was read at it (-236 mV).
+With the fix the extracted pair's plateau is -13.3 mV at tt and -9.2 mV at ss, and the second method lies 3.3% and 2.4% above the sweep (runs/tau.md).
 
 Paper testbench
 ~~~~~~~~~~~~~~~

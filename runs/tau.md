@@ -86,6 +86,9 @@ The wiring of the drawn cell takes back the gain of the wider loop: 48.4 ps at t
 The second method does not hold on the extracted netlist: it finds a plateau of v(b1) - v(m1) at -236 mV (-14.5 mV on the schematic) and a window of 46 ps, and gives 17.0 ps at tt and 31.7 ps at ss, a third of the sweep's tau.
 Why the differential of the extracted pair settles so far from zero was not found; the comparison of the two methods stands on the schematic (tests/test_tau.py), and the printed tau_diff_ps of the extracted cell is not to be used.
 
+The cause was found later in the bench: ngspice writes the time point just after the clock edge twice, the rate of change of the differential is undefined there, and the plateau was read at that point.
+With the repeated point dropped, `python -m juxtreg.bench.tau ju_sync2rn_1 --netlist build/extracted/ju_sync2rn_1.spice --corner tt` (and `--corner ss`) printed tau_ps 48.3944 and 91.8605 as before, tau_diff_ps 49.9993 and 94.0906, with plateaus of -13.287 mV and -9.233 mV and windows of 166.9 ps and 317.0 ps.
+
 ## signoff
 
 `signoff validate signoff/juxtreg.toml` with both [[bench]] entries uncommented: "The keys, types and limits are valid. No check was run."
