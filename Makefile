@@ -83,8 +83,10 @@ views: lef char
 test: all block
 	$(MAKE) --no-print-directory -j2 --output-sync=recurse test-project test-signoff
 
+# the block is built before both halves start, and the flow would rewrite its final GDS if asked again, which signoff
+# may be reading at that moment
 test-project:
-	$(MAKE) --no-print-directory check block-pins block-report
+	$(MAKE) --no-print-directory check block-pins block-report BLOCK_FIRST=
 
 test-signoff:
 	@echo "== signoff run signoff/juxtreg.toml"
@@ -103,6 +105,7 @@ signoff: all block
 	$(MAKE) --no-print-directory test-signoff
 
 # routed test block: one flow at a time, on every core, stopped after the final GDS
+BLOCK_FIRST ?= block
 FLOW = $(or $(FLOW_HOME),$(error FLOW_HOME is not set, so the routed block has no flow))/Makefile
 FLOWVIEW := build/block/juxtreg_flow.lib
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/juxtreg_block/base
@@ -117,7 +120,7 @@ block: $(GDS) $(FLOWVIEW)
 		BLOCK_DIR=$(CURDIR)/block PROJECT_DIR=$(CURDIR) BLOCK_LIB=$(CURDIR)/$(FLOWVIEW) NUM_CORES=$(CORES) finish
 
 # where the router reached the pins of the fixed rows, and whether they stand at every phase of the tracks
-block-pins: block
+block-pins: $(BLOCK_FIRST)
 	$(PY) -m juxtreg.offtrack --tracks $(TRACKS) $(BLOCK_RESULTS)/6_final.def \
 		lef/ju_rstsync2_1.lef ju_rstsync2_1 $(foreach k,0 1 2 3 4 5 6 7 8 9 10 11 12 13,fixed$(k))
 	$(PY) -m juxtreg.offtrack --tracks $(TRACKS) $(BLOCK_RESULTS)/6_final.def \
@@ -128,7 +131,7 @@ block-pins: block
 		lef/ju_sync2rn_1.lef ju_sync2rn_1 $(foreach k,0 1 2 3 4 5 6 7 8 9 10 11 12 13,sfixed$(k))
 
 # the flow's figures of the block, held to the plan's least core utilisation
-block-report: block
+block-report: $(BLOCK_FIRST)
 	$(PY) -m juxtreg.blockreport $(BLOCK_LOGS) --least-utilisation 60
 
 # worst setup and hold paths launched or captured by a ju cell, with the block's extracted parasitics
