@@ -839,6 +839,43 @@ An estimate closer than 1.8 ps to an end is moved to 1.8 ps from it, so one more
 
 Every run has tighter charge and truncation tolerances than ngspice's defaults, which the short slews at the lightest load need; at the defaults a search also passed a CLK pulse of ju_rstsync2_1 that loses its 1 (runs/char.md).
 The tables are integrated by gear, whose supply current stays true at the fastest edges, and the searches, which measure no current, by the trapezoidal method, which takes fewer steps.
+Each kind of run has the tolerances below, all with reltol 1e-3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Method
+     - trtol
+     - chgtol
+     - Largest step
+   * - delay run at the first slew (all seven loads in one deck), pin runs, leakage walk
+     - gear
+     - 0.3
+     - 1e-15 C
+     - a hundredth of the run
+   * - delay runs at the other slews, lightest load (a deck of its own)
+     - gear
+     - 0.3
+     - 1e-15 C
+     - a hundredth of the run
+   * - delay runs at the other slews, the six heavier loads (one deck)
+     - gear
+     - 0.3
+     - 3e-15 C
+     - a hundredth of the run
+   * - searches
+     - trapezoidal
+     - 0.5
+     - 1e-15 C
+     - 250 ps
+
+The lightest load keeps the tightest tolerances because its output edges take 20 to 40 ps from 20% to 80%, which only five samples cross at trtol 1, and its interpolated slews then move by up to 4.5%.
+The heavier loads switch over 100 ps and more, and with their looser charge tolerance a delay run after the first slew takes 16% to 21% fewer Newton iterations.
+Looser settings for them were tried and not taken: trtol 1 moves the delays at 2.5 ns input slews by up to 7 ps and a slew of the clear arc by 4.4%, and with chgtol 1e-14 C, or 3e-15 C with trtol 0.5, some delay runs at 2.5 ns slews stopped with a time step too small.
+The run at the first slew keeps every load in one deck because it also gives the pins' capacitance, and a charge summed from the samples of the source current moves by up to 4% with the time steps that the other copies of a deck bring.
+In the searches, the largest step of 250 ps shortens the quiet nanoseconds before and after the edges of a trial.
+runs/char-cost.md compares each setting with a run at ten times tighter tolerances.
 
 A dual-edge flop in Liberty is a statetable whose rows take D at R and at F of CLK, with rising_edge and falling_edge arcs from CLK to Q and setup and hold against both edges.
 ju_dedffrn_1's statetable adds a row that holds IQ low while RESET_B is low, whatever CLK and D do, and Q has a clear arc from RESET_B; its RESET_B has recovery and removal against both clock edges, with D at 1, so that the edge after the release takes a 1.
@@ -969,138 +1006,85 @@ Characterisation time
 ~~~~~~~~~~~~~~~~~~~~~
 
 After each corner the characteriser prints the ngspice CPU time of each cell, split by kind of run, and the corner's total.
-It writes the time of every run to build/char/CORNER/times.json, and every search with its trial count to build/char/CORNER/searches.json.
+It writes the time and ngspice's counts of every run to build/char/CORNER/times.json, and every search with its trial count to build/char/CORNER/searches.json.
+``python -m juxtreg.char.compare OLD.lib NEW.lib`` prints, for each kind of value (delay, transition, energy, capacitance, leakage, constraint), how many changed between two Liberty files and the largest change, in ps or fJ, fF and pW and in percent.
+The counts are the Newton iterations (those of the operating points included), the accepted and rejected time points, and copy_iterations, the iterations times the copies of the cell in each deck.
+Nearly all of the CPU time is spent evaluating the devices, so it follows copy_iterations.
+CPU time varies by up to a factor of two between identical runs on a shared machine, while the counts do not vary, so a change is judged by both.
 The plan's budget is 60 core-minutes for the nine cells of the library at tt and ss, about 200 s a cell at a corner.
 
-The figures below are the mean of two runs of the characteriser with 4 workers on an 8-core machine that other jobs shared (load average 4 to 16), before the guided searches (ten bisection steps after both ends of the bracket, five searches to a session) and after them.
-CPU time is the figure to compare, but it is not steady on a shared machine: in the four runs the delay runs of ju_rstsync2_1, which the change leaves alone, took 75 to 106 s at tt.
-The trial counts do not vary, and the two runs after the change wrote the same Liberty.
+The figures below come from runs of the characteriser with 3 workers on an 8-core machine that other jobs shared, before and after the tolerances by kind of run (runs/char-cost.md); the guided searches and what they saved are recorded in runs/char.md.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - tt before
-     - tt after
-     - ss before
-     - ss after
-     - Search trials at tt, before and after
+     - Iterations times copies at tt, before and after
+     - At ss, before and after
+     - CPU at tt, before and after
+     - CPU at ss, before and after
    * - ju_rstsync2_1
-     - 127 s
-     - 139 s
-     - 131 s
-     - 117 s
-     - 124, 112
+     - 355,188 and 300,373
+     - 341,726 and 288,860
+     - 199 s and 195 s
+     - 224 s and 180 s
    * - ju_dedff_1
-     - 252 s
-     - 209 s
-     - 241 s
-     - 182 s
-     - 432, 294
+     - 600,735 and 507,616
+     - 532,638 and 444,940
+     - 318 s and 290 s
+     - 310 s and 267 s
    * - ju_dedffrn_1
-     - 384 s
-     - 322 s
-     - 387 s
-     - 268 s
-     - 638, 438
-   * - The corner
-     - 762 s
-     - 670 s
-     - 760 s
-     - 567 s
-     - 1194, 844
-
-The searches alone took 38% and 36% less CPU in ju_dedff_1 and ju_dedffrn_1, and 8% less in ju_rstsync2_1, whose twelve searches have the fewest guesses to share.
-The constraint tables before and after differ by at most 4.5 ps, within the steps that the two searches left, and every other table is unchanged.
-After the change the searches still take the most time in the flops with a reset (180 s of 322 s for ju_dedffrn_1 at tt), while ju_rstsync2_1 spends most of its time in the delay runs, because both of its inputs are related pins on the kit's full slew axis and each slot holds a 4.2 ns ramp.
-
-The cells that are not yet built are costed as their nearest built kind, which gives this projection of the two corners together.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Costed as
-     - Before
-     - After
-   * - ju_rstsync2_1
-     - itself
-     - 258 s
-     - 256 s
-   * - ju_dedff_1
-     - itself
-     - 493 s
-     - 392 s
-   * - ju_dedffrn_1
-     - itself
-     - 771 s
-     - 590 s
-   * - ju_dedffrn_2
-     - ju_dedffrn_1
-     - 771 s
-     - 590 s
-   * - ju_sdetffrn_1
-     - ju_dedffrn_1
-     - 771 s
-     - 590 s
+     - 813,792 and 690,387
+     - 754,568 and 626,823
+     - 530 s and 438 s
+     - 427 s and 422 s
    * - ju_sync2rn_1
-     - ju_rstsync2_1
-     - 258 s
-     - 256 s
-   * - ju_sync3rn_1
-     - 1.5 times ju_sync2rn_1
-     - 387 s
-     - 383 s
-   * - ju_clkdrv_4
-     - ju_rstsync2_1
-     - 258 s
-     - 256 s
-   * - ju_wedrv_2
-     - ju_rstsync2_1
-     - 258 s
-     - 256 s
-   * - The library
-     -
-     - 4224 s (70.4 min)
-     - 3566 s (59.4 min)
+     - 554,736 and 466,944
+     - 523,799 and 446,348
+     - 344 s and 302 s
+     - 279 s and 292 s
+   * - The corner
+     - 2,324,451 and 1,965,320 (-15%)
+     - 2,152,731 and 1,806,971 (-16%)
+     - 1391 s and 1224 s
+     - 1239 s and 1161 s
 
-The projection after the change lies at the budget rather than inside it: the two runs after the change project to 60.2 and 58.6 core-minutes, and the two before it to 69.7 and 71.0.
-The cells costed as ju_rstsync2_1 are 5.5 of the nine, and their time is mostly delay runs, so those runs are where a margin has to come from.
+The delay runs take 17% to 18% fewer iterations and the searches 11% to 18% fewer, with as many trials as before; the pin runs and the leakage walk are unchanged.
 
-With ju_sync2rn_1 built, the projection costs it as itself and ju_sync3rn_1 as 1.5 times it.
-``make char`` with 8 workers and nothing else on the machine (runs/sync2rn-signoff.md) took these CPU times.
+The cells that are not yet built are costed as their nearest built kind: ju_dedffrn_2 and ju_sdetffrn_1 as ju_dedffrn_1, ju_clkdrv_4 and ju_wedrv_2 as ju_rstsync2_1, and ju_sync3rn_1 as 1.5 times ju_sync2rn_1.
+The projection below takes the CPU times of ``make char`` with 8 workers and nothing else on the machine (runs/sync2rn-signoff.md) and scales each cell's runs of each kind at each corner by the ratio of their iterations times copies after and before.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - tt
-     - ss
-     - Both corners
+     - Both corners, before
+     - Both corners, after
      - Cells costed as it
    * - ju_rstsync2_1
-     - 157 s
-     - 150 s
      - 307 s
-     - 3 (itself, ju_clkdrv_4, ju_wedrv_2)
+     - 259 s
+     - 3
    * - ju_dedff_1
-     - 232 s
-     - 211 s
-     - 443 s
+     - 442 s
+     - 373 s
      - 1
    * - ju_dedffrn_1
-     - 350 s
-     - 322 s
      - 672 s
-     - 3 (itself, ju_dedffrn_2, ju_sdetffrn_1)
+     - 565 s
+     - 3
    * - ju_sync2rn_1
-     - 249 s
-     - 208 s
      - 457 s
-     - 2.5 (itself, and ju_sync3rn_1 as 1.5)
+     - 388 s
+     - 2.5
+   * - The library
+     - 4520 s (75.3 min)
+     - 3814 s (63.6 min)
+     -
 
-The nine cells at two corners then project to 4521 s, 75.3 core-minutes, over the budget of 60.
-Eight workers on eight cores take more CPU a run than four (ju_dedffrn_1 350 s at tt against 322 s), and ju_sync2rn_1 costs 1.5 times ju_rstsync2_1, whose place it took in the projection above, so the budget is not met, and signoff/pending keeps the row budget:characterisation with this projection.
+The nine cells at two corners project to 63.6 core-minutes, still over the budget of 60, so signoff/pending keeps the row budget:characterisation.
+Two settings that would close most of the rest were measured and not taken, because they move values further (runs/char-cost.md).
+The heavier loads at trtol 1 take about 7% fewer iterations in the delay runs and move the delays at 2.5 ns slews by up to 7 ps, and in the searches of ju_rstsync2_1 a largest step of 1 ns took 10% fewer iterations than one of 250 ps and moved a recovery at a 2.5 ns ramp by 5 ps.
 
 Resolution time constant
 ~~~~~~~~~~~~~~~~~~~~~~~~

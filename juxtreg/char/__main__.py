@@ -60,7 +60,7 @@ def progress(corner, done, total, key, failed=False):
 
 def cell_line(corner, name, times):
     """The ngspice CPU of one cell at the corner, in all and by kind of run."""
-    mine = [(key[0], cpu) for key, _, cpu in times if key[1] == name]
+    mine = [(key[0], cpu) for key, _, cpu, *_ in times if key[1] == name]
     kinds = {}
     for kind, cpu in mine:
         kinds[kind] = kinds.get(kind, 0.0) + cpu
@@ -101,7 +101,7 @@ def work(task):
         return task[:3], None, f"{kind} run {task[2]} of {task[1]}: {error}", 0
     # ngspice runs as a child, so its time is the children's
     used = sum(os.times()[2:4])
-    return task[:3], result, None, (time.time() - begin[1], used)
+    return task[:3], result, None, (time.time() - begin[1], used, dict(spice.spent))
 
 
 def main(argv=None):
@@ -163,8 +163,8 @@ def main(argv=None):
         partial.write_text("\n".join(text) + "\n")
         partial.replace(out)
         report = Path(options.work, corner.name, "times.json")
-        report.write_text(json.dumps([{"run": f"{key[0]} {key[1]} {key[2]}", "wall_s": round(wall, 2), "cpu_s": round(cpu, 2)}
-                                      for key, wall, cpu in sorted(times, key=lambda row: str(row[0]))], indent=1) + "\n")
+        report.write_text(json.dumps([{"run": f"{key[0]} {key[1]} {key[2]}", "wall_s": round(wall, 2), "cpu_s": round(cpu, 2)} | counts
+                                      for key, wall, cpu, counts in sorted(times, key=lambda row: str(row[0]))], indent=1) + "\n")
         found = [{"cell": key[1], "timing_type": entry["race"].timing_type, "pin": entry["race"].pin, "edge": entry["race"].edge,
                   "related_slew_ns": entry["related"], "pin_slew_ns": entry["slew"], "value_ns": round(entry["value"] / known.NS, 5),
                   "resolution_ps": round(entry["resolution"] * 1e12, 2), "trials": entry["trials"], "notes": entry["notes"]}

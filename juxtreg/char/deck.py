@@ -52,15 +52,19 @@ def build(cell, netlist, corner, copies, stop, name, currents=(), options="", in
         probes += [f"i(v{copy.node[pin]})" for pin in currents]
     step = stop / 2000
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
-              f"tran {step:.4g} {stop:.9g} 0 {max(step * 20, 20e-12):.4g}", f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
+              f"tran {step:.4g} {stop:.9g} 0 {max(step * 20, 20e-12):.4g}", f"wrdata {name}.txt {' '.join(probes)}", spice.USAGE, "quit", ".endc"]
     return lines, probes
 
 
 def run(cell, netlist, corner, copies, stop, folder, name, currents=(), options="", inner=()):
     """{probe: wave} and the time, for every copy."""
     lines, probes = build(cell, netlist, corner, copies, stop, name, currents, options, inner)
-    spice.simulate(folder, name, lines)
+    spice.simulate(folder, name, lines, len(copies))
     return spice.read_table(f"{folder}/{name}.txt", probes, stop)
+
+
+# largest step of a search trial: the quiet nanoseconds before and after its edges need no finer one
+TRIAL_STEP = 250e-12
 
 
 class Bench:
@@ -80,7 +84,7 @@ class Bench:
         target = f"{self.name}_{self.count}.txt"
         lines = [f"alter @v{self.node[pin]}[pwl] = [ {pwl(copy.start[pin], copy.events, self.corner.vdd, pin)} ]" for pin in self.cell.inputs]
         lines += [f"alter c{self.node[pin]} = {copy.loads[pin]:.6g}" for pin in self.cell.outputs]
-        lines += [f"tran {stop / 2000:.4g} {stop:.9g} 0 {max(stop / 100, 20e-12):.4g}", f"wrdata {target} {' '.join(self.probes)}", "destroy all"]
+        lines += [f"tran {stop / 2000:.4g} {stop:.9g} 0 {TRIAL_STEP:.4g}", f"wrdata {target} {' '.join(self.probes)}", spice.USAGE, "destroy all"]
         self.session.command(lines)
         time, columns = spice.read_table(f"{self.folder}/{target}", self.probes, stop)
         Path(self.folder, target).unlink()

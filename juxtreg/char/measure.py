@@ -9,7 +9,9 @@ from juxtreg.char.spice import CharError
 
 # trapezoidal steps are longer through an edge and as exact in voltage; gear stays for the runs that integrate
 # supply current, where trap's current rings at the fastest edges
-SEARCH_OPTIONS = "method=trap"
+SEARCH_OPTIONS = "method=trap trtol=0.5"
+# the six heavier loads of the delay runs after the first slew, whose output edges take 100 ps and more
+HEAVY_OPTIONS = "chgtol=3e-15"
 # room beside a guess for what the ramps do not foretell
 GUESS = 0.05 * NS
 SETTLED = 0.02             # an output has settled within this share of VDD before the next slot
@@ -25,17 +27,25 @@ def slot_time(corner, load):
     return (corner.slot_ns + corner.slot_ns_per_pf * load / PF) * NS
 
 
-def run_sequence(cell, corner, netlist, folder, name, sequence, slews, loads, currents):
+def run_sequence(cell, corner, netlist, folder, name, sequence, slews, loads, currents, decks=None):
     """Per copy and slot: tag, event pin and level, output edges, energy from VDD and charge of the moving pin.
-    There is one copy for each (slews, load), and every event of the sequence has a slot of its own."""
+    There is one copy for each (slews, load), and every event of the sequence has a slot of its own. decks splits
+    the copies, in order, into decks of (count, options); by default they share one deck."""
     longest = max(slew for pin_slews in slews for slew in pin_slews.values())
     slot = slot_time(corner, max(loads) * PF) + ramp(longest)
     copies = [Copy(dict(cell.start), [((k + 1) * slot, pin, level, pin_slews[pin] * NS) for k, (pin, level, _) in enumerate(sequence)],
                    {pin: load * PF for pin in cell.outputs}) for pin_slews, load in zip(slews, loads)]
     stop = (len(sequence) + 1) * slot
-    time, columns = deck.run(cell, netlist, corner, copies, stop, folder, name, currents)
+    found, first = [], 0
+    for count, options in decks or [(len(copies), "")]:
+        part = name if count == len(copies) else f"{name}_{first}"
+        waves_of = deck.run(cell, netlist, corner, copies[first:first + count], stop, folder, part, currents, options)
+        found += [waves_of] * count
+        first += count
+    if first != len(copies):
+        raise CharError(f"{name}: decks of {first} copies for {len(copies)}")
     results = []
-    for copy in copies:
+    for copy, (time, columns) in zip(copies, found):
         rows, events = [], copy.events
         supply = -columns[f"i(v{copy.node['VDD']})"]
         for k, (at, pin, level, slew) in enumerate(events):
@@ -64,12 +74,18 @@ def run_sequence(cell, corner, netlist, folder, name, sequence, slews, loads, cu
 
 
 def delay_run(cell, corner, netlist, folder, index):
-    """All loads of one input slew: the related pins of the arcs take their index-th slew, other pins the first."""
+    """All loads of one input slew: the related pins of the arcs take their index-th slew, other pins the first.
+
+    The run at the first slew, which also measures the pins' charge, holds every load in one deck at the tight
+    tolerances, because a charge summed from the samples moves by a few percent with the steps that other copies
+    bring. The others give the lightest load, whose 20 to 40 ps edges need those tolerances, a deck of its own, and
+    the heavier loads a second deck at HEAVY_OPTIONS."""
     related = cell.related()
     slews = {pin: (cell.axis(pin)[index] if pin in related else QUICK) for pin in cell.inputs}
     loads = KIT_LOADS
+    decks = None if index == 0 else [(1, ""), (len(loads) - 1, HEAVY_OPTIONS)]
     rows = run_sequence(cell, corner, netlist, folder, f"delay{index}", cell.sequence, [slews] * len(loads), loads,
-                        currents=cell.inputs if index == 0 else ())
+                        currents=cell.inputs if index == 0 else (), decks=decks)
     return {"index": index, "slews": slews, "rows": rows}
 
 

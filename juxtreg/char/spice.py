@@ -36,6 +36,13 @@ MISSING = "ngspice is not on the PATH, so no cell can be simulated"
 # tight charge and truncation tolerances: the defaults let the step run over a 20 ps edge at femtofarad nodes
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-15 trtol=0.3"
 
+# ngspice's counts, printed by this command after each run; the iterations include those of the operating point
+USAGE = "rusage totiter accept rejected"
+COUNTS = {"iterations": "Total iterations", "accepted": "Accepted timepoints", "rejected": "Rejected timepoints"}
+# the counts of every run of this process, which is one task of the characteriser; the device evaluations, and so
+# the CPU time, follow the iterations times the copies of the cell in the deck
+spent = dict.fromkeys([*COUNTS, "copy_iterations"], 0)
+
 
 def corner(name):
     try:
@@ -114,13 +121,31 @@ def read_point(path, names):
     return dict(zip(names, values))
 
 
+def usage(text):
+    """The last counts that rusage printed in text, or None."""
+    found = {}
+    for key, label in COUNTS.items():
+        values = re.findall(rf"^\s*{label}\s*=\s*(\d+)\s*$", text, re.M)
+        if not values:
+            return None
+        found[key] = int(values[-1])
+    return found
+
+
+def count(found, copies=1):
+    for key, value in (found or {}).items():
+        spent[key] += value
+    spent["copy_iterations"] += copies * (found or {}).get("iterations", 0)
+
+
 def spiceinit(folder):
     osdi = kit_file("osdi", "psp103.osdi")
     Path(folder, ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi '{osdi}'\n")
 
 
-def simulate(folder, name, lines):
-    """Run the deck in folder; return the log text. A failed or aborted run raises, naming the log."""
+def simulate(folder, name, lines, copies=1):
+    """Run the deck in folder, which holds copies of the cell; return the log text. A failed or aborted run raises,
+    naming the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -136,6 +161,7 @@ def simulate(folder, name, lines):
     trouble = re.search(r"(?im)^.*(error|timestep too small|aborted|singular matrix|no such vector|failed).*$", text)
     if done.returncode or trouble:
         raise CharError(f"ngspice failed on {deck}: {trouble.group(0).strip() if trouble else f'exit {done.returncode}'} (see {log})")
+    count(usage(text), copies)
     return text
 
 
@@ -185,6 +211,8 @@ class Session:
             self.stream.close()
             raise CharError(MISSING) from None
         self.count = 0
+        # rusage counts from the start of the session
+        self.counts = None
         self.command(["set wr_singlescale", "set wr_vecnames"])
 
     def command(self, lines):
@@ -206,9 +234,12 @@ class Session:
         trouble = [line.strip() for line in said if re.search(r"(?i)error|timestep too small|aborted|singular matrix|failed", line)]
         if trouble:
             raise CharError(f"ngspice: {trouble[0]} (see {self.log})")
+        self.counts = usage("".join(said)) or self.counts
         return said
 
     def close(self):
+        count(self.counts)
+        self.counts = None
         if self.process.poll() is None:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
