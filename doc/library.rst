@@ -1109,7 +1109,7 @@ Two settings that would close most of the rest were measured and not taken, beca
 The heavier loads at trtol 1 take about 7% fewer iterations in the delay runs and move the delays at 2.5 ns slews by up to 7 ps, and in the searches of ju_rstsync2_1 a largest step of 1 ns took 10% fewer iterations than one of 250 ps and moved a recovery at a 2.5 ns ramp by 5 ps.
 
 The minimum RESET_B widths of ju_rstsync2_1 and ju_sync2rn_1 add one search at each end of the RESET_B slew axis, 14 trials a cell at a corner in the session of the cell's CLK widths.
-On a shared machine the two searches took 19 to 22 s of CPU a cell at a corner, which brings the projection to at most 79.2 core-minutes (runs/char.md).
+On a shared machine the two searches took 19 to 22 s of CPU a cell at a corner, 3.9 core-minutes more over the nine cells, so the projection with both changes is at most 67.5 core-minutes (runs/char.md).
 
 Resolution time constant
 ~~~~~~~~~~~~~~~~~~~~~~~~
