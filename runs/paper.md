@@ -20,7 +20,7 @@ It did not judge paper_dfrbp_dq, because the bench holds only kit cells (signoff
 
 ## Results at 10% activity
 
-The paper's figures are those of its DIFF-CGS flop in SMIC 65 nm (Table 1), given for scale and not as a target.
+The paper's figures are those of its DIFF-CGS flop in its own process (Table 1), given for scale and not as a target.
 Setup is the one at which the worst least D-to-Q was found, CLK 50% less D 50% at the pins.
 Hold time is not measured by this bench.
 
