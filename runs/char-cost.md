@@ -19,17 +19,17 @@ The characteriser now writes ngspice's counts of each run into build/char/CORNER
 The tree of this commit, after `make venv && make gds lef extract`, on the 8-core machine, which other jobs shared throughout (load average 2 to 18, and another `make char` with 8 workers during the last runs):
 
 ```
-python -m juxtreg.char --jobs 3 --work build/char-c6 tt /tmp/jx/hE-runs/c6/juxtreg_tt_1p20V_25C.lib ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1 ju_sync2rn_1
-python -m juxtreg.char --jobs 3 --work build/char-c6 ss /tmp/jx/hE-runs/c6/juxtreg_ss_1p08V_125C.lib ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1 ju_sync2rn_1
-python -m juxtreg.char.compare lib/juxtreg_tt_1p20V_25C.lib /tmp/jx/hE-runs/c6/juxtreg_tt_1p20V_25C.lib
-python -m juxtreg.char.compare lib/juxtreg_ss_1p08V_125C.lib /tmp/jx/hE-runs/c6/juxtreg_ss_1p08V_125C.lib
+python -m juxtreg.char --jobs 3 --work build/char-c6 tt OUT/juxtreg_tt_1p20V_25C.lib ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1 ju_sync2rn_1
+python -m juxtreg.char --jobs 3 --work build/char-c6 ss OUT/juxtreg_ss_1p08V_125C.lib ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1 ju_sync2rn_1
+python -m juxtreg.char.compare lib/juxtreg_tt_1p20V_25C.lib OUT/juxtreg_tt_1p20V_25C.lib
+python -m juxtreg.char.compare lib/juxtreg_ss_1p08V_125C.lib OUT/juxtreg_ss_1p08V_125C.lib
 ```
 
-The runs before the change used the characteriser of commit b329738 with only the counting of this commit added (spice.py, the `rusage` line of each deck, and times.json), in a worktree of that commit:
+The runs before the change used the characteriser of commit b329738 with only the counting of this commit added (spice.py, the `rusage` line of each deck, and times.json), in a worktree of that commit, with MAIN the working copy of this commit:
 
 ```
-python -m juxtreg.char --jobs 3 --netlists /tmp/jx/hE/build/extracted --lef /tmp/jx/hE/build/lef --work /tmp/jx/hE/build/char-base2 tt /tmp/jx/hE-runs/base2/juxtreg_tt_1p20V_25C.lib ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1 ju_sync2rn_1
-python -m juxtreg.char --jobs 3 --netlists /tmp/jx/hE/build/extracted --lef /tmp/jx/hE/build/lef --work /tmp/jx/hE/build/char-base2 ss /tmp/jx/hE-runs/base2/juxtreg_ss_1p08V_125C.lib ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1 ju_sync2rn_1
+python -m juxtreg.char --jobs 3 --netlists MAIN/build/extracted --lef MAIN/build/lef --work build/char-base2 tt BEFORE/juxtreg_tt_1p20V_25C.lib ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1 ju_sync2rn_1
+python -m juxtreg.char --jobs 3 --netlists MAIN/build/extracted --lef MAIN/build/lef --work build/char-base2 ss BEFORE/juxtreg_ss_1p08V_125C.lib ju_rstsync2_1 ju_dedff_1 ju_dedffrn_1 ju_sync2rn_1
 ```
 
 Both wrote Liberty files equal to the committed lib/ files in every value.
