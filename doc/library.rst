@@ -374,7 +374,7 @@ At tt, with input slews of 18.6 ps (lib/juxtreg_tt_1p20V_25C.lib):
      - none
    * - Recovery and removal of RESET_B
      - 79 and -31 ps
-     - 107 and -30 ps
+     - 109 and -29 ps
    * - Minimum CLK high and low
      - 118 and 185 ps
      - 121 and 186 ps
@@ -909,7 +909,7 @@ The width with CLK low is the longer of the two in both cells at tt and ss, by 1
 Figures
 ~~~~~~~
 
-At tt, with a CLK slew of 18.6 ps (runs/char.md).
+At tt, with a CLK slew of 18.6 ps, read from the committed typical Liberty as the characteriser of runs/char-cost.md wrote it.
 
 .. list-table::
    :header-rows: 1
@@ -935,7 +935,7 @@ At tt, with a CLK slew of 18.6 ps (runs/char.md).
      -
      -
    * - Setup and hold of D, rising edge, D rising (both slews 18.6 ps)
-     - 233 and 185 ps
+     - 234 and 185 ps
      - 263 and 212 ps
      - none
      - 113 and -56 ps
@@ -947,7 +947,7 @@ At tt, with a CLK slew of 18.6 ps (runs/char.md).
    * - Recovery and removal of RESET_B, rising edge
      - none
      - 144 and -99 ps
-     - 107 and -29 ps
+     - 109 and -29 ps
      -
    * - Recovery and removal of RESET_B, falling edge
      - none
@@ -955,7 +955,7 @@ At tt, with a CLK slew of 18.6 ps (runs/char.md).
      - none
      - none
    * - Minimum CLK high and low
-     - 290 and 401 ps
+     - 290 and 399 ps
      - 296 and 405 ps
      - 121 and 186 ps
      -

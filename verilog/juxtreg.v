@@ -22,11 +22,11 @@ module ju_rstsync2_1 (CLK, RESET_B, Q);
   buf (Q, IQ2);
 
   specify
-    (posedge CLK => (Q +: 1'b1)) = 0.2470;
-    (negedge RESET_B => (Q +: 1'b0)) = 0.2877;
+    (posedge CLK => (Q +: 1'b1)) = 0.2469;
+    (negedge RESET_B => (Q +: 1'b0)) = 0.2872;
     $width(posedge CLK, 4.2626);
     $width(negedge CLK, 4.2626);
-    $recovery(posedge RESET_B, posedge CLK, 0.8589);
+    $recovery(posedge RESET_B, posedge CLK, 0.8625);
     $removal(posedge RESET_B, posedge CLK, 0.0792);
     $width(negedge RESET_B, 4.2626);
   endspecify
@@ -48,12 +48,12 @@ module ju_dedff_1 (CLK, D, Q);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.2908, 0.2532);
-    (negedge CLK => (Q +: D)) = (0.3479, 0.3126);
+    (posedge CLK => (Q +: D)) = (0.2910, 0.2535);
+    (negedge CLK => (Q +: D)) = (0.3481, 0.3128);
     $width(posedge CLK, 0.4746);
     $width(negedge CLK, 0.5874);
-    $setuphold(posedge CLK, D, 1.2781, 1.6187, notifier);
-    $setuphold(negedge CLK, D, 1.0968, 1.5605, notifier);
+    $setuphold(posedge CLK, D, 1.2768, 1.6171, notifier);
+    $setuphold(negedge CLK, D, 1.0988, 1.5611, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -77,16 +77,16 @@ module ju_dedffrn_1 (CLK, D, RESET_B, Q);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.3126, 0.2792);
-    (negedge CLK => (Q +: D)) = (0.3664, 0.3276);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.2014;
-    $width(posedge CLK, 0.4400);
+    (posedge CLK => (Q +: D)) = (0.3130, 0.2796);
+    (negedge CLK => (Q +: D)) = (0.3667, 0.3280);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.2015;
+    $width(posedge CLK, 0.4401);
     $width(negedge CLK, 0.5422);
-    $setuphold(posedge CLK, D, 1.2551, 1.5732, notifier);
-    $setuphold(negedge CLK, D, 1.0811, 1.5001, notifier);
-    $recovery(posedge RESET_B, posedge CLK, 0.8431);
+    $setuphold(posedge CLK, D, 1.2521, 1.5730, notifier);
+    $setuphold(negedge CLK, D, 1.0839, 1.5026, notifier);
+    $recovery(posedge RESET_B, posedge CLK, 0.8450);
     $removal(posedge RESET_B, posedge CLK, 0.0000);
-    $recovery(posedge RESET_B, negedge CLK, 0.7268);
+    $recovery(posedge RESET_B, negedge CLK, 0.7231);
     $removal(posedge RESET_B, negedge CLK, 0.0000);
     $width(negedge RESET_B, 4.2626);
   endspecify
@@ -116,12 +116,12 @@ module ju_sync2rn_1 (CLK, D, RESET_B, Q);
   buf (Q, IQ2);
 
   specify
-    (posedge CLK => (Q +: IQ1)) = (0.2454, 0.2806);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.2927;
+    (posedge CLK => (Q +: IQ1)) = (0.2452, 0.2801);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.2922;
     $width(posedge CLK, 4.2626);
     $width(negedge CLK, 4.2626);
-    $setuphold(posedge CLK, D, 1.7481, 1.0463, notifier);
-    $recovery(posedge RESET_B, posedge CLK, 1.0196);
+    $setuphold(posedge CLK, D, 1.7487, 1.0539, notifier);
+    $recovery(posedge RESET_B, posedge CLK, 1.0189);
     $removal(posedge RESET_B, posedge CLK, 0.0063);
     $width(negedge RESET_B, 4.2626);
   endspecify
