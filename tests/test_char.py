@@ -492,6 +492,15 @@ def test_removal_judged_at_the_next_edge():
     assert not removal_judged(8e-9 + 200e-12)
 
 
+def assert_stimulus(cell, made):
+    """Every input starts at a level, its PWL can be written, and every event and check lies inside the trial."""
+    assert set(made.start) == set(cell.inputs)
+    for pin in cell.inputs:
+        deck.pwl(made.start[pin], made.events, VDD, pin)
+    assert all(0 < event[0] and event[0] + cells.ramp(event[3] / cells.NS) / 2 < made.stop for event in made.events)
+    assert all(check[-1] < made.stop for check in made.checks if check[0] != "end")
+
+
 @pytest.mark.parametrize("race", DEDFFRN.races, ids=lambda race: f"{race.timing_type}-{race.pin}-{race.edge}")
 def test_every_dedffrn_trial_is_a_stimulus(race):
     related_axis, pin_axis = DEDFFRN.axis(race.related), DEDFFRN.axis(race.pin)
@@ -502,11 +511,7 @@ def test_every_dedffrn_trial_is_a_stimulus(race):
             at = races.earliest(race, related, slew)
             for value in races.bracket(race, related, slew):
                 made = races.trial(DEDFFRN, race, value, related, slew, at)
-                assert set(made.start) == set(DEDFFRN.inputs)
-                for pin in DEDFFRN.inputs:
-                    deck.pwl(made.start[pin], made.events, VDD, pin)
-                assert all(0 < event[0] and event[0] + cells.ramp(event[3] / cells.NS) / 2 < made.stop for event in made.events)
-                assert all(check[-1] < made.stop for check in made.checks if check[0] != "end")
+                assert_stimulus(DEDFFRN, made)
 
 
 def test_unknown_reset_race_fails():
@@ -653,11 +658,7 @@ def test_reset_pulse_trial_is_a_stimulus(name):
         at = races.earliest(race, slew, slew)
         for value in races.bracket(race, slew, slew):
             made = races.trial(cell, race, value, slew, slew, at)
-            assert set(made.start) == set(cell.inputs)
-            for pin in cell.inputs:
-                deck.pwl(made.start[pin], made.events, VDD, pin)
-            assert all(0 < event[0] and event[0] + cells.ramp(event[3] / cells.NS) / 2 < made.stop for event in made.events)
-            assert all(check[-1] < made.stop for check in made.checks if check[0] != "end")
+            assert_stimulus(cell, made)
 
             # two pulses of the race's width, the first with CLK low and the second with CLK high, and D held at 1
             falls = sorted(event for event in made.events if event[1:3] == ("RESET_B", 0))

@@ -99,6 +99,27 @@ class Sessions:
         self.opened, self.idle = [], []
 
 
+# nodes of a flop's signal ports under the command benches
+PORT_NODES = {"CLK": "clk", "D": "d", "RESET_B": "reset_b", "Q": "q", "Q_N": "q_n", "VSS": "0"}
+
+
+def flop_under_bench(cell, known, netlist, header, folder, nets, supply, error):
+    """(header, netlist copy, nodes of the cell's ports in their order) of a flop that a bench runs; an unknown cell,
+    a missing header or netlist, or a port that the bench cannot drive or load raises error, naming it."""
+    if cell not in known:
+        raise error(f"no bench for cell {cell}; known: {', '.join(known)}")
+    header = Path(header)
+    if not header.is_file():
+        raise error(f"header {header} is missing")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    copy, ports = ngspice_netlist(netlist, cell, folder, nets)
+    nodes = PORT_NODES | {"VDD": supply}
+    unknown = [port for port in ports if port.upper() not in nodes]
+    if unknown:
+        raise error(f"{cell} has ports {' '.join(unknown)} that the bench cannot drive or load")
+    return header.resolve(), copy, [nodes[port.upper()] for port in ports]
+
+
 def standalone_header(folder, name):
     corner = spice.corner(name)
     path = Path(folder, "header.spice")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from juxtreg.bench.command import (BenchError, Sessions, command_header, command_parser, command_run, ngspice_netlist,
+from juxtreg.bench.command import (BenchError, Sessions, command_header, command_parser, command_run, flop_under_bench,
                                    read_figures)
 from juxtreg.char import spice
 from juxtreg.char.spice import CharError
@@ -209,22 +209,11 @@ def buffer_netlist(folder):
 
 class Bench:
     def __init__(self, cell, netlist, header, vdd, folder, jobs=1):
-        if cell not in CELLS:
-            raise PaperError(f"no bench for cell {cell}; known: {', '.join(CELLS)}")
-        header = Path(header)
-        if not header.is_file():
-            raise PaperError(f"header {header} is missing")
-        self.cell, self.flop, self.vdd, self.jobs = cell, CELLS[cell], vdd, jobs
         self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.netlist, ports = ngspice_netlist(netlist, cell, self.folder, ["CLK", "D", "Q"])
-        nodes = {"CLK": "clk", "D": "d", "RESET_B": "reset_b", "Q": "q", "Q_N": "q_n", "VDD": "vdd_flop", "VSS": "0"}
-        unknown = [port for port in ports if port.upper() not in nodes]
-        if unknown:
-            raise PaperError(f"{cell} has ports {' '.join(unknown)} that the bench cannot drive or load")
-        self.ports = [nodes[port.upper()] for port in ports]
+        self.header, self.netlist, self.ports = flop_under_bench(cell, CELLS, netlist, header, self.folder, ["CLK", "D", "Q"],
+                                                                 "vdd_flop", PaperError)
+        self.cell, self.flop, self.vdd, self.jobs = cell, CELLS[cell], vdd, jobs
         self.buffer = buffer_netlist(self.folder)
-        self.header = header.resolve()
         self.sessions = Sessions(self.folder, "paper", self.deck())
         self.count = 0
 

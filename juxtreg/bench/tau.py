@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from juxtreg.bench.command import (BenchError, Sessions, command_header, command_parser, command_run,
-                                   ngspice_netlist, read_figures)
+from juxtreg.bench.command import (PORT_NODES, BenchError, Sessions, command_header, command_parser, command_run,
+                                   flop_under_bench, read_figures)
 from juxtreg.char import spice
 from juxtreg.char.spice import CharError
 
@@ -111,22 +111,13 @@ def fit(offsets, delays, band=BAND, least=LEAST_STEADY):
 
 class Bench:
     def __init__(self, cell, netlist, header, vdd, folder, jobs=1):
-        if cell not in CELLS:
-            raise TauError(f"no bench for cell {cell}; known: {', '.join(CELLS)}")
-        header = Path(header)
-        if not header.is_file():
-            raise TauError(f"header {header} is missing")
-        self.cell, self.target, self.vdd, self.jobs = cell, CELLS[cell], vdd, jobs
+        target = CELLS.get(cell)
+        nets = [target.output, *target.loop] if target else []
         self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.netlist, ports = ngspice_netlist(netlist, cell, self.folder, [self.target.output, *self.target.loop])
-        nodes = {"CLK": "clk", "D": "d", "RESET_B": "reset_b", "Q": "q", "Q_N": "q_n", "VDD": "vdd", "VSS": "0"}
-        unknown = [port for port in ports if port.upper() not in nodes]
-        if unknown:
-            raise TauError(f"{cell} has ports {' '.join(unknown)} that the bench cannot drive or load")
-        self.ports = [nodes[port.upper()] for port in ports]
-        self.output = self.target.output.lower() if self.target.output.upper() in nodes else f"xdut.{self.target.output.lower()}"
-        self.header = header.resolve()
+        self.header, self.netlist, self.ports = flop_under_bench(cell, CELLS, netlist, header, self.folder, nets, "vdd", TauError)
+        self.cell, self.target, self.vdd, self.jobs = cell, CELLS[cell], vdd, jobs
+        name = self.target.output
+        self.output = name.lower() if name.upper() in PORT_NODES else f"xdut.{name.lower()}"
         self.sessions = Sessions(self.folder, "tau", self.deck(EARLY))
 
     def data(self, offset):
