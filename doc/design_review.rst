@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These tables follow the findings of the review of the architecture, of the review of the wiring change, of the review of the third turn's changes, the cases of a second review of the plan, and the findings of the review of the fourth turn's changes that are built so far.
+These tables follow the findings of the review of the architecture, of the review of the wiring change, of the review of the third turn's changes, the cases of a second review of the plan, the findings of the review of the fourth turn's changes that are built so far, and faults found in use.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Where that test or run does not exist yet, the row says so, and the part stands in signoff/pending.
 
@@ -240,3 +240,21 @@ The rows below are the findings that the CI, LEF and characterisation work cover
      - minor
      - ANTENNADIFFAREA beside ANTENNAGATEAREA on every input that reaches diffusion, both measured from the GDS by juxtreg/lef.py.
      - tests/test_lef.py, test_input_areas_of_dedff_d, which computes both areas of D of ju_dedff_1 from the layout source's device sizes and drawn lengths and compares them with the GDS; doc/library.rst, LEF abstract
+
+Faults found in use
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A RESET_B pulse of the Liberty's width cleared Q of ju_dedffrn_1 but left qi high, so the next edge lost D.
+     - serious
+     - rst clears qi and Q follows it; the width trial asks for the next capture.
+     - row dedffrn_reset_pulse, bench reset_pulse

@@ -38,9 +38,9 @@ Cells
      - Dual-edge flip-flop with active-low asynchronous reset to Q = 0
      - CLK D RESET_B Q VDD VSS
      - project generator (see `Layout route of ju_dedffrn_1`_)
-     - 107.05 um2 (28.32 by 3.78 um)
+     - 110.68 um2 (29.28 by 3.78 um)
      - CLK 14, D 14, RESET_B 14, Q 14
-     - 68 of 68 (100%)
+     - 70 of 70 (100%)
    * - ju_sync2rn_1
      - Two-stage synchroniser, rising edge, active-low asynchronous reset to Q = 0
      - CLK D RESET_B Q VDD VSS
@@ -49,8 +49,8 @@ Cells
      - CLK 14, D 14, RESET_B 14, Q 14
      - 59 of 59 (100%)
 
-Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.md, runs/dedff-signoff.md, runs/dedffrn-signoff.md and runs/sync2rn-signoff.md.
-Pin access and clear tracks are counted by juxtreg/pins.py (see `Pin access`_), and the figures are recorded in runs/rstsync2-pins.md, runs/dedff-signoff.md, runs/dedffrn-signoff.md and runs/sync2rn-signoff.md.
+Areas are the ``CELL.area_um2`` figures of signoff, recorded in runs/rstsync2-signoff.md, runs/dedff-signoff.md, runs/dedffrn-reset-pulse.md and runs/sync2rn-signoff.md.
+Pin access and clear tracks are counted by juxtreg/pins.py (see `Pin access`_), and the figures are recorded in runs/rstsync2-pins.md, runs/dedff-signoff.md, runs/dedffrn-reset-pulse.md and runs/sync2rn-signoff.md.
 A row cell is wired in GatPoly and Metal1 alone and holds no Metal2, so every track of the router's Metal2 crosses it.
 The other cells of the plan are not built yet, and signoff/pending lists them.
 
@@ -635,11 +635,11 @@ The flop of the register bank: ju_dedff_1's latch, as re-sized, with an asynchro
 The schematic is cells/ju_dedffrn_1/ju_dedffrn_1.cdl, with ju_dedff_1's device names.
 RESET_B enters in three places and touches neither y nor D (finding T1 of the review of the third turn):
 
-- Keeper: the forward inverter from qi to qb becomes a NAND of qi and RESET_B (MNK and MNR in series, MPK and MPR in parallel), so RESET_B low sets qb high and clears Q through the output inverter at once. qi then falls through the keeper's weak feedback, whose pull-down is on while X is high.
+- Latch: an inverter (MNRI, MPRI) drives rst from RESET_B, and MNRQ pulls qi to VSS while rst is high. The keeper's forward inverter then sets qb high and the output inverter clears Q, so Q falls only once qi has, and the keeper's weak feedback holds qi low after the release.
 - clk2 stage: MPR2 pulls clk2 high and MNR2 cuts the stack of y and clk1, as y low would.
 - t stage: MPRT pulls t high and MNRT cuts the stack; from VSS the stack is clk2, RESET_B, CLK and y, so the nodes below y are already low when y rises, and MNCK's source floats while RESET_B is low.
 
-In reset Q is 0, so the comparator's first transmission gate passes D to y, but clk2 high holds clk3 low and t high holds clk4 low, so both clock branches stay shut, X stays high and the latch makes no pulse; CLK and clk1 toggle as in an idle flop.
+In reset qi and Q are 0, so the comparator's first transmission gate passes D to y, but clk2 high holds clk3 low and t high holds clk4 low, so both clock branches stay shut, X stays high and the latch makes no pulse; CLK and clk1 toggle as in an idle flop.
 
 .. list-table::
    :header-rows: 1
@@ -647,12 +647,15 @@ In reset Q is 0, so the comparator's first transmission gate passes D to y, but 
    * - Devices
      - W / L (um)
      - Reason for the ratio
-   * - MNK, MNR (keeper NAND)
-     - 0.73 / 0.13
-     - qb falls through the two in series, and the comparator's gates and the output inverter hang on it. At 0.66 um qb fell slowly after a capture of 1, the two transmission gates fought, y stayed high and the rising-edge window stayed open about 0.6 ns, and the 0 at the next falling edge was lost at ss, -40 C with a 200 ps CLK. 0.73 um is the widest NMOS of the row (NW.d); in the trial it kept every value right from 150 to 250 ps, as a second finger of each did
-   * - MPK, MPR
-     - 0.90 / 0.13, 0.63 / 0.13
-     - MPK as in ju_dedff_1; MPR sets qb in reset against no pull-down, since MNR is off
+   * - MNK, MPK (keeper inverter)
+     - 0.73 / 0.13, 0.90 / 0.13
+     - the comparator's gates and the output inverter hang on qb, which must fall after a capture of 1 before the window closes; 0.73 um is the widest NMOS of the row (NW.d), and MPK is as in ju_dedff_1
+   * - MNRQ
+     - 0.66 / 0.13
+     - clears qi within the pulse, against the keeper's weak pull-up and, if a window is open, MP3; on the schematic at tt 0.42 um gave a RESET_B to Q delay of 143 ps against 128 ps, and a capture after the release needed a pulse of about 80 ps against 60 ps (runs/dedffrn-reset-pulse.md)
+   * - MNRI, MPRI (RESET_B inverter)
+     - 0.42 / 0.13, 0.63 / 0.13
+     - the row's default widths; they drive MNRQ's gate over the rst wire from the second island to the first
    * - MN2, MNCK, MNRT, MNCT (t stack of four)
      - 0.66 / 0.13 each
      - t must fall through four in series after y rises and before CLK falls; with MNCK at 0.50 um a falling-edge capture was lost at ss, -40 C at 275 ps in the trial, and at 0.60 and 0.66 um every value was right to 275 ps. MNCK adds 0.30 um of CLK gate to ju_dedff_1's
@@ -662,17 +665,20 @@ In reset Q is 0, so the comparator's first transmission gate passes D to y, but 
    * - MPR2, MPRT
      - 0.30 / 0.13
      - they only hold clk2 and t high in reset, and are RESET_B's gate load
+   * - MNC4 (clk4 inverter)
+     - 0.66 / 0.13
+     - clk4 falls through it when t rises and closes the falling-edge window; the wiring of this layout loads X, a and qi more than ju_dedff_1's, and with 0.42 um, as in ju_dedff_1, X reached 90% of VDD 2 ps after the next edge at ss, 125 C (runs/dedffrn-reset-pulse.md)
    * - Every other device
      - as ju_dedff_1, but MN2 and MNCT at 0.66 um (0.60 um in ju_dedff_1)
      - see `ju_dedff_1`_
 
 The trials are runs of the margins bench on copies of the extracted netlist of a drawn candidate with device widths changed (runs/dedffrn-margins.md); the sizes above are the drawn cell's.
-The schematic holds 51 devices, the layout 53 (the output inverter in two fingers).
+The schematic holds 50 devices, the layout 52 (the output inverter in two fingers).
 
 Layout route of ju_dedffrn_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-cells/ju_dedffrn_1/layout.py lists the columns in five islands.
+cells/ju_dedffrn_1/layout.py lists the columns in seven islands.
 
 .. list-table::
    :header-rows: 1
@@ -680,20 +686,25 @@ cells/ju_dedffrn_1/layout.py lists the columns in five islands.
    * - Island
      - Columns, left to right
    * - 1
-     - the output inverter in two fingers; the comparator; the keeper NAND, sharing the comparator's VSS/VDD, so RESET_B reaches the clock chain without crossing the comparator; MP3 on X with the keeper's feedback and MN4; MN3 under MP2; the falling-edge and the rising-edge branch pairs
+     - the keeper inverter; the output inverter in two fingers; the comparator; MNRQ under MP3, then the keeper's feedback
    * - 2
-     - the CLK inverter to clk1, then the clk2 stage (clk1, RESET_B and y in series from VSS)
+     - MN4 on a diffusion of its own; MN3 under MP2; the falling-edge and the rising-edge branch pairs
    * - 3
-     - an empty column for the router, where clk3 passes the clk2 stage
+     - the RESET_B inverter to rst and the CLK inverter to clk1, sharing VSS and VDD
    * - 4
-     - the clk3 inverter, then the t stage
+     - the clk2 stage (clk1, RESET_B and y in series from VSS)
    * - 5
+     - an empty column for the router, where clk3 passes the clk2 stage
+   * - 6
+     - the clk3 inverter, then the t stage
+   * - 7
      - the clk4 inverter
 
-The router wires it in 250 passes from seed 67 with one contact on each diffusion; CLK is held on track t2 over columns 38 to 40 and RESET_B on t5 over columns 49 to 51, and Q (t1, columns 0 to 2) and D (t6, columns 9 to 11) are laid after routing.
-The cell is 28.32 by 3.78 um (59 sites, 107.05 um2): 15.7% over ju_dedff_1's 92.53 um2 against the aim of 10%, and 2.03 times sg13g2_dfrbp_1's 52.62 um2.
-The margins depend on the route: of the nine seeds of 0 to 83 that routed these columns at these widths, three stored every value right at 250 ps at ss, and seed 67 stores every value right at every corner up to 275 ps, with the first wrong value at 300 ps, at ss (runs/dedffrn-margins.md).
-The column order was found by a search script outside the repository, as for ju_dedff_1.
+RESET_B stays with the clock chain in islands 3 to 6, and only rst runs to the latch.
+The router wires it in 250 passes from seed 7 with one contact on each diffusion; CLK is held on track t2 over columns 37 to 39 and RESET_B on t5 over columns 51 to 53, and Q (t1, columns 2 to 4) and D (t6, columns 11 to 13) are laid after routing.
+The cell is 29.28 by 3.78 um (61 sites, 110.68 um2): 19.6% over ju_dedff_1's 92.53 um2 against the aim of 10%, and 2.10 times sg13g2_dfrbp_1's 52.62 um2.
+Of seeds 1 to 14 of these columns, seed 7 alone routed.
+The column order and the seed were found by a search script outside the repository, as for ju_dedff_1.
 
 Margins and reset
 ~~~~~~~~~~~~~~~~~
@@ -711,14 +722,14 @@ After the captures of ju_dedff_1's sequence it holds RESET_B low for 15 ns with 
      - Status
    * - dedff_capture
      - at most 20% of VDD
-     - 14.7%
+     - 15.1%
      - sf, 125 C
      - met (ju_dedff_1's 17.4% is the row's worst)
    * - dedff_restore
      - at least 0 ps
-     - +54 ps
+     - +37 ps
      - ss, 125 C
-     - met
+     - met (the row's worst)
    * - dedff_stored
      - 0
      - 0 at 200 and at 250 ps
@@ -726,7 +737,7 @@ After the captures of ju_dedff_1's sequence it holds RESET_B low for 15 ns with 
      - met
    * - dedff_reset_hold
      - at most 10% of VDD
-     - 0.002%
+     - 0.0016%
      - sf, 125 C
      - met
 
@@ -816,7 +827,7 @@ A clock's slew axis ends at the pin's max_transition: the kit's seven slews are 
      - the least high or low width at which ju_dedff_1 stores a 1 at the first edge and a 0 at the second, D changing halfway between them, both within 110% of their delays; ju_rstsync2_1 moves a 1 into Q at the pulse's rising edge
    * - min_pulse_width of RESET_B
      - a search at the first and last RESET_B slew
-     - the least low width at which a 1 in Q is cleared within 110% of its delay and stays cleared; in ju_rstsync2_1 and ju_sync2rn_1 this must hold with CLK low and again with CLK high, and s1 must stay 0 up to the next rising edge of CLK and Q beyond it
+     - the least low width at which a 1 in Q is cleared within 110% of its delay and stays cleared; in ju_rstsync2_1 and ju_sync2rn_1 this must hold with CLK low and again with CLK high, and s1 must stay 0 up to the next rising edge of CLK and Q beyond it; in ju_dedffrn_1 the edge that follows each release by the recovery must take the 1 again within 105% of its delay after a long reset
 
 A search first runs the passing end of its bracket, which gives the delays of reference.
 The bracket is 0.5 ns beyond half of both ramps on either side (a pulse: from its own edges to 2 ns beyond them).
@@ -906,6 +917,12 @@ Q's fall alone is not enough.
 With CLK low at tt, a pulse of 130 to 137 ps pulls Q of ju_rstsync2_1 down within its delay, and Q rises again after the release (runs/char.md).
 The width with CLK low is the longer of the two in both cells at tt and ss, by 10 to 16 ps.
 
+The minimum RESET_B width of ju_dedffrn_1 is the width after which the next edge stores D as it does after a long reset.
+Its trial holds D at 1, clears a 1 in Q with CLK low and releases RESET_B the Liberty's recovery before a rising edge, then clears the 1 that edge stored with CLK high and releases it the recovery before a falling edge.
+Each edge must store the 1 with CLK to Q within 105% of its delay after a reset over 2 ns long, released at the same time.
+The searches of this width run after those of the cell's recoveries, at the same RESET_B slews and the least CLK slew.
+A search at the usual 10% would give a width at which the bench reset_pulse, with its finer time steps, already sees 10.2% at ss (runs/dedffrn-reset-pulse.md), so this width is searched to half the push-out.
+
 Figures
 ~~~~~~~
 
@@ -921,59 +938,65 @@ At tt, with a CLK slew of 18.6 ps, read from the committed typical Liberty as th
      - sg13g2_dfrbp_1 (kit's typical Liberty)
    * - CLK to Q at 23.4 fF, rising edge, Q rise and fall
      - 288 and 250 ps
-     - 310 and 277 ps
+     - 301 and 273 ps
      - 216 ps (rise only)
      - 249 and 224 ps
    * - CLK to Q at 23.4 fF, falling edge, Q rise and fall
      - 345 and 309 ps
-     - 364 and 325 ps
+     - 350 and 324 ps
      - none
      - none
    * - RESET_B to Q at 23.4 fF (clear, RESET_B slew 18.6 ps)
      - none
-     - 168 ps
+     - 253 ps
      -
      -
    * - Setup and hold of D, rising edge, D rising (both slews 18.6 ps)
      - 234 and 185 ps
-     - 263 and 212 ps
+     - 276 and 222 ps
      - none
      - 113 and -56 ps
    * - Setup and hold of D, falling edge, D rising
      - 202 and 193 ps
-     - 223 and 262 ps
+     - 219 and 250 ps
      - none
      - none
    * - Recovery and removal of RESET_B, rising edge
      - none
-     - 144 and -99 ps
+     - 184 and -120 ps
      - 109 and -29 ps
      -
    * - Recovery and removal of RESET_B, falling edge
      - none
-     - 116 and -101 ps
+     - 126 and -112 ps
      - none
      - none
    * - Minimum CLK high and low
      - 290 and 399 ps
-     - 296 and 405 ps
+     - 322 and 422 ps
      - 121 and 186 ps
      -
+   * - Minimum RESET_B low
+     - none
+     - 253 ps
+     - 139 ps
+     - 112 ps
    * - Capacitance of CLK, and of D or RESET_B
      - 4.49 and 16.13 fF
-     - 4.93, 18.52 and 11.21 fF
+     - 5.27, 17.00 and 6.58 fF
      - 10.96 and 7.92 fF
      - 2.80 and 1.55 fF
    * - Mean leakage
      - 423 pW
-     - 453 pW
+     - 494 pW
      - 442 pW
      - 567 pW
 
 ju_dedff_1 is 16% slower than sg13g2_dfrbp_1 at the rising edge (Q rise, 288 against 249 ps) and 39% slower at the falling edge, and its hold is long, since D is sampled until the pulse window of X has closed.
 Before the re-sizing it was 27% and 50% slower (315 and 373 ps, the Liberty of commit 1f579e9).
-ju_dedffrn_1 is 8% slower than ju_dedff_1 at each edge (310 against 288 ps, 364 against 345 ps): CLK to Q passes through qb, which the keeper NAND drives through two NMOS in series where ju_dedff_1 has an inverter; how much of the difference that makes was not measured.
-RESET_B takes 11.21 fF: its six gates hold 3.28 um of channel width, and its wire runs from the keeper NAND in the first island to the t stage in the fourth.
+ju_dedffrn_1 is 5% slower than ju_dedff_1 at the rising edge (301 against 288 ps) and 1% at the falling edge (350 against 345 ps).
+RESET_B clears Q through rst, qi, qb and the output inverter, so the clear arc is four stages long, and its minimum low width is the least after which the next edge stores D as after a long reset (see `Characterisation`_).
+RESET_B takes 6.58 fF: its six gates hold 2.97 um of channel width, and its wire stays within the third to the sixth island.
 D drives the sources of the comparator's transmission gates as well as three gates, and its charge over swing is ten times that of the kit flop's D; how it divides among them was not measured.
 On the Liberty of an earlier commit (runs/liberty-readers.md), a half-cycle path from one ju_dedff_1 to the next missed setup by 0.051 ns at ss at a 2 ns clock with an ideal clock tree, so a pair of them cannot run at 500 MHz at both edges there.
 
@@ -1323,7 +1346,7 @@ The flow reads the flow view of the committed typical Liberty (see `The models i
    * - juxtreg_block.v
      - 16 ju_rstsync2_1 in four groups, each releasing the next, an 8-bit counter held until the first group is released, 8 ju_dedff_1 that hold the counter at both clock edges, a second rank of 8 ju_dedff_1 that takes the held count against the count, a bank of 8 ju_dedffrn_1 whose RESET_B comes from the last synchroniser of the second group (bits 0 to 3) and of the third (bits 4 to 7), and for the fixed rows 14 more ju_rstsync2_1 (fixed0 to fixed13), 14 more ju_dedff_1 (dfixed0 to dfixed13, fed by the second rank) 14 more ju_dedffrn_1 (rfixed0 to rfixed13, fed by the bank and released by the last group), 4 ju_sync2rn_1 that take the asynchronous status inputs, released with the first group, and 14 more ju_sync2rn_1 (sfixed0 to sfixed13) on the same inputs, released by the third group
    * - shared.mk
-     - the floorplan that the block and its kit-flop twin share, a core of 420 sites by 20 rows (201.60 by 75.60 um), so that seven ju_dedffrn_1 fit in a row and four pairs of fixed rows fit beside the logic, and fill cells without decaps
+     - the floorplan that the block and its kit-flop twin share, a core of 427 sites by 20 rows (204.96 by 75.60 um), so that seven ju_dedffrn_1 fit in a row and four pairs of fixed rows fit beside the logic, and fill cells without decaps
    * - fixed_rows.tcl, fixed_sites.tcl
      - after the floorplan, two rows for each cell from the lowest up: seven instances as drawn in the first and seven mirrored in x in the second (MY in an R0 row, R180 in a flipped row), each abutting the one before unless that repeats a phase of the 0.48 um sites against the 0.42 um tracks, and then one site further on
    * - dont_touch.tcl
@@ -1348,23 +1371,23 @@ Abutted instances step by their width in sites modulo 7 times 0.06 um, so a cell
      - ju block
      - kit-flop block
    * - Core utilisation after the flow
-     - 83.5% (12723 of 15241 um2)
+     - 83.6% (12948 of 15495 um2)
      - 74.3% (7764 of 10451 um2), on the floorplan before the bank of ju_dedffrn_1
    * - Detailed routing
-     - 0 violations at iteration 30 (one Metal3 spacing violation from iteration 3 to 27)
+     - 0 violations at iteration 3
      - 0 violations after iteration 2
    * - Wirelength
-     - 14427 um, 1690 vias
+     - 14683 um, 1653 vias
      - 5822 um, 1428 vias
    * - Worst setup and hold slack at 5 ns
-     - 0.230 and 0.010 ns
+     - 0.177 and 0.012 ns
      - 2.916 and 0.208 ns
    * - Fixed-row pins off a Metal2 track
-     - 8 of 196 (CLK of fixed6, Q of dfixed10, and Q of rfixed1 and rfixed3, CLK of rfixed4 and rfixed5, RESET_B of rfixed5, D of rfixed8); none of ju_sync2rn_1
+     - 8 of 196 (CLK of fixed9, D of dfixed5, RESET_B of rfixed1, D of rfixed2, rfixed5 and rfixed7, CLK of rfixed3 and rfixed4); none of ju_sync2rn_1
      - no fixed rows
 
 The figures come from runs/block.md; the kit-flop block was not run again on the larger floorplans.
-The hold time of ju_dedff_1 (0.25 ns at a 0.16 ns D slew) sets the block's worst hold slack, and the flow puts delay cells on some of its D inputs.
+The hold time of ju_dedff_1 (0.223 ns on the worst path) sets the block's worst hold slack, and the flow puts delay cells on some of its D inputs.
 
 The flow needs three settings that a user's block with these cells also needs.
 The core's corners must lie on the row grid, because the floorplan moves a corner that does not and drops a row.

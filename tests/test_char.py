@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from juxtreg.char import __main__ as char
-from juxtreg.char import cells, deck, races, spice, tables, waves
+from juxtreg.char import cells, deck, measure, races, spice, tables, waves
 from juxtreg.char.spice import CharError
 
 CASES = Path(__file__).parent / "cases" / "char"
@@ -436,13 +436,38 @@ def test_dedffrn_runs_of_a_corner(tmp_path):
     found = char.tasks(DEDFFRN, spice.corner("tt"), tmp_path / "ju_dedffrn_1.spice", tmp_path)
     kinds = [task[0] for task in found]
     assert kinds.count("delay") == 7 and kinds.count("pin") == 1 and kinds.count("leakage") == 1
-    items = [item for task in found if task[0] == "search" for item in task[3][4]]
+    items = [item for task in found if task[0] in ("search", "later") for item in task[3][4]]
     assert len(items) == 12 * 4 + 3 * 2
-    # a session holds the searches of one kind and pin, and every pulse width shares one
+    # a session holds the searches of one kind and pin, and the CLK pulse widths share one; the RESET_B pulse,
+    # which takes the recoveries, has one of its own for later
     sessions = [task[3][4] for task in found if task[0] == "search"]
-    assert all(len({(race.kind, race.pin) for race, _, _ in items}) == 1 for items in sessions[:-1])
-    assert {(race.kind, race.pin) for race, _, _ in sessions[-1]} == {("pulse", "CLK"), ("pulse", "RESET_B")}
-    assert [len(items) for items in sessions] == [16, 16, 8, 8, 6] and max(map(len, sessions)) <= char.GROUP
+    assert all(len({(race.kind, race.pin) for race, _, _ in items}) == 1 for items in sessions)
+    assert [len(items) for items in sessions] == [16, 16, 8, 8, 4] and max(map(len, sessions)) <= char.GROUP
+    later, = [task[3][4] for task in found if task[0] == "later"]
+    assert [(race.timing_type, race.pin, related, slew) for race, related, slew in later] == [
+        ("min_pulse_width", "RESET_B", 0.0186, 0.0186), ("min_pulse_width", "RESET_B", 2.5074, 2.5074)]
+
+
+def test_later_search_takes_the_recoveries_at_the_least_clock_slew(tmp_path):
+    found = char.tasks(DEDFFRN, spice.corner("tt"), tmp_path / "ju_dedffrn_1.spice", tmp_path)
+    task, = [task for task in found if task[0] == "later"]
+    recovery = {race.timing_type: race for race in DEDFFRN.races if race.kind == "recovery"}
+    entries = [{"race": recovery[name], "related": related, "slew": slew, "value": value}
+               for name, base in (("recovery_rising", 1e-10), ("recovery_falling", 2e-10))
+               for related, slew, value in ((0.0186, 0.0186, base), (0.0186, 2.5074, 2 * base), (0.2, 0.0186, 3 * base))]
+    # given in either order, only the least CLK slew is taken
+    for ordered in (entries, entries[::-1]):
+        made = char.waiting(task, {("search", DEDFFRN.name, 0): ordered})
+        assert made[0] == "search" and made[3][5] == {("recovery_rising", 0.0186): 1e-10, ("recovery_rising", 2.5074): 2e-10,
+                                                      ("recovery_falling", 0.0186): 2e-10, ("recovery_falling", 2.5074): 4e-10}
+
+
+def test_later_search_without_its_recovery_fails(tmp_path):
+    race = next(race for race in DEDFFRN.races if race.after)
+    with pytest.raises(CharError, match="needs recovery_falling"):
+        races.trial(DEDFFRN, race, 0.3e-9, 0.0186, 0.0186, 8e-9, {"recovery_rising": 1e-10})
+    with pytest.raises(CharError, match="min_pulse_width of RESET_B needs recovery_rising at 0.0186 ns, which was not searched"):
+        measure.search(DEDFFRN, spice.corner("tt"), tmp_path / "missing.spice", tmp_path, [(race, 0.0186, 0.0186)], {})
 
 
 # ju_dedffrn_1: trials of RESET_B against the falling edge
@@ -501,6 +526,11 @@ def assert_stimulus(cell, made):
     assert all(check[-1] < made.stop for check in made.checks if check[0] != "end")
 
 
+DEDFFRN_PULSE = next(race for race in DEDFFRN.races if race.pin == "RESET_B" and race.kind == "pulse")
+# recoveries that the RESET_B pulse trial takes: the rising edge after the first pulse, the falling after the second
+RECOVERIES = {"recovery_rising": 0.144e-9, "recovery_falling": 0.116e-9}
+
+
 @pytest.mark.parametrize("race", DEDFFRN.races, ids=lambda race: f"{race.timing_type}-{race.pin}-{race.edge}")
 def test_every_dedffrn_trial_is_a_stimulus(race):
     related_axis, pin_axis = DEDFFRN.axis(race.related), DEDFFRN.axis(race.pin)
@@ -510,8 +540,94 @@ def test_every_dedffrn_trial_is_a_stimulus(race):
                 continue
             at = races.earliest(race, related, slew)
             for value in races.bracket(race, related, slew):
-                made = races.trial(DEDFFRN, race, value, related, slew, at)
+                made = races.trial(DEDFFRN, race, value, related, slew, at, RECOVERIES if race.after else None)
                 assert_stimulus(DEDFFRN, made)
+
+
+def test_dedffrn_reset_pulse_trial_takes_the_next_edges():
+    for slew in (cells.KIT_SLEWS[0], cells.KIT_SLEWS[-1]):
+        at = races.earliest(DEDFFRN_PULSE, slew, slew)
+        for value in races.bracket(DEDFFRN_PULSE, slew, slew):
+            made = races.trial(DEDFFRN, DEDFFRN_PULSE, value, slew, slew, at, RECOVERIES)
+            falls = sorted(event for event in made.events if event[1:3] == ("RESET_B", 0))
+            rises = sorted(event for event in made.events if event[1:3] == ("RESET_B", 1))[1:]
+            assert falls[0][0] == at and [rise[0] - fall[0] for fall, rise in zip(falls, rises)] == pytest.approx([value, value])
+
+            # CLK low through the first pulse and high through the second, each followed by the other edge at the
+            # recovery of that edge
+            for rise, clock, gap in zip(rises, (0, 1), (0.144e-9, 0.116e-9)):
+                edges = [event for event in made.events if event[1] == "CLK" and event[0] > rise[0] - 2 * cells.ramp(slew)]
+                assert edges[0][0] == pytest.approx(rise[0] + gap) and edges[0][2] == 1 - clock
+                assert level(made, "CLK", rise[0] - cells.ramp(slew)) == clock
+            assert made.start["D"] == 1 and not [event for event in made.events if event[1] == "D"]
+            assert [check[0] for check in made.checks] == ["stay", "switch", "switch"] * 2 + ["end"]
+            assert [check[2] for check in made.checks if check[0] == "switch"] == [0, 1, 0, 1]
+
+
+def dedffrn_judged(late=0.0, lost=None, delay=150e-12):
+    """The trial at 0.3 ns judged on a made-up Q that follows each event after delay, the capture after the pulse
+    numbered lost never coming and that after every pulse late by the share given."""
+    slew = cells.QUICK
+    made = races.trial(DEDFFRN, DEDFFRN_PULSE, 0.3e-9, slew, slew, races.earliest(DEDFFRN_PULSE, slew, slew), RECOVERIES)
+    switches = [check for check in made.checks if check[0] == "switch"]
+    time = np.linspace(0, made.stop, 80001)
+    volts, now = np.zeros_like(time), 0
+    steps = [(made.events[1][0], 1)] + [(check[3] + delay * (1 + late * check[2]), check[2]) for check in switches]
+    for number, (at, value) in enumerate(steps):
+        if lost is not None and number == 2 + 2 * lost:
+            continue
+        begin = at - 25e-12
+        share = np.clip((time - begin) / 50e-12, 0, 1)
+        volts = np.where(time >= begin, (now + (value - now) * share) * VDD, volts)
+        now = value
+    return races.judge(time, {"Q": volts}, VDD, made.checks, made.events, [delay] * 4)
+
+
+@pytest.mark.parametrize("late, passed", [(0.0, True), (0.09, True), (0.11, False)])
+def test_dedffrn_reset_pulse_capture_may_be_late_by_a_tenth(late, passed):
+    assert dedffrn_judged(late)[0] == passed
+
+
+@pytest.mark.parametrize("lost", [0, 1])
+def test_dedffrn_reset_pulse_fails_where_a_capture_is_lost(lost):
+    passed, delays = dedffrn_judged(lost=lost)
+    assert not passed and (delays[1 + 2 * lost] is None or delays[1 + 2 * lost] > 1.1 * 150e-12)
+
+
+class PushedBench:
+    """A made-up bench of ju_dedffrn_1 whose Q follows each RESET_B and CLK event after 150 ps, and whose captures
+    after a RESET_B pulse of width w (s) are later by a share of 2e-11 / w."""
+    folder = "made-up"
+
+    def trial(self, copy, stop):
+        resets = sorted((at, level) for at, pin, level, _ in copy.events if pin == "RESET_B")
+        width = next(later[0] - at for (at, level), later in zip(resets, resets[1:]) if level == 0)
+        time = np.linspace(0, stop, 80001)
+        volts, now = np.zeros_like(time), 0
+        steps = [(resets[0][0] + 0.5e-9, 0)]
+        for at, pin, level, _ in sorted(copy.events):
+            if pin == "CLK" and now == 0 and at > resets[1][0]:
+                steps.append((at + 150e-12 * (1 + 2e-11 / width), 1))
+                now = 1
+            elif pin == "CLK" and now == 0:
+                steps.append((at + 150e-12, 1))
+                now = 1
+            elif pin == "RESET_B" and level == 0 and at > resets[0][0]:
+                steps.append((at + 150e-12, 0))
+                now = 0
+        now = 0
+        for at, value in sorted(steps):
+            begin = at - 25e-12
+            share = np.clip((time - begin) / 50e-12, 0, 1)
+            volts = np.where(time >= begin, (now + (value - now) * share) * VDD, volts)
+            now = value
+        return time, {"Q": volts}
+
+
+def test_reset_pulse_after_its_recoveries_is_searched_to_half_the_push_out():
+    # with the reference at 2.03 ns pushed out by 1%, a 5% push-out is reached at 0.332 ns and a 10% one at 0.180 ns
+    found = measure._search(DEDFFRN, spice.corner("tt"), PushedBench(), DEDFFRN_PULSE, cells.QUICK, cells.QUICK, (), RECOVERIES)
+    assert 0.331e-9 < found["value"] < 0.334e-9 + races.RESOLUTION
 
 
 def test_unknown_reset_race_fails():

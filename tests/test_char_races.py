@@ -15,21 +15,25 @@ RESET = {race.timing_type: race for race in CELL.races if race.pin == "RESET_B"}
 TT = spice.corner("tt")
 
 
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("dedffrn")
+def schematic_bench(folder, drop=()):
     schematic = (ROOT / "cells" / "ju_dedffrn_1" / "ju_dedffrn_1.cdl").read_text()
     netlist = folder / "ju_dedffrn_1.spice"
     # each device becomes an instance of the kit's subcircuit, as in an extracted netlist
-    netlist.write_text(re.sub(r"^M(\w+) ", r"XM\1 ", schematic, flags=re.M))
-    opened = Bench(CELL, netlist, TT, folder, "trials", measure.SEARCH_OPTIONS)
+    lines = [line for line in schematic.splitlines() if line.split()[:1] not in [[name] for name in drop]]
+    netlist.write_text(re.sub(r"^M(\w+) ", r"XM\1 ", "\n".join(lines) + "\n", flags=re.M))
+    return Bench(CELL, netlist, TT, folder, "trials", measure.SEARCH_OPTIONS)
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    opened = schematic_bench(tmp_path_factory.mktemp("dedffrn"))
     yield opened
     opened.close()
 
 
-def judged(bench, race, value, reference=None):
+def judged(bench, race, value, reference=None, taken=None):
     at = races.earliest(race, QUICK, QUICK)
-    made = races.trial(CELL, race, value, QUICK, QUICK, at)
+    made = races.trial(CELL, race, value, QUICK, QUICK, at, taken)
     time, outputs = bench.trial(Copy(made.start, made.events, {"Q": KIT_LOADS[0] * PF}), made.stop)
     return races.judge(time, outputs, TT.vdd, made.checks, made.events, reference)
 
@@ -55,9 +59,12 @@ def test_removal_at_the_falling_edge(bench):
     assert not passed and delays == [None]
 
 
-def test_reset_pulse_clears_q(bench):
+def test_reset_pulse_clears_q_and_the_next_edges_capture(bench):
     race = RESET["min_pulse_width"]
     low, high = races.bracket(race, QUICK, QUICK)
-    passed, reference = judged(bench, race, high)
-    assert passed and 0 < reference[0] < 0.3e-9
-    assert not judged(bench, race, low, reference)[0]
+    # released 0.3 ns before each edge, longer than the schematic's recoveries
+    taken = {"recovery_rising": 0.3e-9, "recovery_falling": 0.3e-9}
+    passed, reference = judged(bench, race, high, taken=taken)
+    # Q cleared and taken again, after the pulse with CLK low and after the one with CLK high
+    assert passed and len(reference) == 4 and all(0 < delay < 0.3e-9 for delay in reference)
+    assert not judged(bench, race, low, reference, taken)[0]

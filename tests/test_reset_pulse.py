@@ -119,7 +119,5 @@ def test_schematic_references_capture(schematic_figures):
     assert schematic_figures["width_ps"] == pytest.approx(reset_pulse.read_limits(LIB).width * 1e12, abs=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="a RESET_B pulse of the Liberty's least width, released at its recovery, "
-                                       "clears Q but the next edge does not store the 1 (tests/misses.md)")
 def test_schematic_stores_after_a_short_pulse(schematic_figures):
     assert schematic_figures["capture_errors"] == 0

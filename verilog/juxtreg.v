@@ -77,16 +77,16 @@ module ju_dedffrn_1 (CLK, D, RESET_B, Q);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.3130, 0.2796);
-    (negedge CLK => (Q +: D)) = (0.3667, 0.3280);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.2015;
-    $width(posedge CLK, 0.4401);
-    $width(negedge CLK, 0.5422);
-    $setuphold(posedge CLK, D, 1.2521, 1.5730, notifier);
-    $setuphold(negedge CLK, D, 1.0839, 1.5026, notifier);
-    $recovery(posedge RESET_B, posedge CLK, 0.8450);
+    (posedge CLK => (Q +: D)) = (0.3038, 0.2765);
+    (negedge CLK => (Q +: D)) = (0.3523, 0.3268);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.2871;
+    $width(posedge CLK, 0.4655);
+    $width(negedge CLK, 0.5711);
+    $setuphold(posedge CLK, D, 1.3027, 1.6515, notifier);
+    $setuphold(negedge CLK, D, 1.1060, 1.5741, notifier);
+    $recovery(posedge RESET_B, posedge CLK, 0.4372);
     $removal(posedge RESET_B, posedge CLK, 0.0000);
-    $recovery(posedge RESET_B, negedge CLK, 0.7231);
+    $recovery(posedge RESET_B, negedge CLK, 0.3807);
     $removal(posedge RESET_B, negedge CLK, 0.0000);
     $width(negedge RESET_B, 4.2626);
   endspecify

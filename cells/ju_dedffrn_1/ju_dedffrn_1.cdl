@@ -1,5 +1,5 @@
 * ju_dedffrn_1 dual-edge flip-flop with active-low asynchronous reset: the latch of ju_dedff_1, with RESET_B
-* low forcing Q to 0 through the keeper and holding the two gated stages of the delayed clock chain as y low does
+* low clearing qi, and so Q, and holding the two gated stages of the delayed clock chain as y low does
 * device names MN1..MN8 and MP0..MP3 follow the dual-edge paper, section 3; a suffix A or B is one of two fingers
 .SUBCKT ju_dedffrn_1 CLK D RESET_B Q VDD VSS
 *.PININFO CLK:I D:I RESET_B:I Q:O VDD:B VSS:B
@@ -33,7 +33,7 @@ MN2 t y n4 VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
 MNCK n4 CLK n3 VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
 MNRT n3 RESET_B n2 VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
 MNCT n2 clk2 VSS VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
-MNC4 clk4 t VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MNC4 clk4 t VSS VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
 MPC4 clk4 t VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 
 * shared clock branches, two fingers of each: CLK with clk3 after a rising edge, clk1 with clk4 after a falling edge
@@ -54,16 +54,19 @@ MP2A X VSS p2 VDD sg13_lv_pmos m=1 w=550.00n l=130.00n ng=1
 MP2B p2 VSS VDD VDD sg13_lv_pmos m=1 w=550.00n l=130.00n ng=1
 MP3 qi X VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
 
-* keeper: a nand of qi and RESET_B to qb, so RESET_B low sets qb and clears Q at once, and a weak feedback
-* inverter back to qi whose pull-down is cut off while X is low
-MNK qb qi nk VSS sg13_lv_nmos m=1 w=730.00n l=130.00n ng=1
-MNR nk RESET_B VSS VSS sg13_lv_nmos m=1 w=730.00n l=130.00n ng=1
+* keeper: an inverter from qi to qb, and a weak feedback inverter back to qi whose pull-down is cut off while X is low
+MNK qb qi VSS VSS sg13_lv_nmos m=1 w=730.00n l=130.00n ng=1
 MPK qb qi VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
-MPR qb RESET_B VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 MNFB f1 X VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MNFA qi qb f1 VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 MPFA qi qb f2 VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
 MPFB f2 qb VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+
+* reset: rst, the inverse of RESET_B, clears qi through MNRQ, and Q follows through the keeper, so a pulse that
+* clears Q has cleared the stored state too
+MNRI rst RESET_B VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+MPRI rst RESET_B VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
+MNRQ qi rst VSS VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
 
 * output
 MNQ Q qb VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1

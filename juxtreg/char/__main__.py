@@ -44,15 +44,24 @@ def tasks(cell, corner, netlist, work):
         else:
             points = [(related, slew) for related in (related_axis[0], related_axis[-1]) for slew in (pin_axis[0], pin_axis[-1])]
         key = (race.kind,) if race.kind == "pulse" else (race.kind, race.pin)
+        # a race that takes the values of others is searched in a session of its own once they are known
+        key = ("after", race.timing_type, race.pin) if race.after else key
         groups.setdefault(key, []).append([(race, *point) for point in points])
     sessions = []
-    for races in groups.values():
+    for key, races in groups.items():
         # every race at one pair of slews before any at the next
         items = [item for point in itertools.zip_longest(*races) for item in point if item is not None]
-        sessions += [items[start:start + GROUP] for start in range(0, len(items), GROUP)]
-    for number, items in enumerate(sessions):
-        found.append(("search", cell.name, number, (cell, corner, netlist, folder / f"search{number}", items)))
+        sessions += [(key[0] == "after", items[start:start + GROUP]) for start in range(0, len(items), GROUP)]
+    for number, (later, items) in enumerate(sessions):
+        found.append(("later" if later else "search", cell.name, number, (cell, corner, netlist, folder / f"search{number}", items)))
     return found
+
+
+def waiting(task, results):
+    """A later search with the values that its races take from the cell's searches done before it."""
+    cell = task[3][0]
+    entries = [entry for key, value in results.items() if key[0] == "search" and key[1] == cell.name for entry in value]
+    return ("search", *task[1:3], (*task[3], measure.waited_on(cell, entries)))
 
 
 def progress(corner, done, total, key, failed=False):
@@ -129,18 +138,26 @@ def main(argv=None):
             chosen.append((known.CELLS[name], netlist, area(Path(options.lef, f"{name}.lef"), name)))
         spice.find_ngspice()
         every = [task for cell, netlist, _ in chosen for task in tasks(cell, corner, netlist, options.work)]
+        later = [task for task in every if task[0] == "later"]
         # searches first, as they take longest
-        every.sort(key=lambda task: task[0] != "search")
+        first = sorted((task for task in every if task[0] != "later"), key=lambda task: task[0] != "search")
         begin = time.time()
         results, failures, times = {}, [], []
         with multiprocessing.get_context("fork").Pool(options.jobs, maxtasksperchild=1) as pool:
-            for done, (key, result, error, spent) in enumerate(pool.imap_unordered(work, every), 1):
-                print(progress(corner, done, len(every), key, bool(error)), flush=True)
-                if error:
-                    failures.append(error)
-                else:
-                    results[key] = result
-                    times.append((key, *spent))
+            done = 0
+            for stage in (first, later):
+                if stage is later:
+                    if failures:
+                        break
+                    stage = [waiting(task, results) for task in later]
+                for key, result, error, spent in pool.imap_unordered(work, stage):
+                    done += 1
+                    print(progress(corner, done, len(every), key, bool(error)), flush=True)
+                    if error:
+                        failures.append(error)
+                    else:
+                        results[key] = result
+                        times.append((key, *spent))
         if failures:
             raise CharError(f"{len(failures)} of {len(every)} runs failed:\n  " + "\n  ".join(sorted(failures)))
         text = libwrite.header(Path(options.out).stem, corner, f"python -m juxtreg.char {' '.join(without_jobs(argv or sys.argv[1:]))}")

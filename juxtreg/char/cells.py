@@ -35,6 +35,7 @@ class Race:
     related: str
     timing_type: str
     edge: int              # the constrained pin's edge: 1 rise, 0 fall (pulse: 1 high, 0 low)
+    after: tuple = ()      # timing types of the cell's races whose values its trial takes, searched first
 
 
 @dataclass
@@ -233,7 +234,7 @@ DEDFFRN = Cell(
                 for clock in ("rising", "falling") for kind in ("setup", "hold") for edge in (1, 0))
     + tuple(Race(kind, "RESET_B", "CLK", f"{kind}_{clock}", 1) for clock in ("rising", "falling") for kind in ("recovery", "removal"))
     + (Race("pulse", "CLK", "CLK", "min_pulse_width", 1), Race("pulse", "CLK", "CLK", "min_pulse_width", 0),
-       Race("pulse", "RESET_B", "RESET_B", "min_pulse_width", 0)),
+       Race("pulse", "RESET_B", "RESET_B", "min_pulse_width", 0, ("recovery_rising", "recovery_falling"))),
     own_runs={"D": RESET_D_RUN},
 )
 

@@ -136,18 +136,41 @@ def leakage_run(cell, corner, netlist, folder):
     return found
 
 
-def search(cell, corner, netlist, folder, items):
+def search(cell, corner, netlist, folder, items, taken=None):
     """The least passing value of each (race, related slew, pin slew), one after another in one ngspice session. Each
-    search starts from a guess taken from the values that the session has found before it."""
+    search starts from a guess taken from the values that the session has found before it. taken holds
+    {(timing type, pin slew): value in s} of the races that a race's trial waits on."""
+    waits = []
+    for race, related, slew in items:
+        for name in race.after:
+            if (name, slew) not in (taken or {}):
+                raise CharError(f"{cell.name} at {corner.name}: {race.timing_type} of {race.pin} needs {name} at "
+                                f"{slew:g} ns, which was not searched")
+        waits.append({name: taken[name, slew] for name in race.after})
     bench = deck.Bench(cell, netlist, corner, folder, "search", SEARCH_OPTIONS)
     found = []
     try:
-        for race, related, slew in items:
+        for (race, related, slew), waited in zip(items, waits):
             known = [(entry["race"], entry["related"], entry["slew"], entry["value"]) for entry in found]
-            found.append(_search(cell, corner, bench, race, related, slew, known))
+            found.append(_search(cell, corner, bench, race, related, slew, known, waited))
         return found
     finally:
         bench.close()
+
+
+def waited_on(cell, entries):
+    """{(timing type, pin slew): value in s} of the searches that a later race of the cell takes, each at the least
+    slew of its related pin, the slew of the later trial's own edges."""
+    names = {name for race in cell.races for name in race.after}
+    found = {}
+    for entry in entries:
+        race = entry["race"]
+        if race.timing_type in names and entry["related"] == cell.axis(race.related)[0]:
+            if entry["related"] != QUICK:
+                raise CharError(f"{cell.name}: the least {race.related} slew is {entry['related']:g} ns, not the "
+                                f"{QUICK:g} ns of the edges that follow a RESET_B pulse")
+            found[race.timing_type, entry["slew"]] = entry["value"]
+    return found
 
 
 def guess(race, related, slew, known):
@@ -169,19 +192,23 @@ def guess(race, related, slew, known):
     return inner if inner[0] < inner[1] and inner != (low, high) else None
 
 
-def _search(cell, corner, bench, race, related, slew, known=()):
+def _search(cell, corner, bench, race, related, slew, known=(), taken=None):
     name = f"{cell.name} at {corner.name}: {race.timing_type} of {race.pin} {'rise' if race.edge else 'fall'} (slews {related:g} and {slew:g} ns)"
     low, high = races.bracket(race, related, slew)
     at = races.earliest(race, related, slew)
 
     def passes(value, reference):
-        made = races.trial(cell, race, value, related, slew, at)
+        made = races.trial(cell, race, value, related, slew, at, taken)
         time, outputs = bench.trial(Copy(made.start, made.events, {pin: KIT_LOADS[0] * PF for pin in cell.outputs}), made.stop)
         return races.judge(time, outputs, corner.vdd, made.checks, made.events, reference)
 
     passed, reference = passes(high, None)
     if not passed:
         raise CharError(f"{name} does not store the right value even at {high / NS:.4g} ns (see {bench.folder})")
+    if race.after:
+        # its value is used at the very values of the races that it takes, where a deck of finer steps may already
+        # see the 10% push-out, so it is searched to half of it
+        reference = [delay * (1 + races.PUSH_OUT / 2) / (1 + races.PUSH_OUT) for delay in reference]
 
     def probe(value):
         passed, delays = passes(value, reference)

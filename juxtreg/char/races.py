@@ -33,12 +33,18 @@ def earliest(race, related_slew, pin_slew):
     return 3 * SETTLE + high + ramp(pin_slew) + ramp(related_slew)
 
 
-def trial(cell, race, value, related_slew, pin_slew, at):
-    """The trial at value, with the clock edge of the race at time at. Copies that share at share their edges."""
+def trial(cell, race, value, related_slew, pin_slew, at, taken=None):
+    """The trial at value, with the clock edge of the race at time at. Copies that share at share their edges. taken
+    holds {timing type: value in s} of the races that race.after names, at the race's slews."""
     build = {"ju_dedff_1": _dedff, "ju_rstsync2_1": _rstsync, "ju_dedffrn_1": _dedffrn,
              "ju_sync2rn_1": _sync2rn}.get(cell.name)
     if build is None:
         raise CharError(f"no races are known for cell {cell.name}")
+    missing = [name for name in race.after if name not in (taken or {})]
+    if missing:
+        raise CharError(f"{cell.name}: the trial of {race.timing_type} of {race.pin} needs {', '.join(missing)} first")
+    if race.after:
+        return build(race, value, related_slew * NS, pin_slew * NS, at, taken)
     return build(race, value, related_slew * NS, pin_slew * NS, at)
 
 
@@ -125,7 +131,7 @@ def _reset_pulse(value, related, at):
     return Trial({"CLK": 0, "RESET_B": 0}, events + high, checks + more + [("end", "Q", 0)], after + base)
 
 
-def _dedffrn(race, value, related, slew, at):
+def _dedffrn(race, value, related, slew, at, taken=None):
     # D and CLK races are those of ju_dedff_1 with RESET_B high; RESET_B races start cleared with D at 1
     if race.pin != "RESET_B":
         made = _dedff(race, value, related, slew, at)
@@ -134,12 +140,7 @@ def _dedffrn(race, value, related, slew, at):
     quick, base = QUICK * NS, SETTLE
     high = bracket(race, related / NS, slew / NS)[1]
     if race.kind == "pulse":
-        # D stays at 1 through the pulse, the slower clear, since with D at 0 MN4 joins qi to the branch node
-        start = {"CLK": 0, "D": 1, "RESET_B": 0}
-        events = [(base, "RESET_B", 1, quick), (2 * base, "CLK", 1, quick), (3 * base, "CLK", 0, quick),
-                  (at, "RESET_B", 0, related), (at + value, "RESET_B", 1, related)]
-        checks = [("stay", "Q", 1, 3 * base, at - ramp(related / NS) / 2), ("switch", "Q", 0, at), ("end", "Q", 0)]
-        return Trial(start, events, checks, at + value + ramp(related / NS) + base)
+        return _dedffrn_pulse(value, related, at, taken)
     clock = 1 if race.timing_type.endswith("rising") else 0
     start = {"CLK": 1 - clock, "D": 1, "RESET_B": 0}
     if race.kind == "recovery":
@@ -153,6 +154,25 @@ def _dedffrn(race, value, related, slew, at):
         checks = [("stay", "Q", 0, base, after - ramp(QUICK) / 2), ("switch", "Q", 1, after), ("end", "Q", 1)]
         return Trial(start, events, checks, after + base)
     raise CharError(f"ju_dedffrn_1 has no {race.kind} race of {race.pin}")
+
+
+def _dedffrn_pulse(value, related, at, recovery):
+    """Low pulses of RESET_B with D at 1 and a 1 in Q, the first with CLK low and the second with CLK high. Each must
+    clear Q, and the edge that follows the release by the cell's recovery time must take the 1 again as after a long
+    reset, so that the pulse has cleared the stored node and not Q alone. D stays at 1, the slower clear, since with
+    D at 0 MN4 joins qi to the branch node."""
+    quick, base, edge = QUICK * NS, SETTLE, ramp(related / NS)
+    start = {"CLK": 0, "D": 1, "RESET_B": 0}
+    events = [(base, "RESET_B", 1, quick), (2 * base, "CLK", 1, quick), (3 * base, "CLK", 0, quick)]
+    checks = []
+    stored = 3 * base
+    for clock, gap in ((0, recovery["recovery_rising"]), (1, recovery["recovery_falling"])):
+        taken = at + value + gap
+        events += [(at, "RESET_B", 0, related), (at + value, "RESET_B", 1, related), (taken, "CLK", 1 - clock, quick)]
+        checks += [("stay", "Q", 1, stored, at - edge / 2), ("switch", "Q", 0, at), ("switch", "Q", 1, taken)]
+        last = max(taken, at + value + edge / 2)
+        stored, at = taken + base / 2, last + base + edge / 2
+    return Trial(start, events, checks + [("end", "Q", 1)], last + base)
 
 
 def _sync2rn(race, value, related, slew, at):

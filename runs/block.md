@@ -1,22 +1,22 @@
 # Routed test block
 
 OpenROAD-flow-scripts on the ihp-sg13g2 platform, 8 cores, on the tree of the commit that last changed this report: `make test` (which runs `make block`, `make block-pins`, `make block-report` and the whole `signoff run`), then `make block-timing`; the kit-flop twin by `make block-kit` once, on the tree of commit 1f579e9, and not run again, since no kit flop changed.
-The ju block reads the floorplan of block/shared.mk, a core of 201.60 by 75.60 um (420 sites by 20 rows, 15241 um2); the kit-flop twin was run on an earlier floorplan, a core of 172.80 by 60.48 um (360 sites by 16 rows, 10451 um2), and its figures below are of that run.
+The ju block reads the floorplan of block/shared.mk, a core of 204.96 by 75.60 um (427 sites by 20 rows, 15495 um2); the kit-flop twin was run on an earlier floorplan, a core of 172.80 by 60.48 um (360 sites by 16 rows, 10451 um2), and its figures below are of that run.
 The ju block reads the flow view of lib/juxtreg_tt_1p20V_25C.lib beside the kit's typical Liberty, so it is timed with the characterised tables.
 Figures are from the flow's metrics (`make block-report` prints them) and logs.
 
 | Figure | ju block | kit-flop block |
 |---|---|---|
 | Flops | 30 ju_rstsync2_1 (16 placed, 14 in fixed rows), 30 ju_dedff_1 (16 placed, 14 in fixed rows), 22 ju_dedffrn_1 (8 placed, 14 in fixed rows), 18 ju_sync2rn_1 (4 placed, 14 in fixed rows), 8 sg13g2_dfrbpq_1 | 98 sg13g2_dfrbp_1 and sg13g2_dfrbpq_1: two for each ju_rstsync2_1, one for each ju_dedff_1 and the counter (no ju_dedffrn_1 or ju_sync2rn_1 then) |
-| Instances, fill included | 1016 | 1098 |
-| Design area after the flow | 12723 um2 | 7764 um2 |
-| Core utilisation after the flow | 83.5% | 74.3% |
-| Detailed routing violations by iteration | 97, 28, 8, then 1 from iteration 3 to 27 (the flow's metrics record 20 of them), 0 at iteration 30 | 56, 4, 0 (0 after iteration 2) |
-| Wirelength, vias | 14427 um (Metal2 6010, Metal3 8359, Metal4 57), 1690 | 5822 um, 1428 |
-| Worst setup slack at 5 ns | 0.230 ns | 2.916 ns |
-| Worst hold slack | 0.010 ns | 0.208 ns |
+| Instances, fill included | 1025 | 1098 |
+| Design area after the flow | 12948 um2 | 7764 um2 |
+| Core utilisation after the flow | 83.6% | 74.3% |
+| Detailed routing violations by iteration | 77, 7, 4, 0 | 56, 4, 0 (0 after iteration 2) |
+| Wirelength, vias | 14683 um (Metal2 6004, Metal3 8672, Metal4 6), 1653 | 5822 um, 1428 |
+| Worst setup slack at 5 ns | 0.177 ns | 2.916 ns |
+| Worst hold slack | 0.012 ns | 0.208 ns |
 | signoff routed | pass: every ju_rstsync2_1, ju_dedff_1, ju_dedffrn_1 and ju_sync2rn_1 as drawn, KLayout DRC clean and LVS clean (6 of 6 items) | not run |
-| Flow time | the flow's own total, 124 s, with nothing else on the machine; the CI log gives the stage's wall and CPU time | 98 s wall, 273 s user CPU (51 s) |
+| Flow time | the flow's own total, 150 s, with nothing else on the machine; the CI log gives the stage's wall and CPU time | 98 s wall, 273 s user CPU (51 s) |
 
 The ju block's design area is larger than its twin's: the ju_dedff_1 count as 92.53 um2 against 52.62 um2 for the one sg13g2_dfrbp_1 that stands in for each, and the ju block also holds the 22 ju_dedffrn_1 and 18 ju_sync2rn_1, which the twin's run did not.
 The kit twin's flops take D at the rising edge only, so it has no half-cycle path, which is why its setup slack is larger.
@@ -33,26 +33,26 @@ Phases are those of the cell's left side as drawn and of its right side when mir
 | fixed7 to fixed13 | R180 | as above | 0.18, 0.24, 0.30, 0.36, 0, 0.06, 0.12 |
 | dfixed0 to dfixed6 | R0 | 17.76 to 164.64 in steps of 24.48 | 0.12, 0.24, 0.36, 0.06, 0.18, 0.30, 0 |
 | dfixed7 to dfixed13 | R180 | as above | 0.24, 0.36, 0.06, 0.18, 0.30, 0, 0.12 |
-| rfixed0 to rfixed6 | R0 | 17.76 to 187.68 in steps of 28.32 | 0.12, 0.30, 0.06, 0.24, 0, 0.18, 0.36 |
-| rfixed7 to rfixed13 | R180 | as above | 0.30, 0.06, 0.24, 0, 0.18, 0.36, 0.12 |
+| rfixed0 to rfixed6 | R0 | 17.76 to 193.44 in steps of 29.28 | 0.12, 0, 0.30, 0.18, 0.06, 0.36, 0.24 |
+| rfixed7 to rfixed13 | R180 | as above | 0, 0.30, 0.18, 0.06, 0.36, 0.24, 0.12 |
 | sfixed0 to sfixed6 | R0 | 17.76 to 164.64 in steps of 24.48 | 0.12, 0.24, 0.36, 0.06, 0.18, 0.30, 0 |
 | sfixed7 to sfixed13 | R180 | as above | 0.24, 0.36, 0.06, 0.18, 0.30, 0, 0.12 |
 
-All four cells step to a new phase at every abutment (50, 51, 59 and 51 sites), so no gap was needed.
-The rows start at the core's first site, 17.76 um, which is 0.12 um past a Metal2 track. The core is 420 sites wide so that seven ju_dedffrn_1 (413 sites) fit in a row, and 20 rows tall, which holds the four pairs of fixed rows and the platform's TopMetal2 straps.
+All four cells step to a new phase at every abutment (50, 51, 61 and 51 sites), so no gap was needed.
+The rows start at the core's first site, 17.76 um, which is 0.12 um past a Metal2 track. The core is 427 sites wide so that seven ju_dedffrn_1 (427 sites) fit in a row, and 20 rows tall, which holds the four pairs of fixed rows and the platform's TopMetal2 straps.
 
 ```
-42 pins, 42 Via1 on them; off a track: fixed6/CLK (Via1 at x = 162.33 um)
+42 pins, 42 Via1 on them; off a track: fixed9/CLK (Via1 at x = 89.25 um)
 ju_rstsync2_1: phases 7 of 7 as drawn, 7 of 7 mirrored in x
-42 pins, 42 Via1 on them; off a track: dfixed10/Q (Via1 at x = 114.87 um)
+42 pins, 42 Via1 on them; off a track: dfixed5/D (Via1 at x = 145.53 um)
 ju_dedff_1: phases 7 of 7 as drawn, 7 of 7 mirrored in x
-56 pins, 56 Via1 on them; off a track: rfixed1/Q (Via1 at x = 47.25 um), rfixed3/Q (Via1 at x = 103.95 um), rfixed4/CLK (Via1 at x = 147.21 um), rfixed5/CLK (Via1 at x = 174.93 um), rfixed5/RESET_B (Via1 at x = 179.55 um), rfixed8/D (Via1 at x = 70.35 um)
+56 pins, 56 Via1 on them; off a track: rfixed1/RESET_B (Via1 at x = 68.25 um), rfixed2/D (Via1 at x = 81.69 um), rfixed3/CLK (Via1 at x = 120.75 um), rfixed4/CLK (Via1 at x = 150.15 um), rfixed5/D (Via1 at x = 169.05 um), rfixed7/D (Via1 at x = 42.21 um)
 ju_dedffrn_1: phases 7 of 7 as drawn, 7 of 7 mirrored in x
 56 pins, 56 Via1 on them; off a track: none
 ju_sync2rn_1: phases 7 of 7 as drawn, 7 of 7 mirrored in x
 ```
 
-Eight pins took their Via1 half a track off the Metal2 grid, six of them on ju_dedffrn_1, and all are clean in signoff's DRC of the block; every pin of ju_sync2rn_1 took its Via1 on a track.
+Eight pins took their Via1 half a track off the Metal2 grid, six of them on ju_dedffrn_1; every pin of ju_sync2rn_1 took its Via1 on a track.
 
 ## Timing
 
@@ -61,19 +61,19 @@ The flow's worst slacks at the 5 ns clock are in the table above.
 
 | Check | Path | Slack |
 |---|---|---|
-| setup, worst in the block | dfixed13 (falling edge) through XNOR2 gates to the output dfixed_x, against the next rising edge less 1 ns of output delay | 0.230 ns |
-| setup, into a ju cell | mix[4].flop (falling edge) to bank[4].flop (ju_dedffrn_1, rising edge), through an XOR2; ju_dedffrn_1's library setup time there is 0.366 ns | 1.493 ns |
-| hold, worst in the block | count[7] (rising edge) to hold[7].flop at the same edge; ju_dedff_1's library hold time there is 0.225 ns | 0.010 ns |
-| hold, ju cell to ju cell | mix[7].flop to dfixed7 at the rising edge | 0.050 ns |
-| recovery | group[13].sync to the RESET_B of rfixed9 (ju_dedffrn_1), against the falling edge | 1.890 ns |
-| removal | group[2].sync to the RESET_B of group[3].sync | 0.264 ns |
+| setup, worst in the block | dfixed13 (falling edge) through XNOR2 gates to the output dfixed_x, against the next rising edge less 1 ns of output delay | 0.177 ns |
+| setup, into a ju cell | mix[0].flop (falling edge) to bank[0].flop (ju_dedffrn_1, rising edge); ju_dedffrn_1's library setup time there is 0.375 ns | 1.492 ns |
+| hold, worst in the block | count[7] (rising edge) to hold[7].flop at the same edge; ju_dedff_1's library hold time there is 0.223 ns | 0.012 ns |
+| hold, ju cell to ju cell | bank[7].flop to rfixed7 (ju_dedffrn_1) at the rising edge; its library hold time there is 0.244 ns | 0.040 ns |
+| recovery | group[13].sync to the RESET_B of rfixed9 (ju_dedffrn_1), against the falling edge | 1.998 ns |
+| removal | group[2].sync to the RESET_B of group[3].sync | 0.272 ns |
 
 The status inputs are asynchronous (set_false_path from status), so no path into a ju_sync2rn_1 is timed.
 
 ```
 Startpoint: dfixed13 (falling edge-triggered flip-flop clocked by clk)
 Endpoint: dfixed_x (output port clocked by clk)
-                              0.230   slack (MET)
+                              0.177   slack (MET)
 ```
 
 ## What the flow needed
@@ -83,4 +83,3 @@ Endpoint: dfixed_x (output port clocked by clk)
 - Timing-driven placement stops (RSZ-3006) when it buffers a net past the fanout limit of 8 (default_max_fanout of the kit's Liberty) that drives a pin of a dont_touch instance: count[5], with 9 loads, 3 of them D pins of ju_dedff_1.
   The fixed rows of ju_dedff_1 therefore take their D from the second rank (mixed), not from the counter.
   The same stop came back twice with ju_sync2rn_1: on release_n[12] to release_n[15] when both the ju_dedffrn_1 and the ju_sync2rn_1 fixed rows took their RESET_B from them (nine loads), so the ju_sync2rn_1 rows are released by the third group; and on count[3] with nine loads, so ready[2] is the parity of the held count rather than of the count.
-- With 20 rows the detailed route kept one Metal3 spacing violation from iteration 3 to 27 and ended with none at iteration 30; the flow's metrics then record only some iterations (0 to 5, 10, 11, 15 to 21, 23 to 27, 30), and `make block-report` lists those it has.

@@ -5,4 +5,3 @@ Cases that fail on the committed design stay in the tests, marked `xfail(strict=
 | Test | What fails | Found by |
 |---|---|---|
 | tests/test_char_sim.py::test_dedff_pulse_width_takes_the_zero_at_the_second_edge | At the minimum CLK high and low widths of ju_dedff_1 and ju_dedffrn_1, Q falls 15 to 97 ps after the second edge, and 9 ps before it in the low pulse of ju_dedffrn_1, against 181 to 251 ps after a 1 ns pulse. The characteriser's trial moves D halfway through the pulse, within the first edge's hold time, so the 0 reaches Q through the first edge's window, and the width does not show that X recovers before the second edge. The fix belongs in the pulse trial of juxtreg/char, with a lower bound on the second delay. | the second simulations of signoff's notes (runs/char.md) |
-| tests/test_reset_pulse.py::test_schematic_stores_after_a_short_pulse | On the schematic of ju_dedffrn_1 at tt, a RESET_B pulse of the Liberty's min_pulse_width (154.7 ps) clears Q, and the edge that follows the release by the Liberty's recovery (144.4 ps before a rising edge with CLK low, 116.2 ps before a falling edge with CLK high) does not store D=1, while after a 2 ns reset the same edges store it in 203 and 223 ps. qi is still at 0.88 V when RESET_B rises, so y rises late, and in the case with CLK low clk3 is still low at the edge, where after a long reset it is high. On the extracted cell the row dedffrn_reset_pulse fails in both cases at tt. The fix belongs in the circuit. | the bench reset_pulse of the row dedffrn_reset_pulse |
