@@ -566,7 +566,7 @@ The deck runs at 250 ps, the CLK max_transition of the Liberty, and signoff judg
      - met
    * - dedff_restore
      - at least 0 ps
-     - +146 ps
+     - +146 ps after the deck's three captures; a rising-edge capture with D held high, which the deck does not make, leaves less
      - ss, 125 C
      - -93 ps, ss, 125 C
      - met
@@ -994,10 +994,12 @@ At tt, with a CLK slew of 18.6 ps, read from the committed typical Liberty as th
 
 ju_dedff_1 is 16% slower than sg13g2_dfrbp_1 at the rising edge (Q rise, 288 against 249 ps) and 39% slower at the falling edge, and its hold is long, since D is sampled until the pulse window of X has closed.
 Before the re-sizing it was 27% and 50% slower (315 and 373 ps, the Liberty of commit 1f579e9).
+Liberty is given at tt and ss only, so no hold check covers a fast corner, and a chain of either dual-edge flop with Q wired straight to D of the next on one clock fails at ff, 1.3 V, 125 C with CLK at its max_transition: new data passes through two flops at one edge.
 ju_dedffrn_1 is 5% slower than ju_dedff_1 at the rising edge (301 against 288 ps) and 1% at the falling edge (350 against 345 ps).
 RESET_B clears Q through rst, qi, qb and the output inverter, so the clear arc is four stages long, and its minimum low width is the least after which the next edge stores D as after a long reset (see `Characterisation`_).
 RESET_B takes 6.58 fF: its six gates hold 2.97 um of channel width, and its wire stays within the third to the sixth island.
 D drives the sources of the comparator's transmission gates as well as three gates, and its charge over swing is ten times that of the kit flop's D; how it divides among them was not measured.
+The fall capacitance of D depends on the stored value: the Liberty's figure (16.13 fF for ju_dedff_1) is that of a falling D that returns to the stored value and also discharges y through the open transmission gate, while a falling D that changes the stored value, the edge that setup and hold are about, takes markedly less charge, so STA times a driver of D slow on that edge, which is optimistic for hold into these flops.
 On the Liberty of an earlier commit (runs/liberty-readers.md), a half-cycle path from one ju_dedff_1 to the next missed setup by 0.051 ns at ss at a 2 ns clock with an ideal clock tree, so a pair of them cannot run at 500 MHz at both edges there.
 
 The models in the tools
