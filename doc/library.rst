@@ -703,7 +703,7 @@ cells/ju_dedffrn_1/layout.py lists the columns in seven islands.
 RESET_B stays with the clock chain in islands 3 to 6, and only rst runs to the latch.
 The router wires it in 250 passes from seed 7 with one contact on each diffusion; CLK is held on track t2 over columns 37 to 39 and RESET_B on t5 over columns 51 to 53, and Q (t1, columns 2 to 4) and D (t6, columns 11 to 13) are laid after routing.
 The cell is 29.28 by 3.78 um (61 sites, 110.68 um2): 19.6% over ju_dedff_1's 92.53 um2 against the aim of 10%, and 2.10 times sg13g2_dfrbp_1's 52.62 um2.
-Of seeds 1 to 14 of these columns, seed 7 alone routed.
+Of seeds 1 to 14 of these columns with MNC4 at 0.42 um, seed 7 alone routed, and it routes them with MNC4 at 0.66 um too.
 The column order and the seed were found by a search script outside the repository, as for ju_dedff_1.
 
 Margins and reset

@@ -159,8 +159,8 @@ def _dedffrn(race, value, related, slew, at, taken=None):
 def _dedffrn_pulse(value, related, at, recovery):
     """Low pulses of RESET_B with D at 1 and a 1 in Q, the first with CLK low and the second with CLK high. Each must
     clear Q, and the edge that follows the release by the cell's recovery time must take the 1 again as after a long
-    reset, so that the pulse has cleared the stored node and not Q alone. D stays at 1, the slower clear, since with
-    D at 0 MN4 joins qi to the branch node."""
+    reset, so that the pulse has cleared the stored node and not Q alone. D stays at 1, so that each edge has a 1 to
+    store."""
     quick, base, edge = QUICK * NS, SETTLE, ramp(related / NS)
     start = {"CLK": 0, "D": 1, "RESET_B": 0}
     events = [(base, "RESET_B", 1, quick), (2 * base, "CLK", 1, quick), (3 * base, "CLK", 0, quick)]
