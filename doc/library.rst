@@ -744,6 +744,31 @@ After the captures of ju_dedff_1's sequence it holds RESET_B low for 15 ns with 
 benches/reset_hold.sp runs the extracted cell at tt, 1.2 V, 25 C: one flop held in reset with a 500 MHz clock and D high, one idle with RESET_B and D high, and two held in reset with the clock stopped low and high, each on its own sources.
 tests/test_reset_hold.py runs it and fails if D carries more than 10 nA with the clock running or 1 nA with it stopped, if the flop in reset draws more than the idle flop, or if the currents into VDD and out of VSS differ by more than 1%.
 
+juxtreg/bench/reset_pulse.py (bench reset_pulse, row dedffrn_reset_pulse) runs the extracted cell at tt and ss with the committed Liberty of the corner, D high, a 1 in Q, 5 fF on Q and 18.6 ps ramps.
+A RESET_B pulse of the Liberty's min_pulse_width with CLK low is released the recovery before a rising edge, and one with CLK high the recovery before a falling edge, each beside a reset of 2 ns released at the same time.
+It counts an edge that does not store the 1, or stores it more than 10% later than after the long reset (capture_errors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Width, recoveries (rising, falling edge)
+     - CLK to Q after the pulse and after the long reset, CLK low
+     - The same, CLK high
+     - capture_errors
+   * - tt
+     - 252.7, 184.2 and 126.2 ps
+     - 281.8 and 267.0 ps
+     - 316.4 and 305.9 ps
+     - 0
+   * - ss
+     - 405.5, 306.5 and 207.9 ps
+     - 465.1 and 438.5 ps
+     - 516.1 and 497.1 ps
+     - 0
+
+The figures are those of runs/dedffrn-reset-pulse.md.
+
 .. list-table::
    :header-rows: 1
 

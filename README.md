@@ -67,7 +67,7 @@ The project tests run on every core with pytest-xdist, each test file in one wor
 | Path | Contents |
 |---|---|
 | juxtreg/ | rules (rule values by name), template, draw (layout generator, built of source, geometry, checks, devices and drawing), route (router in GatPoly and Metal1), lef (LEF writer), pins (pin access and clear Metal2 tracks on the flow's tracks), offtrack (where the block's router reached the fixed rows' pins, and the rows' phases), blockreport (the routed block's figures from the flow's metrics) |
-| juxtreg/bench/ | the benches that signoff runs as commands: tau (resolution time constant), paper (the testbench of the dual-edge paper) and command (their shared options, header, ngspice sessions and reads) |
+| juxtreg/bench/ | the benches that signoff runs as commands: tau (resolution time constant), paper (the testbench of the dual-edge paper), reset_pulse (ju_dedffrn_1 after a RESET_B pulse of the Liberty's least width) and command (their shared options, header, ngspice sessions and reads) |
 | juxtreg/char/ | characteriser (ngspice runs, searches, Liberty writer), Liberty reader and comparison, Verilog model writer and flowview (the flow's view of the typical Liberty) |
 | tech/ | lclayout technology file |
 | cells/CELL/ | schematic (CELL.cdl) and layout source (layout.py) |
