@@ -526,6 +526,18 @@ def assert_stimulus(cell, made):
     assert all(check[-1] < made.stop for check in made.checks if check[0] != "end")
 
 
+def ramps(time, steps):
+    """A made-up output over time that starts at 0 and moves to each (time, level) of steps in a 50 ps ramp centred on
+    that time."""
+    volts, now = np.zeros_like(time), 0
+    for at, value in sorted(steps):
+        begin = at - 25e-12
+        share = np.clip((time - begin) / 50e-12, 0, 1)
+        volts = np.where(time >= begin, (now + (value - now) * share) * VDD, volts)
+        now = value
+    return volts
+
+
 DEDFFRN_PULSE = next(race for race in DEDFFRN.races if race.pin == "RESET_B" and race.kind == "pulse")
 # recoveries that the RESET_B pulse trial takes: the rising edge after the first pulse, the falling after the second
 RECOVERIES = {"recovery_rising": 0.144e-9, "recovery_falling": 0.116e-9}
@@ -571,16 +583,9 @@ def dedffrn_judged(late=0.0, lost=None, delay=150e-12):
     made = races.trial(DEDFFRN, DEDFFRN_PULSE, 0.3e-9, slew, slew, races.earliest(DEDFFRN_PULSE, slew, slew), RECOVERIES)
     switches = [check for check in made.checks if check[0] == "switch"]
     time = np.linspace(0, made.stop, 80001)
-    volts, now = np.zeros_like(time), 0
     steps = [(made.events[1][0], 1)] + [(check[3] + delay * (1 + late * check[2]), check[2]) for check in switches]
-    for number, (at, value) in enumerate(steps):
-        if lost is not None and number == 2 + 2 * lost:
-            continue
-        begin = at - 25e-12
-        share = np.clip((time - begin) / 50e-12, 0, 1)
-        volts = np.where(time >= begin, (now + (value - now) * share) * VDD, volts)
-        now = value
-    return races.judge(time, {"Q": volts}, VDD, made.checks, made.events, [delay] * 4)
+    steps = [step for number, step in enumerate(steps) if lost is None or number != 2 + 2 * lost]
+    return races.judge(time, {"Q": ramps(time, steps)}, VDD, made.checks, made.events, [delay] * 4)
 
 
 @pytest.mark.parametrize("late, passed", [(0.0, True), (0.09, True), (0.11, False)])
@@ -603,25 +608,15 @@ class PushedBench:
         resets = sorted((at, level) for at, pin, level, _ in copy.events if pin == "RESET_B")
         width = next(later[0] - at for (at, level), later in zip(resets, resets[1:]) if level == 0)
         time = np.linspace(0, stop, 80001)
-        volts, now = np.zeros_like(time), 0
-        steps = [(resets[0][0] + 0.5e-9, 0)]
+        steps, stored = [], 0
         for at, pin, level, _ in sorted(copy.events):
-            if pin == "CLK" and now == 0 and at > resets[1][0]:
-                steps.append((at + 150e-12 * (1 + 2e-11 / width), 1))
-                now = 1
-            elif pin == "CLK" and now == 0:
-                steps.append((at + 150e-12, 1))
-                now = 1
+            if pin == "CLK" and not stored:
+                steps.append((at + 150e-12 * (1 + 2e-11 / width * (at > resets[1][0])), 1))
+                stored = 1
             elif pin == "RESET_B" and level == 0 and at > resets[0][0]:
                 steps.append((at + 150e-12, 0))
-                now = 0
-        now = 0
-        for at, value in sorted(steps):
-            begin = at - 25e-12
-            share = np.clip((time - begin) / 50e-12, 0, 1)
-            volts = np.where(time >= begin, (now + (value - now) * share) * VDD, volts)
-            now = value
-        return time, {"Q": volts}
+                stored = 0
+        return time, {"Q": ramps(time, steps)}
 
 
 def test_reset_pulse_after_its_recoveries_is_searched_to_half_the_push_out():
@@ -799,16 +794,7 @@ def synchroniser(made, keeps, delay=150e-12):
     for node, pulse in keeps:
         moves[node].append((rises[pulse], 1))
     time = np.linspace(0, made.stop, 40001)
-    found = {}
-    for node, steps in moves.items():
-        volts, now = np.zeros_like(time), 0
-        for at, value in sorted(steps):
-            begin = at + delay - 25e-12
-            share = np.clip((time - begin) / 50e-12, 0, 1)
-            volts = np.where(time >= begin, (now + (value - now) * share) * VDD, volts)
-            now = value
-        found[node] = volts
-    return time, found
+    return time, {node: ramps(time, [(at + delay, value) for at, value in steps]) for node, steps in moves.items()}
 
 
 def reset_judged(name, value, keeps=()):

@@ -46,6 +46,20 @@ def test_first_index_must_be_the_least_slew(tmp_path):
         reset_pulse.read_limits(swapped)
 
 
+def test_liberties_of_the_limits_file(tmp_path):
+    assert reset_pulse.liberties() == {"tt": "lib/juxtreg_tt_1p20V_25C.lib", "ss": "lib/juxtreg_ss_1p08V_125C.lib"}
+    two = tmp_path / "two.toml"
+    two.write_text('[[corner]]\nname = "tt"\nlib = ["a.lib", "b.lib"]\n')
+    with pytest.raises(ResetPulseError, match="corner tt names 2 Liberty files, not one"):
+        reset_pulse.liberties(two)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\n")
+    with pytest.raises(ResetPulseError, match=f"limits file {garbled} cannot be read"):
+        reset_pulse.liberties(garbled)
+    with pytest.raises(ResetPulseError, match="cannot be read"):
+        reset_pulse.liberties(tmp_path / "none.toml")
+
+
 def test_liberty_of_a_corner():
     assert reset_pulse.liberty_of(None, "ss") == ROOT / "lib" / "juxtreg_ss_1p08V_125C.lib"
     assert reset_pulse.liberty_of("other.lib", "ss") == Path("other.lib")

@@ -3,6 +3,7 @@ before the next CLK edge, which must store a 1 as it does after a long reset."""
 
 import os
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,7 +20,8 @@ class ResetPulseError(BenchError):
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ("ju_dedffrn_1",)
-LIBERTIES = {"tt": "lib/juxtreg_tt_1p20V_25C.lib", "ss": "lib/juxtreg_ss_1p08V_125C.lib"}
+# the corners and their committed Liberty files, as signoff reads them
+LIMITS = ROOT / "signoff" / "juxtreg.limits.toml"
 
 
 @dataclass(frozen=True)
@@ -64,9 +66,26 @@ def liberty_of(liberty, corner):
         return Path(liberty)
     if not corner:
         raise ResetPulseError("no Liberty: give --liberty or --corner, or set SIGNOFF_CORNER")
-    if corner not in LIBERTIES:
-        raise ResetPulseError(f"corner {corner} has no Liberty; the corners with one are {', '.join(LIBERTIES)}")
-    return ROOT / LIBERTIES[corner]
+    libraries = liberties()
+    if corner not in libraries:
+        raise ResetPulseError(f"corner {corner} has no Liberty; the corners with one are {', '.join(libraries)}")
+    return ROOT / libraries[corner]
+
+
+def liberties(limits=LIMITS):
+    """{corner: its one Liberty file} of the limits file's corners that name one."""
+    try:
+        corners = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResetPulseError(f"limits file {limits} cannot be read: {error}") from None
+    found = {}
+    for corner in corners:
+        files = corner.get("lib", [])
+        if len(files) > 1:
+            raise ResetPulseError(f"{limits}: corner {corner.get('name')} names {len(files)} Liberty files, not one")
+        if files:
+            found[corner["name"]] = files[0]
+    return found
 
 
 def least_entry(library, timing, name, axes, where):
