@@ -141,7 +141,7 @@ These findings come from the review of the change that re-sizes the dual-edge la
      - Holding Y low in reset fights the comparator: with D high in reset the first transmission gate passes D to Y, and a device holding Y low draws current from the D driver for the whole reset.
      - serious
      - RESET_B does not touch Y; it holds the chain's two gated stages as Y low would (clk2 and t pulled high, their pull-down stacks cut).
-     - benches/reset_hold.sp, run on the extracted ju_dedffrn_1 at tt by tests/test_reset_hold.py, which fails above 10 nA from the D source with the clock running or above the idle flop's power: 0.362 nA from D (0.041 nA with the clock stopped), 3.991 uA into VDD and 3.992 uA out of VSS, 8.212 uW in reset against 8.459 uW idle (the library manual, section ju_dedffrn_1)
+     - benches/reset_hold.sp, run on the extracted ju_dedffrn_1 at tt by tests/test_reset_hold.py, which fails above 10 nA from the D source with the clock running or above the idle flop's power: 0.362 nA from D (0.041 nA with the clock stopped), 4.753 uA into VDD and 4.756 uA out of VSS, 9.240 uW in reset against 9.494 uW idle (the library manual, section ju_dedffrn_1)
    * - T2
      - The characterisation budget had no bar, and nine cells at two corners need 74 to 90 core-minutes against 60.
      - serious
@@ -258,3 +258,8 @@ Faults found in use
      - serious
      - rst clears qi and Q follows it; the width trial asks for the next capture.
      - row dedffrn_reset_pulse, bench reset_pulse
+   * - U2
+     - After a rising-edge capture of ju_dedffrn_1 with D held high, X reached 90% 1.9 ps after the next edge (ss, 125 C).
+     - minor
+     - MP0 at 0.30 um, MNC2 at 0.66 um.
+     - row dedff_restore, the capture at 96 ns

@@ -544,8 +544,8 @@ Margins
 ~~~~~~~
 
 The margins bench benches/margins.sp runs on the extracted netlist at tt, ss, sf and fs, each at -40 C and 125 C, at the CLK transition of its parameter tclk (20% to 80%).
-It captures 0 and 1 at both edges at 500 MHz with D changed halfway between edges, then holds CLK low and high for 4 ns each while D changes, and counts every stored value that is wrong just before the next edge (stored_errors, row dedff_stored).
-It prints the highest of the lowest levels of X in the five capture windows of a 1 (x_low_pct, row dedff_capture) and the least time from X reaching 90% of VDD after each of the three captures of a 1 at 500 MHz to the next edge (restore_slack_ps, row dedff_restore).
+It captures 0 and 1 at both edges at 500 MHz with D changed halfway between edges, then holds CLK low and high for 4 ns each while D changes, and ends with edges at 95, 96 and 97 ns at which D is 0, 1 and 1, so that a 1 taken at a rising edge stays on D through the next slot; it counts every stored value that is wrong just before the next edge (stored_errors, row dedff_stored).
+It prints the highest of the lowest levels of X in the five capture windows of a 1 (x_low_pct, row dedff_capture) and the least time from X reaching 90% of VDD after each of the four captures of a 1 at 500 MHz to the next edge (restore_slack_ps, row dedff_restore): at 4 ns (rising edge, D falls after it), 7 and 9 ns (falling edge) and 96 ns (rising edge, D held high).
 
 The deck runs at 250 ps, the CLK max_transition of the Liberty, and signoff judges dedff_stored at 250 ps and at 312.5 ps, 1.25 times it.
 
@@ -566,7 +566,7 @@ The deck runs at 250 ps, the CLK max_transition of the Liberty, and signoff judg
      - met
    * - dedff_restore
      - at least 0 ps
-     - +146 ps after the deck's three captures; a rising-edge capture with D held high, which the deck does not make, leaves less
+     - +92 ps, after the rising-edge capture with D held high
      - ss, 125 C
      - -93 ps, ss, 125 C
      - met
@@ -578,7 +578,7 @@ The deck runs at 250 ps, the CLK max_transition of the Liberty, and signoff judg
      - met
 
 The largest CLK transition of a grid of 200 to 400 ps at which every stored value is right at every corner is 312.5 ps, and the first wrong value is at 350 ps, at ss, -40 C, so the CLK max_transition is 250 ps, 312.5 ps over 1.25.
-The figures come from runs/dedff-margins.md, which also gives the trials that set the widths.
+The figures come from runs/dedff-margins.md, which also gives the trials that set the widths, and the restore figure from runs/dedffrn-restore.md.
 
 Idle power
 ~~~~~~~~~~
@@ -668,6 +668,9 @@ In reset qi and Q are 0, so the comparator's first transmission gate passes D to
    * - MNC4 (clk4 inverter)
      - 0.66 / 0.13
      - clk4 falls through it when t rises and closes the falling-edge window; the wiring of this layout loads X, a and qi more than ju_dedff_1's, and with 0.42 um, as in ju_dedff_1, X reached 90% of VDD 2 ps after the next edge at ss, 125 C (runs/dedffrn-reset-pulse.md)
+   * - MP0, MNC2 (clk2 stage)
+     - 0.30 / 0.13, 0.66 / 0.13
+     - MP0 raises clk2 as clk1 falls after a rising edge, and clk3 then closes the rising-edge window; at 0.15 um, as in ju_dedff_1, X reached 90% of VDD 1.9 ps after the next edge at ss, 125 C after a rising-edge capture with D held high. MNC2 lowers clk2 after a falling edge against MP0's larger drain, so that the falling-edge window still closes in time; with MP0 alone at 0.30 um that capture left 15 ps in the trial (runs/dedffrn-restore.md)
    * - Every other device
      - as ju_dedff_1, but MN2 and MNCT at 0.66 um (0.60 um in ju_dedff_1)
      - see `ju_dedff_1`_
@@ -701,9 +704,9 @@ cells/ju_dedffrn_1/layout.py lists the columns in seven islands.
      - the clk4 inverter
 
 RESET_B stays with the clock chain in islands 3 to 6, and only rst runs to the latch.
-The router wires it in 250 passes from seed 7 with one contact on each diffusion; CLK is held on track t2 over columns 37 to 39 and RESET_B on t5 over columns 51 to 53, and Q (t1, columns 2 to 4) and D (t6, columns 11 to 13) are laid after routing.
+The router wires it in 250 passes from seed 23 with one contact on each diffusion; CLK is held on track t2 over columns 37 to 39 and RESET_B on t5 over columns 51 to 53, and Q (t1, columns 2 to 4) and D (t6, columns 11 to 13) are laid after routing.
 The cell is 29.28 by 3.78 um (61 sites, 110.68 um2): 19.6% over ju_dedff_1's 92.53 um2 against the aim of 10%, and 2.10 times sg13g2_dfrbp_1's 52.62 um2.
-Of seeds 1 to 14 of these columns with MNC4 at 0.42 um, seed 7 alone routed, and it routes them with MNC4 at 0.66 um too.
+Of seeds 1 to 100 of these columns with MP0 at 0.30 um and MNC2 at 0.66 um, seed 23 alone routed (runs/dedffrn-restore.md).
 The column order and the seed were found by a search script outside the repository, as for ju_dedff_1.
 
 Margins and reset
@@ -711,6 +714,7 @@ Margins and reset
 
 benches/margins.sp runs ju_dedffrn_1 beside ju_dedff_1 on a clock of its own whose edges are 0.8 times tclk, so 200 ps, the CLK max_transition of its Liberty, where ju_dedff_1 has 250 ps, and 250 ps in the run at 1.25 times it.
 After the captures of ju_dedff_1's sequence it holds RESET_B low for 15 ns with the clock running at 500 MHz and D high, and prints the largest excursion of Q in that time (reset_q_excursion_pct, row dedff_reset_hold); it then releases RESET_B with CLK low, and asserts it for 1 ns and releases it with CLK high, low and high again, and counts a wrong value before each of the two edges after each release.
+The edges at 95, 96 and 97 ns then take 0, 1 and 1 as in ju_dedff_1, with RESET_B high.
 
 .. list-table::
    :header-rows: 1
@@ -722,14 +726,14 @@ After the captures of ju_dedff_1's sequence it holds RESET_B low for 15 ns with 
      - Status
    * - dedff_capture
      - at most 20% of VDD
-     - 15.1%
+     - 17.7%
      - sf, 125 C
-     - met (ju_dedff_1's 17.4% is the row's worst)
+     - met (the row's worst; ju_dedff_1's is 17.4%)
    * - dedff_restore
      - at least 0 ps
-     - +37 ps
+     - +79 ps, after the rising-edge capture with D held high
      - ss, 125 C
-     - met (the row's worst)
+     - met (the row's worst; ju_dedff_1's is +92 ps)
    * - dedff_stored
      - 0
      - 0 at 200 and at 250 ps
@@ -757,17 +761,17 @@ It counts an edge that does not store the 1, or stores it more than 10% later th
      - The same, CLK high
      - capture_errors
    * - tt
-     - 252.7, 184.2 and 126.2 ps
-     - 281.8 and 267.0 ps
-     - 316.4 and 305.9 ps
+     - 258.6, 141.2 and 122.8 ps
+     - 297.6 and 281.8 ps
+     - 327.0 and 321.7 ps
      - 0
    * - ss
-     - 405.5, 306.5 and 207.9 ps
-     - 465.1 and 438.5 ps
-     - 516.1 and 497.1 ps
+     - 416.2, 232.8 and 204.1 ps
+     - 492.8 and 464.1 ps
+     - 529.5 and 521.0 ps
      - 0
 
-The figures are those of runs/dedffrn-reset-pulse.md.
+The figures are those of runs/dedffrn-restore.md.
 
 .. list-table::
    :header-rows: 1
@@ -779,14 +783,16 @@ The figures are those of runs/dedffrn-reset-pulse.md.
      - 0.362 nA (0.041 nA with the clock stopped)
      -
    * - Current into VDD, out of VSS
-     - 3.991 uA, 3.992 uA
+     - 4.753 uA, 4.756 uA
      -
    * - CLK charge at a rising edge
-     - 5.70 fC
+     - 5.89 fC
      -
    * - Supply power plus CLK charge times VDD once a period
-     - 8.212 uW
-     - 8.459 uW
+     - 9.240 uW
+     - 9.494 uW
+
+The run of the reset-hold deck is in runs/dedffrn-restore.md.
 
 Characterisation
 ----------------
@@ -963,66 +969,66 @@ At tt, with a CLK slew of 18.6 ps, read from the committed typical Liberty as th
      - sg13g2_dfrbp_1 (kit's typical Liberty)
    * - CLK to Q at 23.4 fF, rising edge, Q rise and fall
      - 288 and 250 ps
-     - 301 and 273 ps
+     - 314 and 283 ps
      - 216 ps (rise only)
      - 249 and 224 ps
    * - CLK to Q at 23.4 fF, falling edge, Q rise and fall
      - 345 and 309 ps
-     - 350 and 324 ps
+     - 368 and 339 ps
      - none
      - none
    * - RESET_B to Q at 23.4 fF (clear, RESET_B slew 18.6 ps)
      - none
-     - 253 ps
+     - 259 ps
      -
      -
    * - Setup and hold of D, rising edge, D rising (both slews 18.6 ps)
      - 234 and 185 ps
-     - 276 and 222 ps
+     - 230 and 189 ps
      - none
      - 113 and -56 ps
    * - Setup and hold of D, falling edge, D rising
      - 202 and 193 ps
-     - 219 and 250 ps
+     - 204 and 220 ps
      - none
      - none
    * - Recovery and removal of RESET_B, rising edge
      - none
-     - 184 and -120 ps
+     - 141 and -89 ps
      - 109 and -29 ps
      -
    * - Recovery and removal of RESET_B, falling edge
      - none
-     - 126 and -112 ps
+     - 123 and -114 ps
      - none
      - none
    * - Minimum CLK high and low
      - 290 and 399 ps
-     - 322 and 422 ps
+     - 344 and 447 ps
      - 121 and 186 ps
      -
    * - Minimum RESET_B low
      - none
-     - 253 ps
+     - 259 ps
      - 139 ps
      - 112 ps
    * - Capacitance of CLK, and of D or RESET_B
      - 4.49 and 16.13 fF
-     - 5.27, 17.00 and 6.58 fF
+     - 5.16, 15.93 and 6.77 fF
      - 10.96 and 7.92 fF
      - 2.80 and 1.55 fF
    * - Mean leakage
      - 423 pW
-     - 494 pW
+     - 505 pW
      - 442 pW
      - 567 pW
 
 ju_dedff_1 is 16% slower than sg13g2_dfrbp_1 at the rising edge (Q rise, 288 against 249 ps) and 39% slower at the falling edge, and its hold is long, since D is sampled until the pulse window of X has closed.
 Before the re-sizing it was 27% and 50% slower (315 and 373 ps, the Liberty of commit 1f579e9).
-Liberty is given at tt and ss only, so no hold check covers a fast corner, and a chain of either dual-edge flop with Q wired straight to D of the next on one clock fails at ff, 1.3 V, 125 C with CLK at its max_transition: new data passes through two flops at one edge.
-ju_dedffrn_1 is 5% slower than ju_dedff_1 at the rising edge (301 against 288 ps) and 1% at the falling edge (350 against 345 ps).
+Liberty is given at tt and ss only, so no hold check covers a fast corner, and a chain of ju_dedff_1 with Q wired straight to D of the next on one clock fails at ff, 1.3 V, 125 C with CLK at its max_transition: new data passes through two flops at one edge. The same chain of ju_dedffrn_1 took no new data at ff, 1.3 V, 125 C or at fs, 1.08 V, 125 C with 200 ps CLK edges 1 ns and 2 ns apart, in a scratch run (runs/dedffrn-restore.md).
+ju_dedffrn_1 is 9% slower than ju_dedff_1 at the rising edge (314 against 288 ps) and 7% at the falling edge (368 against 345 ps).
 RESET_B clears Q through rst, qi, qb and the output inverter, so the clear arc is four stages long, and its minimum low width is the least after which the next edge stores D as after a long reset (see `Characterisation`_).
-RESET_B takes 6.58 fF: its six gates hold 2.97 um of channel width, and its wire stays within the third to the sixth island.
+RESET_B takes 6.77 fF: its six gates hold 2.97 um of channel width, and its wire stays within the third to the sixth island.
 D drives the sources of the comparator's transmission gates as well as three gates, and its charge over swing is ten times that of the kit flop's D; how it divides among them was not measured.
 The fall capacitance of D depends on the stored value: the Liberty's figure (16.13 fF for ju_dedff_1) is that of a falling D that returns to the stored value and also discharges y through the open transmission gate, while a falling D that changes the stored value, the edge that setup and hold are about, takes markedly less charge, so STA times a driver of D slow on that edge, which is optimistic for hold into these flops.
 On the Liberty of an earlier commit (runs/liberty-readers.md), a half-cycle path from one ju_dedff_1 to the next missed setup by 0.051 ns at ss at a 2 ns clock with an ideal clock tree, so a pair of them cannot run at 500 MHz at both edges there.
@@ -1398,23 +1404,23 @@ Abutted instances step by their width in sites modulo 7 times 0.06 um, so a cell
      - ju block
      - kit-flop block
    * - Core utilisation after the flow
-     - 83.6% (12948 of 15495 um2)
+     - 83.4% (12920 of 15495 um2)
      - 74.3% (7764 of 10451 um2), on the floorplan before the bank of ju_dedffrn_1
    * - Detailed routing
-     - 0 violations at iteration 3
+     - 0 violations at iteration 2
      - 0 violations after iteration 2
    * - Wirelength
-     - 14683 um, 1653 vias
+     - 14716 um, 1683 vias
      - 5822 um, 1428 vias
    * - Worst setup and hold slack at 5 ns
-     - 0.177 and 0.012 ns
+     - 0.194 and 0.015 ns
      - 2.916 and 0.208 ns
    * - Fixed-row pins off a Metal2 track
-     - 8 of 196 (CLK of fixed9, D of dfixed5, RESET_B of rfixed1, D of rfixed2, rfixed5 and rfixed7, CLK of rfixed3 and rfixed4); none of ju_sync2rn_1
+     - 7 of 196 (D of dfixed5, dfixed6 and dfixed9, RESET_B of rfixed1, CLK of rfixed3, rfixed8 and rfixed11); none of ju_rstsync2_1 or ju_sync2rn_1
      - no fixed rows
 
 The figures come from runs/block.md; the kit-flop block was not run again on the larger floorplans.
-The hold time of ju_dedff_1 (0.223 ns on the worst path) sets the block's worst hold slack, and the flow puts delay cells on some of its D inputs.
+The hold time of ju_dedff_1 (0.224 ns on the worst path) sets the block's worst hold slack, and the flow puts delay cells on some of its D inputs.
 
 The flow needs three settings that a user's block with these cells also needs.
 The core's corners must lie on the row grid, because the floorplan moves a corner that does not and drops a row.

@@ -77,16 +77,16 @@ module ju_dedffrn_1 (CLK, D, RESET_B, Q);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.3038, 0.2765);
-    (negedge CLK => (Q +: D)) = (0.3523, 0.3268);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.2871;
-    $width(posedge CLK, 0.4655);
-    $width(negedge CLK, 0.5711);
-    $setuphold(posedge CLK, D, 1.3027, 1.6515, notifier);
-    $setuphold(negedge CLK, D, 1.1060, 1.5741, notifier);
-    $recovery(posedge RESET_B, posedge CLK, 0.4372);
+    (posedge CLK => (Q +: D)) = (0.3165, 0.2855);
+    (negedge CLK => (Q +: D)) = (0.3705, 0.3412);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.2929;
+    $width(posedge CLK, 0.4851);
+    $width(negedge CLK, 0.6026);
+    $setuphold(posedge CLK, D, 1.3190, 1.6611, notifier);
+    $setuphold(negedge CLK, D, 1.1150, 1.5919, notifier);
+    $recovery(posedge RESET_B, posedge CLK, 0.3892);
     $removal(posedge RESET_B, posedge CLK, 0.0000);
-    $recovery(posedge RESET_B, negedge CLK, 0.3807);
+    $recovery(posedge RESET_B, negedge CLK, 0.3682);
     $removal(posedge RESET_B, negedge CLK, 0.0000);
     $width(negedge RESET_B, 4.2626);
   endspecify

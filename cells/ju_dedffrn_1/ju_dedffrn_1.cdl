@@ -13,15 +13,16 @@ MNTB y qi db VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MPTB y qb db VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 
 * delayed clock chain: clk1 is never gated; clk2 and t are pulled high as soon as y falls or RESET_B falls,
-* and RESET_B in series cuts their pull-down stacks
+* and RESET_B in series cuts their pull-down stacks; MP0 raises clk2 after a rising edge and MNC2 lowers it after
+* a falling edge, both wider than in ju_dedff_1, so that each window closes in time for X to recover
 MNC1 clk1 CLK VSS VSS sg13_lv_nmos m=1 w=260.00n l=130.00n ng=1
 MPC1 clk1 CLK VDD VDD sg13_lv_pmos m=1 w=520.00n l=130.00n ng=1
-MP0 clk2 clk1 VDD VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
+MP0 clk2 clk1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MPY clk2 y VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MPR2 clk2 RESET_B VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN1 clk2 y n0 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MNR2 n0 RESET_B n1 VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
-MNC2 n1 clk1 VSS VSS sg13_lv_nmos m=1 w=360.00n l=130.00n ng=1
+MNC2 n1 clk1 VSS VSS sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
 MNC3 clk3 clk2 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPC3 clk3 clk2 VDD VDD sg13_lv_pmos m=1 w=630.00n l=130.00n ng=1
 * the t stage pulls down only while CLK is high, so clk4 cannot rise while clk3 settles with CLK low

@@ -32,9 +32,10 @@ islands = [
         "a/x",
     ],
     # RESET_B inverter to rst and CLK inverter to clk1, then the clk2 stage: clk1, RESET_B and y in series, MP0,
-    # MPR2 and MPY above
+    # MPR2 and MPY above; MNC2 and MP0 are wider than in ju_dedff_1, so that both windows close in time for X to
+    # recover after a capture with D held high under this layout's heavier wiring
     ["rst/rst", ("RESET_B/RESET_B", 420, 630), "VSS/VDD", ("CLK/CLK", 260, 520), "clk1/clk1"],
-    ["VSS/VDD", ("clk1/clk1", 360, 150), "./clk2", ("RESET_B/RESET_B", 660, 300),
+    ["VSS/VDD", ("clk1/clk1", 660, 300), "./clk2", ("RESET_B/RESET_B", 660, 300),
      "./VDD", ("y/y", 420, 300), "clk2/clk2"],
     # room for the router
     ["x/x"],
@@ -50,5 +51,5 @@ islands = [
 cell.islands(islands)
 
 # CLK and RESET_B are held before routing, Q and D laid after it on what the route leaves free
-route(cell, passes=250, seed=7, pins={"CLK": (37, 39, 2, -1), "RESET_B": (51, 53, 5, -1)},
+route(cell, passes=250, seed=23, pins={"CLK": (37, 39, 2, -1), "RESET_B": (51, 53, 5, -1)},
       late_pins={"Q": (2, 4, 1, 1), "D": (11, 13, 6, 1)})

@@ -8,15 +8,15 @@ Figures are from the flow's metrics (`make block-report` prints them) and logs.
 | Figure | ju block | kit-flop block |
 |---|---|---|
 | Flops | 30 ju_rstsync2_1 (16 placed, 14 in fixed rows), 30 ju_dedff_1 (16 placed, 14 in fixed rows), 22 ju_dedffrn_1 (8 placed, 14 in fixed rows), 18 ju_sync2rn_1 (4 placed, 14 in fixed rows), 8 sg13g2_dfrbpq_1 | 98 sg13g2_dfrbp_1 and sg13g2_dfrbpq_1: two for each ju_rstsync2_1, one for each ju_dedff_1 and the counter (no ju_dedffrn_1 or ju_sync2rn_1 then) |
-| Instances, fill included | 1025 | 1098 |
-| Design area after the flow | 12948 um2 | 7764 um2 |
-| Core utilisation after the flow | 83.6% | 74.3% |
-| Detailed routing violations by iteration | 77, 7, 4, 0 | 56, 4, 0 (0 after iteration 2) |
-| Wirelength, vias | 14683 um (Metal2 6004, Metal3 8672, Metal4 6), 1653 | 5822 um, 1428 |
-| Worst setup slack at 5 ns | 0.177 ns | 2.916 ns |
-| Worst hold slack | 0.012 ns | 0.208 ns |
+| Instances, fill included | 1031 | 1098 |
+| Design area after the flow | 12920 um2 | 7764 um2 |
+| Core utilisation after the flow | 83.4% | 74.3% |
+| Detailed routing violations by iteration | 91, 2, 0 | 56, 4, 0 (0 after iteration 2) |
+| Wirelength, vias | 14716 um (Metal2 6060, Metal3 8647, Metal4 8), 1683 | 5822 um, 1428 |
+| Worst setup slack at 5 ns | 0.194 ns | 2.916 ns |
+| Worst hold slack | 0.015 ns | 0.208 ns |
 | signoff routed | pass: every ju_rstsync2_1, ju_dedff_1, ju_dedffrn_1 and ju_sync2rn_1 as drawn, KLayout DRC clean and LVS clean (6 of 6 items) | not run |
-| Flow time | the flow's own total, 150 s, with nothing else on the machine; the CI log gives the stage's wall and CPU time | 98 s wall, 273 s user CPU (51 s) |
+| Flow time | the flow's own total, 63 s, with nothing else on the machine; the CI log gives the stage's wall and CPU time | 98 s wall, 273 s user CPU (51 s) |
 
 The ju block's design area is larger than its twin's: the ju_dedff_1 count as 92.53 um2 against 52.62 um2 for the one sg13g2_dfrbp_1 that stands in for each, and the ju block also holds the 22 ju_dedffrn_1 and 18 ju_sync2rn_1, which the twin's run did not.
 The kit twin's flops take D at the rising edge only, so it has no half-cycle path, which is why its setup slack is larger.
@@ -42,17 +42,17 @@ All four cells step to a new phase at every abutment (50, 51, 61 and 51 sites), 
 The rows start at the core's first site, 17.76 um, which is 0.12 um past a Metal2 track. The core is 427 sites wide so that seven ju_dedffrn_1 (427 sites) fit in a row, and 20 rows tall, which holds the four pairs of fixed rows and the platform's TopMetal2 straps.
 
 ```
-42 pins, 42 Via1 on them; off a track: fixed9/CLK (Via1 at x = 89.25 um)
+42 pins, 42 Via1 on them; off a track: none
 ju_rstsync2_1: phases 7 of 7 as drawn, 7 of 7 mirrored in x
-42 pins, 42 Via1 on them; off a track: dfixed5/D (Via1 at x = 145.53 um)
+42 pins, 42 Via1 on them; off a track: dfixed5/D (Via1 at x = 145.53 um), dfixed6/D (Via1 at x = 169.47 um), dfixed9/D (Via1 at x = 85.89 um)
 ju_dedff_1: phases 7 of 7 as drawn, 7 of 7 mirrored in x
-56 pins, 56 Via1 on them; off a track: rfixed1/RESET_B (Via1 at x = 68.25 um), rfixed2/D (Via1 at x = 81.69 um), rfixed3/CLK (Via1 at x = 120.75 um), rfixed4/CLK (Via1 at x = 150.15 um), rfixed5/D (Via1 at x = 169.05 um), rfixed7/D (Via1 at x = 42.21 um)
+56 pins, 56 Via1 on them; off a track: rfixed1/RESET_B (Via1 at x = 68.25 um), rfixed11/CLK (Via1 at x = 148.89 um), rfixed3/CLK (Via1 at x = 120.75 um), rfixed8/CLK (Via1 at x = 61.11 um)
 ju_dedffrn_1: phases 7 of 7 as drawn, 7 of 7 mirrored in x
 56 pins, 56 Via1 on them; off a track: none
 ju_sync2rn_1: phases 7 of 7 as drawn, 7 of 7 mirrored in x
 ```
 
-Eight pins took their Via1 half a track off the Metal2 grid, six of them on ju_dedffrn_1; every pin of ju_sync2rn_1 took its Via1 on a track.
+Seven pins took their Via1 half a track off the Metal2 grid, four of them on ju_dedffrn_1; every pin of ju_rstsync2_1 and ju_sync2rn_1 took its Via1 on a track.
 
 ## Timing
 
@@ -61,19 +61,19 @@ The flow's worst slacks at the 5 ns clock are in the table above.
 
 | Check | Path | Slack |
 |---|---|---|
-| setup, worst in the block | dfixed13 (falling edge) through XNOR2 gates to the output dfixed_x, against the next rising edge less 1 ns of output delay | 0.177 ns |
-| setup, into a ju cell | mix[0].flop (falling edge) to bank[0].flop (ju_dedffrn_1, rising edge); ju_dedffrn_1's library setup time there is 0.375 ns | 1.492 ns |
-| hold, worst in the block | count[7] (rising edge) to hold[7].flop at the same edge; ju_dedff_1's library hold time there is 0.223 ns | 0.012 ns |
-| hold, ju cell to ju cell | bank[7].flop to rfixed7 (ju_dedffrn_1) at the rising edge; its library hold time there is 0.244 ns | 0.040 ns |
-| recovery | group[13].sync to the RESET_B of rfixed9 (ju_dedffrn_1), against the falling edge | 1.998 ns |
-| removal | group[2].sync to the RESET_B of group[3].sync | 0.272 ns |
+| setup, worst in the block | dfixed13 (falling edge) through XNOR2 gates to the output dfixed_x, against the next rising edge less 1 ns of output delay | 0.194 ns |
+| setup, into a ju cell | mix[4].flop (falling edge) to bank[4].flop (ju_dedffrn_1, rising edge); ju_dedffrn_1's library setup time there is 0.345 ns | 1.518 ns |
+| hold, worst in the block | count[7] (rising edge) to hold[7].flop at the same edge; ju_dedff_1's library hold time there is 0.224 ns | 0.015 ns |
+| hold, ju cell to ju cell | mix[7].flop to dfixed7 (both ju_dedff_1) at the rising edge; its library hold time there is 0.228 ns | 0.043 ns |
+| recovery | group[12].sync to the RESET_B of rfixed4 (ju_dedffrn_1), against the falling edge | 1.982 ns |
+| removal | group[4].sync to the RESET_B of group[5].sync | 0.268 ns |
 
 The status inputs are asynchronous (set_false_path from status), so no path into a ju_sync2rn_1 is timed.
 
 ```
 Startpoint: dfixed13 (falling edge-triggered flip-flop clocked by clk)
 Endpoint: dfixed_x (output port clocked by clk)
-                              0.177   slack (MET)
+                              0.194   slack (MET)
 ```
 
 ## What the flow needed
