@@ -19,6 +19,9 @@ Restore slack in ps: X at 90% of VDD to the next edge, after the captures of a 1
 | fs -40 C | 320.9 / 315.1 / 144.7 / 200.3 | 328.8 / 326.5 / 200.5 / 236.7 | 264.9 |
 | fs 125 C | 308.7 / 309.6 / 114.7 / 146.7 | 321.7 / 325.0 / 165.8 / 207.7 | 222.6 |
 
+The deck drives D with straight 100 ps ramps; the run reported with the fault, which drove D through sg13g2_buf_2, gave -4.3 ps for the cell before at ss, 125 C.
+At 1.25 times the CLK max_transition (the run at tclk 312.5 ps, so 250 ps edges for ju_dedffrn_1), the capture at 96 ns leaves -22.9 ps before and +54.2 ps after at ss, 125 C, and +54.2 ps before and +80.9 ps after at ss, -40 C; no row judges restore there.
+
 ju_dedff_1 is unchanged; its least slack over the four captures is that at 96 ns at tt 125 C, ss and sf, and that at 9 ns at tt -40 C and fs.
 
 The rows, signoff's worst over both flops and every corner (`signoff run signoff/juxtreg.toml` on the tree of the commit that added this report):
